@@ -1,0 +1,198 @@
+"""The access pattern of benches/macro.sp and the contents it expects.
+
+One module serves both ends of the bench: `python3 benches/macro_pattern.py` types out
+benches/macro_stim.inc (input waveforms, initial cell and latch states, saved nodes) and
+benches/macro_cycles.inc (the read and write cycles, for the deck's measurements),
+and benches/macro_post.py compares the sampled storage nodes and Q pins with
+`expected()`.
+
+Clock: 100 MHz, rising edge of cycle c at T0 + c * PERIOD, inputs change at the falling
+edge before it (5 ns setup and hold). Sample k is taken at k * PERIOD, 8 ns after the
+rising edge of cycle k - 1, when that cycle's access is complete.
+
+Pattern (architecture, "Benches"; design review R1, R2, R6; second review cases 1, 4):
+  cells start as a checkerboard (word w, bit b holds (w + b) mod 2), Q latches start at
+  word 0's value, VDDP starts at 0 V, RST_N low for the first cycle, PD = 1;
+  reset released and synchronised, then two cycles of standby with the clock running; wake (E0..E2); first read of word 15;
+  then for w = 0..14: write the inverse into word w and read word w - 1 (word 2 after
+  word 0), which holds the opposite data, so the sense amplifier works against the
+  write's residue and every read changes Q;
+  the write of word 15 is sampled at the same edge as PD = 1 (S0, R1);
+  two cycles asleep; wake; read words 14, 15 and 0.
+Every storage node and every Q bit is compared at every sample, so a second row
+selected by one address shows as soon as it is written.
+"""
+import sys
+from pathlib import Path
+
+PERIOD = 10e-9
+T0 = 2e-9
+EDGE = 100e-12
+WORDS = 16
+BITS = 16
+
+
+def checkerboard(w):
+    return sum(((w + b) % 2) << b for b in range(BITS))
+
+
+def inverse(x):
+    return x ^ ((1 << BITS) - 1)
+
+
+def cycles():
+    """One dict a cycle: the inputs sampled at its rising edge."""
+    idle = dict(rst_n=1, pd=0, en=0, we=0, a=0, d=0)
+    cyc = []
+
+    def add(**kw):
+        c = dict(idle)
+        c.update(kw)
+        cyc.append(c)
+
+    add(rst_n=0, pd=1)                      # 0: reset asserted, asleep
+    add(pd=1)                               # 1: reset released, synchronised at 1 and 2
+    add(pd=1)                               # 2: the sequencer clock's last edge
+    add(pd=1)                               # 3: standby window
+    add(pd=1)                               # 4: standby window; PD falls before 5
+    add()                                   # 5: E0
+    add()                                   # 6: E1
+    add()                                   # 7: E2
+    add(en=1, a=15)                         # 8: E3, first read after wake
+    for w in range(15):
+        add(en=1, we=1, a=w, d=inverse(checkerboard(w)))
+        add(en=1, a=2 if w == 0 else w - 1)
+    add(en=1, we=1, a=15, d=inverse(checkerboard(15)), pd=1)   # S0 with the last write
+    add(pd=1)                               # S1
+    add(pd=1)                               # S2
+    add(pd=1)                               # asleep
+    add(pd=1)                               # asleep; PD falls before the next edge
+    add()                                   # E0
+    add()                                   # E1
+    add()                                   # E2
+    add(en=1, a=14)                         # E3
+    add(en=1, a=15)
+    add(en=1, a=0)
+    add()                                   # last sample follows this idle cycle
+    return cyc
+
+
+# windows used by the deck's measurements (cycle indices)
+STANDBY_CYCLES = (3, 4)
+ACTIVE_CYCLES = (9, 38)        # alternating write and read
+FIRST_READ_CYCLE = 8
+PD_FALL_CYCLE = 5              # PD changes at the falling edge before this cycle
+
+
+def initial_q():
+    return checkerboard(0)
+
+
+def expected(cyc=None):
+    """Expected (memory words, Q) at samples 1..len(cyc), one tuple a sample."""
+    cyc = cycles() if cyc is None else cyc
+    mem = [checkerboard(w) for w in range(WORDS)]
+    q = initial_q()
+    out = []
+    for c in cyc:
+        if c["rst_n"] and c["en"]:
+            if c["we"]:
+                mem[c["a"]] = c["d"]
+            else:
+                q = mem[c["a"]]
+        out.append((list(mem), q))
+    return out
+
+
+def reads(cyc=None):
+    cyc = cycles() if cyc is None else cyc
+    return [i for i, c in enumerate(cyc) if c["rst_n"] and c["en"] and not c["we"]]
+
+
+def writes(cyc=None):
+    cyc = cycles() if cyc is None else cyc
+    return [i for i, c in enumerate(cyc) if c["rst_n"] and c["en"] and c["we"]]
+
+
+def pwl(values, name):
+    """PWL text for a bit that changes at the falling edge before each cycle."""
+    pts = [(0.0, values[0])]
+    for i in range(1, len(values)):
+        if values[i] != values[i - 1]:
+            t = T0 + i * PERIOD - PERIOD / 2
+            pts.append((t, values[i - 1]))
+            pts.append((t + EDGE, values[i]))
+    body = " ".join(f"{t * 1e9:.3f}n {{{v}*vdd}}" for t, v in pts)
+    return f"V{name} {name}_src 0 pwl({body})"
+
+
+def stim_text():
+    cyc = cycles()
+    lines = ["* generated by benches/macro_pattern.py; do not edit",
+             f"* {len(cyc)} cycles of {PERIOD * 1e9:.0f} ns, first rising edge at {T0 * 1e9:.0f} ns"]
+    t_end = len(cyc) * PERIOD + T0
+    lines.append(f".param t_stop={t_end * 1e9:.1f}n")
+    lines.append(f"Vclk clk_src 0 pulse(0 {{vdd}} {(T0 - EDGE / 2) * 1e9:.3f}n {EDGE * 1e9:.3f}n "
+                 f"{EDGE * 1e9:.3f}n {(PERIOD / 2 - EDGE) * 1e9:.3f}n {PERIOD * 1e9:.0f}n)")
+    for key, name in (("rst_n", "rst_n"), ("pd", "pd"), ("en", "en"), ("we", "we")):
+        lines.append(pwl([c[key] for c in cyc], name))
+    for b in range(4):
+        lines.append(pwl([(c["a"] >> b) & 1 for c in cyc], f"a{b}"))
+    for b in range(BITS):
+        lines.append(pwl([(c["d"] >> b) & 1 for c in cyc], f"d{b}"))
+    # initial state: checkerboard in the cells, word 0's value in the Q latches, VDDP down
+    ics = []
+    for w in range(WORDS):
+        for b in range(BITS):
+            bit = (checkerboard(w) >> b) & 1
+            ics.append(f"v(xs.xc{b}.xb{w}.q)={{{bit}*vdd}} v(xs.xc{b}.xb{w}.qb)={{{1 - bit}*vdd}}")
+    q0 = initial_q()
+    for b in range(BITS):
+        bit = (q0 >> b) & 1
+        ics.append(f"v(xs.xq{b}.qi)={{{bit}*vdd}} v(xs.xq{b}.qib)={{{1 - bit}*vdd}}")
+    ics.append("v(xs.vddp)=0")
+    lines += [".ic " + s for s in ics]
+    saves = [f"v(xs.xc{b}.xb{w}.q)" for w in range(WORDS) for b in range(BITS)]
+    saves += [f"v(xs.xc{b}.{n})" for b in range(BITS) for n in ("bl", "blb")]
+    for i in range(0, len(saves), 8):
+        lines.append(".save " + " ".join(saves[i:i + 8]))
+    return "\n".join(lines) + "\n"
+
+
+def cycles_text():
+    """A .control block that hands the cycle lists to the deck's measurements."""
+    cyc = cycles()
+    rd = " ".join(str(i) for i in reads(cyc))
+    wr = " ".join(str(i) for i in writes(cyc))
+    act_rd = " ".join(str(i) for i in reads(cyc) if ACTIVE_CYCLES[0] <= i <= ACTIVE_CYCLES[1])
+    act_wr = " ".join(str(i) for i in writes(cyc) if ACTIVE_CYCLES[0] <= i <= ACTIVE_CYCLES[1])
+    return "\n".join([
+        "* generated by benches/macro_pattern.py; do not edit",
+        ".control",
+        f"let t0 = {T0:g}",
+        f"let per = {PERIOD:g}",
+        f"let ncyc = {len(cyc)}",
+        f"compose rdc values {rd}",
+        f"compose wrc values {wr}",
+        f"compose ardc values {act_rd}",
+        f"compose awrc values {act_wr}",
+        f"let first_read = {FIRST_READ_CYCLE}",
+        f"let pd_fall_cycle = {PD_FALL_CYCLE}",
+        f"let stb_from = {STANDBY_CYCLES[0]}",
+        f"let stb_to = {STANDBY_CYCLES[1] + 1}",
+        f"let act_from = {ACTIVE_CYCLES[0]}",
+        f"let act_to = {ACTIVE_CYCLES[1] + 1}",
+        ".endc",
+    ]) + "\n"
+
+
+def main(argv):
+    here = Path(__file__).parent
+    (here / "macro_stim.inc").write_text(stim_text())
+    (here / "macro_cycles.inc").write_text(cycles_text())
+    print(f"wrote {here / 'macro_stim.inc'} and {here / 'macro_cycles.inc'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,16 @@
+* header: staged PMOS power switch VDD -> VDDP, with the VDDP decap.
+* Ports HDR1_N HDR2_N VDD VDDP (active-low stage enables from ctrl, on VDD).
+* Stage 1 (weak) turns on at E0 and limits the wake inrush; stage 2 (main) at E1
+* holds the VDDP droop during an access (architecture, budgets "Wake", "Inrush, IR").
+.subckt header HDR1_N HDR2_N VDD VDDP
+* stage 1: 4 um gives about 2-3 mA into the empty VDDP rail at slow: inrush well under
+* 20 mA, and VDDP at 95 % within the two-cycle settle (sizing/size_header.py)
+XP1 VDDP HDR1_N VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2 ad=0.60p as=1.20p pd=4.6u ps=9.2u
+* stage 2: 240 um in 40 fingers of 6 um, about 10 ohm on at slow (2.5 kohm um linear on-
+* resistance, sizing/size_header.py); the first cut's 60 um let VDDP droop 10 % in the
+* typ macro run. Stage 1 has VDDP at VDD before E1, so turning this on draws little
+XP2 VDDP HDR2_N VDD VDD sg13_lv_pmos w=240u l=0.13u ng=40 ad=36.0p as=37.8p pd=282u ps=296u
+* VDDP decap, kit MIM: 30 x 30 um = 1.4 pF; it sits from VDDP to VDD (the block's ports),
+* which holds VDDP against the stiff VDD rail during the bit-line restore of an access
+XCD VDDP VDD cap_cmim w=30u l=30u
+.ends header

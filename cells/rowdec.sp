@@ -1,0 +1,169 @@
+* rowdec: word-line timing, 2+2 predecode and 16 NAND2-INV word-line drivers on
+* VDDP, with per-word-line clamps gated from the always-on rail.
+* The 16 driver rows and the 16 replica loads are regular; they were typed out by a shell
+* loop when this file was first written and are kept by hand since.
+* Ports A3 A2 A1 A0 CLKG RD WR CLAMP PCH_FORCE WL15 .. WL0 WLEN WLOFF PCH_N VDDP VDD VSS.
+* Timing (architecture, "Cycle and modes"; design review R8, R9):
+*  - ET, an early tap of CLKG, turns precharge off (PCH_N high) before any word line rises.
+*  - WLEN = CLKG delayed past the register-to-predecode path, and (RD or WR). Only the
+*    low predecode group is gated by WLEN, so no other row can glitch while A settles.
+*    RD and WR are cleared at once by reset in the control logic, so WLEN falls at once.
+*  - WLOFF = 1 once a replica driver and replica far word line have come down; PCH_N
+*    falls only after that, two gates later than the write driver's footer.
+*  - PCH_FORCE = 1 holds precharge on.
+.subckt rowdec A3 A2 A1 A0 CLKG RD WR CLAMP PCH_FORCE
++ WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0
++ WLEN WLOFF PCH_N VDDP VDD VSS
+* ---- timing ----
+XET  ET   CLKG VDDP VSS sg13g2_buf_2
+* WLEN delay: four fan-out-of-3 inverters after the early tap, about 0.2 ns at typ,
+* covering the control registers' clock-to-output (about 0.25 ns after CLKG) and the high
+* predecode (two gates) (sizing/size_rowdec.py)
+XD1  D1 ET VDDP VSS sg13g2_inv_1
+XD2  D2 D1 VDDP VSS sg13g2_inv_1
+XD3  D3 D2 VDDP VSS sg13g2_inv_1
+XD4  D4 D3 VDDP VSS sg13g2_inv_1
+XDL1 DL1 D1 VDDP VSS sg13g2_inv_1
+XDL2 DL2 D1 VDDP VSS sg13g2_inv_1
+XDL3 DL3 D2 VDDP VSS sg13g2_inv_1
+XDL4 DL4 D2 VDDP VSS sg13g2_inv_1
+XDL5 DL5 D3 VDDP VSS sg13g2_inv_1
+XDL6 DL6 D3 VDDP VSS sg13g2_inv_1
+XACC ACC RD WR VDDP VSS sg13g2_or2_1
+XWEN WLENI D4 ACC VDDP VSS sg13g2_and2_2
+* WLEN to the write drivers and timers (about 16 x 2 gates plus wire)
+XWBF WLEN WLENI VDDP VSS sg13g2_buf_4
+* ---- address inversion and predecode ----
+XIA0 A0B A0 VDDP VSS sg13g2_inv_1
+XIA1 A1B A1 VDDP VSS sg13g2_inv_1
+XIA2 A2B A2 VDDP VSS sg13g2_inv_1
+XIA3 A3B A3 VDDP VSS sg13g2_inv_1
+* low group: A1 A0 with WLEN (each line drives 4 NAND2 plus the wire)
+XL0N L0N A0B A1B WLENI VDDP VSS sg13g2_nand3_1
+XL1N L1N A0  A1B WLENI VDDP VSS sg13g2_nand3_1
+XL2N L2N A0B A1  WLENI VDDP VSS sg13g2_nand3_1
+XL3N L3N A0  A1  WLENI VDDP VSS sg13g2_nand3_1
+XL0  LO0 L0N VDDP VSS sg13g2_inv_2
+XL1  LO1 L1N VDDP VSS sg13g2_inv_2
+XL2  LO2 L2N VDDP VSS sg13g2_inv_2
+XL3  LO3 L3N VDDP VSS sg13g2_inv_2
+* high group: A3 A2, not gated
+XH0N H0N A2B A3B VDDP VSS sg13g2_nand2_1
+XH1N H1N A2  A3B VDDP VSS sg13g2_nand2_1
+XH2N H2N A2B A3  VDDP VSS sg13g2_nand2_1
+XH3N H3N A2  A3  VDDP VSS sg13g2_nand2_1
+XH0  HI0 H0N VDDP VSS sg13g2_inv_2
+XH1  HI1 H1N VDDP VSS sg13g2_inv_2
+XH2  HI2 H2N VDDP VSS sg13g2_inv_2
+XH3  HI3 H3N VDDP VSS sg13g2_inv_2
+* ---- clamp enable, always-on rail: holds the clamps while VDDP is down ----
+XCB  CLMP CLAMP VDD VSS sg13g2_buf_2
+* ---- word-line drivers: NAND2 (kit) and an inverter of 2.0/1.0 um, which drives 16
+* pass gates (0.26/0.15) plus 5 fF of wire in about 60 ps at typ (sizing/size_rowdec.py).
+* Clamp: 0.5/0.13 NMOS, only a holder against leakage in sleep.
+XW0N WN0 LO0 HI0 VDDP VSS sg13g2_nand2_2
+XW0P WL0 WN0 VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
+XW0D WL0 WN0 VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
+XW0C WL0 CLMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XW1N WN1 LO1 HI0 VDDP VSS sg13g2_nand2_2
+XW1P WL1 WN1 VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
+XW1D WL1 WN1 VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
+XW1C WL1 CLMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XW2N WN2 LO2 HI0 VDDP VSS sg13g2_nand2_2
+XW2P WL2 WN2 VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
+XW2D WL2 WN2 VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
+XW2C WL2 CLMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XW3N WN3 LO3 HI0 VDDP VSS sg13g2_nand2_2
+XW3P WL3 WN3 VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
+XW3D WL3 WN3 VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
+XW3C WL3 CLMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XW4N WN4 LO0 HI1 VDDP VSS sg13g2_nand2_2
+XW4P WL4 WN4 VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
+XW4D WL4 WN4 VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
+XW4C WL4 CLMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XW5N WN5 LO1 HI1 VDDP VSS sg13g2_nand2_2
+XW5P WL5 WN5 VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
+XW5D WL5 WN5 VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
+XW5C WL5 CLMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XW6N WN6 LO2 HI1 VDDP VSS sg13g2_nand2_2
+XW6P WL6 WN6 VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
+XW6D WL6 WN6 VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
+XW6C WL6 CLMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XW7N WN7 LO3 HI1 VDDP VSS sg13g2_nand2_2
+XW7P WL7 WN7 VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
+XW7D WL7 WN7 VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
+XW7C WL7 CLMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XW8N WN8 LO0 HI2 VDDP VSS sg13g2_nand2_2
+XW8P WL8 WN8 VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
+XW8D WL8 WN8 VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
+XW8C WL8 CLMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XW9N WN9 LO1 HI2 VDDP VSS sg13g2_nand2_2
+XW9P WL9 WN9 VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
+XW9D WL9 WN9 VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
+XW9C WL9 CLMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XW10N WN10 LO2 HI2 VDDP VSS sg13g2_nand2_2
+XW10P WL10 WN10 VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
+XW10D WL10 WN10 VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
+XW10C WL10 CLMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XW11N WN11 LO3 HI2 VDDP VSS sg13g2_nand2_2
+XW11P WL11 WN11 VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
+XW11D WL11 WN11 VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
+XW11C WL11 CLMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XW12N WN12 LO0 HI3 VDDP VSS sg13g2_nand2_2
+XW12P WL12 WN12 VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
+XW12D WL12 WN12 VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
+XW12C WL12 CLMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XW13N WN13 LO1 HI3 VDDP VSS sg13g2_nand2_2
+XW13P WL13 WN13 VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
+XW13D WL13 WN13 VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
+XW13C WL13 CLMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XW14N WN14 LO2 HI3 VDDP VSS sg13g2_nand2_2
+XW14P WL14 WN14 VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
+XW14D WL14 WN14 VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
+XW14C WL14 CLMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XW15N WN15 LO3 HI3 VDDP VSS sg13g2_nand2_2
+XW15P WL15 WN15 VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
+XW15D WL15 WN15 VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
+XW15C WL15 CLMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+* ---- WLOFF: replica of one row's path (low-group NAND3-INV, NAND2, driver) onto a
+* replica far word line with the same load as a real one (16 pass gates plus wire) ----
+XRLN RLN WLENI VDDP VDDP VDDP VSS sg13g2_nand3_1
+XRL  RLO RLN VDDP VSS sg13g2_inv_2
+XRWN RWN RLO VDDP VDDP VSS sg13g2_nand2_2
+XRWP RWL RWN VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
+XRWD RWL RWN VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
+XRWC RWL CLMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XRG0 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
+XRG1 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
+XRG2 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
+XRG3 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
+XRG4 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
+XRG5 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
+XRG6 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
+XRG7 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
+XRG8 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
+XRG9 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
+XRG10 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
+XRG11 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
+XRG12 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
+XRG13 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
+XRG14 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
+XRG15 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
+* estimated far word-line wire (M1/M2 across 16 columns, about 5 fF)
+CRW  RWL VSS 5f
+* "word line down" detector: weak PMOS, strong NMOS (trip near 0.3 VDDP), so its output
+* WDN rises only once the replica word line is well down
+XOP  WDN RWL VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
+XON  WDN RWL VSS  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3.0u ps=3.0u
+* WLOFF = 1 while the word lines are down; it drives 16 write drivers (two gates each)
+* plus the wire
+XOB  WLOFF WDN VDDP VSS sg13g2_buf_4
+* ---- precharge control: PCH_N = (ET or word line up, seen two gates late) and not PCH_FORCE
+XPD1 WUP1 WLOFF VDDP VSS sg13g2_inv_1
+XPD2 WUP2 WUP1 VDDP VSS sg13g2_inv_1
+XPD3 WUP  WUP2 VDDP VSS sg13g2_inv_1
+XPN1 PX   ET WUP VDDP VSS sg13g2_nor2_1
+XPN2 PCHI PX PCH_FORCE VDDP VSS sg13g2_nor2_1
+* PCH_N drives 16 x 2.5 um of PMOS gates plus the wire, about 70 fF
+XPBF PCH_N PCHI VDDP VSS sg13g2_buf_8
+.ends rowdec

@@ -1,0 +1,79 @@
+* sevnblram: 16-word x 16-bit 6T SRAM macro, top level.
+* Ports CLK RST_N PD EN WE A3 A2 A1 A0 D15 .. D0 Q15 .. Q0 READY VDD VSS.
+* ctrl (synthesised from rtl/sevnblram_ctrl.sv onto kit cells) and the qlatches sit on
+* VDD; header, row decoder, columns and timers on VDDP behind the header.
+* Needs cells/column.sp and the generated build/ctrl/sevnblram_ctrl.sp.
+* The 16 column and qlatch lines are regular; they were typed out by a shell loop when
+* this file was first written and are kept by hand since.
+.subckt sevnblram CLK RST_N PD EN WE A3 A2 A1 A0
++ D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
++ Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0
++ READY VDD VSS
+XCTL CLK RST_N PD EN WE A0 A1 A2 A3
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ AQ0 AQ1 AQ2 AQ3
++ DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
++ RD WR CLKG HDR1_N HDR2_N CLAMP PCH_FORCE ISO READY VDD VSS sevnblram_ctrl
+XHDR HDR1_N HDR2_N VDD VDDP header
+XRD AQ3 AQ2 AQ1 AQ0 CLKG RD WR CLAMP PCH_FORCE
++ WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0
++ WLEN WLOFF PCH_N VDDP VDD VSS rowdec
+XNT WLEN WR KICK VDDP VSS nbl_timer
+XST WLEN RD SAE VDDP VSS sae_timer
+* estimated wire loads: each word line across 16 columns (about 70 um, 5 fF), and the
+* column-wide control lines (about 80 um each, 12 fF)
+CWL0 WL0 VSS 5f
+CWL1 WL1 VSS 5f
+CWL2 WL2 VSS 5f
+CWL3 WL3 VSS 5f
+CWL4 WL4 VSS 5f
+CWL5 WL5 VSS 5f
+CWL6 WL6 VSS 5f
+CWL7 WL7 VSS 5f
+CWL8 WL8 VSS 5f
+CWL9 WL9 VSS 5f
+CWL10 WL10 VSS 5f
+CWL11 WL11 VSS 5f
+CWL12 WL12 VSS 5f
+CWL13 WL13 VSS 5f
+CWL14 WL14 VSS 5f
+CWL15 WL15 VSS 5f
+CWPCH PCH_N VSS 12f
+CWWLE WLEN  VSS 12f
+CWWLO WLOFF VSS 12f
+CWWR  WR    VSS 12f
+CWK   KICK  VSS 12f
+CWSAE SAE   VSS 12f
+XC0 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ0 WLEN WLOFF WR KICK SAE SO0 SON0 VDDP VDD VSS column
+XC1 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ1 WLEN WLOFF WR KICK SAE SO1 SON1 VDDP VDD VSS column
+XC2 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ2 WLEN WLOFF WR KICK SAE SO2 SON2 VDDP VDD VSS column
+XC3 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ3 WLEN WLOFF WR KICK SAE SO3 SON3 VDDP VDD VSS column
+XC4 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ4 WLEN WLOFF WR KICK SAE SO4 SON4 VDDP VDD VSS column
+XC5 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ5 WLEN WLOFF WR KICK SAE SO5 SON5 VDDP VDD VSS column
+XC6 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ6 WLEN WLOFF WR KICK SAE SO6 SON6 VDDP VDD VSS column
+XC7 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ7 WLEN WLOFF WR KICK SAE SO7 SON7 VDDP VDD VSS column
+XC8 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ8 WLEN WLOFF WR KICK SAE SO8 SON8 VDDP VDD VSS column
+XC9 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ9 WLEN WLOFF WR KICK SAE SO9 SON9 VDDP VDD VSS column
+XC10 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ10 WLEN WLOFF WR KICK SAE SO10 SON10 VDDP VDD VSS column
+XC11 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ11 WLEN WLOFF WR KICK SAE SO11 SON11 VDDP VDD VSS column
+XC12 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ12 WLEN WLOFF WR KICK SAE SO12 SON12 VDDP VDD VSS column
+XC13 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ13 WLEN WLOFF WR KICK SAE SO13 SON13 VDDP VDD VSS column
+XC14 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ14 WLEN WLOFF WR KICK SAE SO14 SON14 VDDP VDD VSS column
+XC15 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ15 WLEN WLOFF WR KICK SAE SO15 SON15 VDDP VDD VSS column
+XQ0 SO0 SON0 ISO Q0 VDD VSS qlatch
+XQ1 SO1 SON1 ISO Q1 VDD VSS qlatch
+XQ2 SO2 SON2 ISO Q2 VDD VSS qlatch
+XQ3 SO3 SON3 ISO Q3 VDD VSS qlatch
+XQ4 SO4 SON4 ISO Q4 VDD VSS qlatch
+XQ5 SO5 SON5 ISO Q5 VDD VSS qlatch
+XQ6 SO6 SON6 ISO Q6 VDD VSS qlatch
+XQ7 SO7 SON7 ISO Q7 VDD VSS qlatch
+XQ8 SO8 SON8 ISO Q8 VDD VSS qlatch
+XQ9 SO9 SON9 ISO Q9 VDD VSS qlatch
+XQ10 SO10 SON10 ISO Q10 VDD VSS qlatch
+XQ11 SO11 SON11 ISO Q11 VDD VSS qlatch
+XQ12 SO12 SON12 ISO Q12 VDD VSS qlatch
+XQ13 SO13 SON13 ISO Q13 VDD VSS qlatch
+XQ14 SO14 SON14 ISO Q14 VDD VSS qlatch
+XQ15 SO15 SON15 ISO Q15 VDD VSS qlatch
+.ends sevnblram

@@ -1,0 +1,212 @@
+// sevnblram control logic, always-on domain (VDD).
+//
+// Input registers, the two latch-based clock gates and the sleep/wake sequencer.
+// Protocol: architecture, "Ports and protocol" and "Cycle and modes"; fixes R1
+// (the access sampled at S0 is still performed), R2 (ISO released at E2 only),
+// R3 (the sequencer's own clock stops in SLEEP), R8 (PCH_FORCE covers the high
+// phase of E2 only) of the design review.
+//
+// Edge names: S0 = the edge that samples PD=1, S1 and S2 the two after it;
+// E0 = the edge that samples PD=0 in SLEEP, E1 and E2 the two after it; E3 is
+// the first edge whose access can be accepted.
+//
+// Every output comes straight from a flop, or from one gate whose inputs never
+// change together, so nothing that reaches the analog blocks can glitch.
+
+module sevnblram_ctrl (
+    input  logic        CLK,
+    input  logic        RST_N,      // async assert, sync release
+    input  logic        PD,         // 1 = power down, data kept
+    input  logic        EN,
+    input  logic        WE,
+    input  logic [3:0]  A,
+    input  logic [15:0] D,
+    output logic [3:0]  A_q,
+    output logic [15:0] D_q,
+    output logic        RD,         // level for the whole accepted read cycle
+    output logic        WR,         // level for the whole accepted write cycle
+    output logic        CLKG,       // clock of the input registers, awake only
+    output logic        HDR1_N,     // weak header stage, active low
+    output logic        HDR2_N,     // main header stage, active low
+    output logic        CLAMP,      // word-line clamps on
+    output logic        ISO,        // output latches hold
+    output logic        PCH_FORCE,  // one precharge during the high phase of E2
+    output logic        READY
+);
+
+    // ------------------------------------------------------------------
+    // Sequencer state. Sleep entry (DOWN0, DOWN1) runs to SLEEP once started,
+    // whatever PD does; a PD=0 seen there wakes from SLEEP through E0..E2, so
+    // every wake gets its full two-cycle settle.
+    typedef enum logic [2:0] {
+        SLEEP = 3'd0,   // header off, clamps and isolation on
+        WAKE0 = 3'd1,   // after E0: header stage 1 on
+        WAKE1 = 3'd2,   // after E1: stage 2 on, VDDP settling
+        RUN   = 3'd3,   // after E2: READY
+        DOWN0 = 3'd4,   // after S0: the access sampled at S0 runs, READY=0
+        DOWN1 = 3'd5    // after S1: clamps and isolation back on
+    } state_t;
+
+    // Encoding kept through synthesis so that the gate-level benches can read it.
+    (* fsm_encoding = "none" *) state_t state;
+    state_t state_nx;
+
+    // ------------------------------------------------------------------
+    // Reset release synchroniser. It runs on the sequencer's gated clock,
+    // which stays on while the release is pending (rst_sync_n low), so it
+    // never free-runs in a long sleep (R3).
+    logic rst_meta_n, rst_sync_n;
+    logic seq_clk;
+
+    always_ff @(posedge seq_clk or negedge RST_N) begin
+        if (!RST_N) begin
+            rst_meta_n <= 1'b0;
+            rst_sync_n <= 1'b0;
+        end else begin
+            rst_meta_n <= 1'b1;
+            rst_sync_n <= rst_meta_n;
+        end
+    end
+
+    // Sequencer clock gate: runs unless asleep, PD held and no release pending.
+    // PD changes at the falling edge; the gate latch is open while CLK is low,
+    // so the gate and the state flops see the same PD at the next edge.
+    logic seq_en;
+    assign seq_en = !PD || (state != SLEEP) || !rst_sync_n;
+
+    sg13g2_lgcp_1 u_seq_cg (.GCLK(seq_clk), .CLK(CLK), .GATE(seq_en));
+
+    // ------------------------------------------------------------------
+    // Next state. The state flops are cleared straight by RST_N (SLEEP at
+    // once); their release is safe because until rst_sync_n rises the next
+    // state is SLEEP, which is also the reset value.
+    always_comb begin
+        state_nx = state;
+        case (state)
+            SLEEP:   if (!PD && rst_sync_n) state_nx = WAKE0;
+            WAKE0:   if (PD) state_nx = DOWN0; else state_nx = WAKE1;
+            WAKE1:   if (PD) state_nx = DOWN0; else state_nx = RUN;
+            RUN:     if (PD) state_nx = DOWN0;
+            DOWN0:   state_nx = DOWN1;
+            DOWN1:   state_nx = SLEEP;
+            default: state_nx = SLEEP;
+        endcase
+    end
+
+    // Registered outputs, computed from the next state so that each one is a
+    // flop output. In DOWN0 the header and clamps hold: leaving RUN, the
+    // clamps stay off for the access sampled at S0 (R1); leaving a wake, they
+    // stay on and the header keeps the stages it had until S2.
+    logic hdr1_n_q, hdr2_n_q, clamp_q, iso_q, ready_q;
+
+    always_ff @(posedge seq_clk or negedge RST_N) begin
+        if (!RST_N) begin
+            state    <= SLEEP;
+            hdr1_n_q <= 1'b1;
+            hdr2_n_q <= 1'b1;
+            clamp_q  <= 1'b1;
+            iso_q    <= 1'b1;
+            ready_q  <= 1'b0;
+        end else begin
+            state <= state_nx;
+            case (state_nx)
+                SLEEP: begin
+                    hdr1_n_q <= 1'b1;
+                    hdr2_n_q <= 1'b1;
+                end
+                WAKE0: hdr1_n_q <= 1'b0;
+                WAKE1, RUN: begin
+                    hdr1_n_q <= 1'b0;
+                    hdr2_n_q <= 1'b0;
+                end
+                default: ;  // DOWN0, DOWN1: header holds until S2
+            endcase
+            // Clamps and isolation: off only in RUN and in the DOWN0 that
+            // follows RUN; released at E2 with VDDP settled (R2).
+            if (state_nx == RUN) begin
+                clamp_q <= 1'b0;
+                iso_q   <= 1'b0;
+            end else if (state_nx != DOWN0) begin
+                clamp_q <= 1'b1;
+                iso_q   <= 1'b1;
+            end
+            ready_q <= (state_nx == RUN);
+        end
+    end
+
+    assign HDR1_N = hdr1_n_q;
+    assign HDR2_N = hdr2_n_q;
+    assign CLAMP  = clamp_q;
+    assign ISO    = iso_q;
+    assign READY  = ready_q;
+
+    // ------------------------------------------------------------------
+    // PCH_FORCE for the high phase of E2 only (R8): set by a rising-edge flop
+    // at E2, cut by a falling-edge flop at E2's falling edge. At E3 the set
+    // flop falls while the cut flop is still 1, so the AND cannot glitch; an
+    // AND with CLK could.
+    logic pch_set_q, pch_cut_q;
+
+    always_ff @(posedge seq_clk or negedge RST_N) begin
+        if (!RST_N) pch_set_q <= 1'b0;
+        else        pch_set_q <= (state == WAKE1) && (state_nx == RUN);
+    end
+
+    always_ff @(negedge seq_clk or negedge RST_N) begin
+        if (!RST_N) pch_cut_q <= 1'b0;
+        else        pch_cut_q <= pch_set_q;
+    end
+
+    assign PCH_FORCE = pch_set_q && !pch_cut_q;
+
+    // ------------------------------------------------------------------
+    // Input register clock: pulses at every edge from E3 through S1. At S0 the
+    // state is RUN, so the access sampled there is captured (R1); at S1 it is
+    // DOWN0 and READY was 0, so RD and WR go back to 0. No pulse in SLEEP or
+    // during the wake, where RD and WR are already 0. A wake cut short by PD
+    // passes DOWN0 too: one pulse that captures RD=WR=0 (READY was 0).
+    logic clkg_en;
+    assign clkg_en = (state == RUN) || (state == DOWN0);
+
+    sg13g2_lgcp_1 u_acc_cg (.GCLK(CLKG), .CLK(CLK), .GATE(clkg_en));
+
+    // Delayed reset for A_q and D_q: RD and WR clear at once and take the word
+    // line down; the address must not move before that line is down, or a
+    // reset during an access would raise a second one. Three kit delay cells,
+    // 0.35 to 0.42 ns each at typ in the Liberty, about 1.2 ns in all; the
+    // transistor smoke run at typ (tests/rtl/ctrl_smoke.sp) gave RST_N to RD
+    // 0.28 ns and RST_N to A_q0 1.66 ns. Slower corners stretch both alike.
+    localparam int N_DLY = 3;
+    logic [N_DLY:0] rst_chain;
+    assign rst_chain[0] = RST_N;
+
+    for (genvar i = 0; i < N_DLY; i++) begin : g_rst_dly
+        (* keep *) sg13g2_dlygate4sd3_1 u_dly (.X(rst_chain[i+1]), .A(rst_chain[i]));
+    end
+
+    logic rst_dly_n;
+    assign rst_dly_n = rst_chain[N_DLY];
+
+    // Access decode: an access is accepted when READY was 1 in the cycle
+    // before the edge.
+    always_ff @(posedge CLKG or negedge RST_N) begin
+        if (!RST_N) begin
+            RD <= 1'b0;
+            WR <= 1'b0;
+        end else begin
+            RD <= EN && !WE && READY;
+            WR <= EN &&  WE && READY;
+        end
+    end
+
+    always_ff @(posedge CLKG or negedge rst_dly_n) begin
+        if (!rst_dly_n) begin
+            A_q <= '0;
+            D_q <= '0;
+        end else begin
+            A_q <= A;
+            D_q <= D;
+        end
+    end
+
+endmodule

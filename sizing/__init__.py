@@ -1,0 +1,1 @@
+"""sevnblram sizing: device tables from ngspice sweeps and the per-block sizing scripts."""

@@ -91,9 +91,12 @@ Cqr  ready 0 10f
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 .save v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .save v(xs.wl0) v(xs.wl15) v(xs.wlen) v(xs.wloff) v(xs.pch_n) v(xs.sae) v(xs.kick)
-.save v(xs.xc0.xwd.nbl) v(xs.xc0.xwd.fg) v(xs.xc0.xwd.pl) v(xs.clkg) v(xs.pch_force)
+.save v(xs.xc0.xwd.nbl) v(xs.clkg) v(xs.pch_force)
 
-.option klu method=gear
+* KLU (tool notes: about 20 % faster in transient); the default trapezoidal rule: gear
+* stopped at the first wake (E0 + 1.9 ns, "timestep too small" at vddm) and took 2.5
+* times the points of trap over the same window (docs/design-notes.md)
+.option klu
 
 .control
 set num_threads=1
@@ -268,6 +271,9 @@ if vmin > 0
   let x = (vdd_v - vmin) / vdd_v * 100
   echo "vddp_droop_pct = $&x"
 end
+
+* ---- a few waves for the datasheet's plots (docs/plot_waves.py): full resolution ----
+wrdata macro_waves.txt v(clk) v(xs.clkg) v(xs.wl0) v(xs.wl15) v(xs.wlen) v(xs.wloff) v(xs.pch_n) v(xs.pch_force) v(xs.sae) v(xs.kick) v(xs.xc0.xwd.nbl) v(xs.xc0.bl) v(xs.xc0.blb) v(xs.vddp) v(q0)
 
 * ---- samples at every cycle end for benches/macro_post.py ----
 set wr_vecnames

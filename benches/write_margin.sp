@@ -173,7 +173,9 @@ if dep > 5
   echo "write_margin: depth not measured"
   quit 1
 end
-let fin = v(x1.q)[length(v(x1.q)) - 1]
+* the cell must have flipped while its word line is still up (4.9 ns)
+let fin = 10
+meas tran fin find v(x1.q) at=4.9n
 if fin > vh
   echo "write_margin: the assisted write did not flip the cell"
   quit 1

@@ -12,8 +12,8 @@ XEN  WEN  WLEN WR VDDP VSS sg13g2_and2_2
 XNRP RBL WEN RNF VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
 XNRF RNF VDDP VSS VSS sg13_lv_nmos w=4.0u l=0.13u ng=2 ad=0.60p as=1.20p pd=4.6u ps=9.2u
 * replica fighting cell: bitcell pull-up and pass-gate sizes, always on while WEN is high
-XFPU RFC VSS VDDP VDDP sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.045p as=0.045p pd=0.90u ps=0.90u
-XFPG RBL WEN RFC VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
+XFPU RFC VSS VDDP VDDP sg13_lv_pmos w=0.15u l=0.18u ng=1 ad=0.045p as=0.045p pd=0.90u ps=0.90u
+XFPG RBL WEN RFC VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
 * replica precharge: the real line's pull-up size, on whenever no write is under way
 XRPC RBL WEN VDDP VDDP sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
 * load matching: the equalizer and SA-isolation drains of a real line, held off

@@ -1,6 +1,6 @@
 * rowdec: word-line timing, 2+2 predecode and 16 NAND2-INV word-line drivers on
 * VDDP, with per-word-line clamps gated from the always-on rail.
-* The 16 driver rows and the 16 replica loads are regular; they were typed out by a shell
+* The 16 driver rows and the 32 replica loads are regular; they were typed out by a shell
 * loop when this file was first written and are kept by hand since.
 * Ports A3 A2 A1 A0 CLKG RD WR CLAMP PCH_FORCE WL15 .. WL0 WLEN WLOFF PCH_N VDDP VDD VSS.
 * Timing (architecture, "Cycle and modes"; design review R8, R9):
@@ -58,8 +58,8 @@ XH2  HI2 H2N VDDP VSS sg13g2_inv_2
 XH3  HI3 H3N VDDP VSS sg13g2_inv_2
 * ---- clamp enable, always-on rail: holds the clamps while VDDP is down ----
 XCB  CLMP CLAMP VDD VSS sg13g2_buf_2
-* ---- word-line drivers: NAND2 (kit) and an inverter of 2.0/1.0 um, which drives 16
-* pass gates (0.26/0.15) plus 5 fF of wire in about 60 ps at typ (sizing/size_rowdec.py).
+* ---- word-line drivers: NAND2 (kit) and an inverter of 2.0/1.0 um, which drives the 32
+* pass gates of a row (0.20/0.16) plus 5 fF of wire in about 60 ps at typ (sizing/size_rowdec.py).
 * Clamp: 0.5/0.13 NMOS, only a holder against leakage in sleep.
 XW0N WN0 LO0 HI0 VDDP VSS sg13g2_nand2_2
 XW0P WL0 WN0 VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
@@ -126,29 +126,46 @@ XW15P WL15 WN15 VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=
 XW15D WL15 WN15 VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
 XW15C WL15 CLMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 * ---- WLOFF: replica of one row's path (low-group NAND3-INV, NAND2, driver) onto a
-* replica far word line with the same load as a real one (16 pass gates plus wire) ----
+* replica far word line with the same load as a real one (the 32 pass gates of a row,
+* bitcell size 0.20/0.16, plus wire) ----
 XRLN RLN WLENI VDDP VDDP VDDP VSS sg13g2_nand3_1
 XRL  RLO RLN VDDP VSS sg13g2_inv_2
 XRWN RWN RLO VDDP VDDP VSS sg13g2_nand2_2
 XRWP RWL RWN VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
 XRWD RWL RWN VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
 XRWC RWL CLMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XRG0 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XRG1 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XRG2 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XRG3 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XRG4 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XRG5 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XRG6 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XRG7 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XRG8 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XRG9 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XRG10 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XRG11 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XRG12 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XRG13 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XRG14 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XRG15 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
+XRG0 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG1 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG2 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG3 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG4 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG5 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG6 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG7 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG8 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG9 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG10 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG11 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG12 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG13 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG14 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG15 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG16 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG17 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG18 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG19 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG20 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG21 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG22 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG23 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG24 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG25 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG26 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG27 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG28 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG29 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG30 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XRG31 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
 * estimated far word-line wire (M1/M2 across 16 columns, about 5 fF)
 CRW  RWL VSS 5f
 * "word line down" detector: weak PMOS, strong NMOS (trip near 0.3 VDDP), so its output

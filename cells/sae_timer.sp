@@ -5,28 +5,44 @@
 * and falls with WLEN at once.
 .subckt sae_timer WLEN RD SAE VDDP VSS
 * word-line rise replica: same gates as the decoder path (NAND3-INV predecode,
-* NAND2, WL driver) onto 16 pass-gate loads plus the 5 fF wire
+* NAND2, WL driver) onto a row's 32 pass-gate loads (bitcell size) plus the 5 fF wire
 XR1 R1 WLEN VDDP VDDP VDDP VSS sg13g2_nand3_1
 XR2 R2 R1 VDDP VSS sg13g2_inv_2
 XR3 R3 R2 VDDP VDDP VSS sg13g2_nand2_2
 XRP RWL R3 VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
 XRN RWL R3 VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
-XL0  VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XL1  VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XL2  VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XL3  VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XL4  VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XL5  VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XL6  VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XL7  VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XL8  VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XL9  VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XL10 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XL11 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XL12 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XL13 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XL14 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
-XL15 VSS RWL VSS VSS sg13_lv_nmos w=0.26u l=0.15u ng=1 ad=0.078p as=0.078p pd=1.12u ps=1.12u
+XL0 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL1 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL2 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL3 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL4 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL5 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL6 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL7 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL8 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL9 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL10 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL11 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL12 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL13 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL14 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL15 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL16 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL17 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL18 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL19 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL20 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL21 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL22 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL23 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL24 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL25 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL26 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL27 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL28 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL29 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL30 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
+XL31 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
 CWL  RWL VSS 5f
 * split replica: the time for the read current to open 120 mV on 10 fF (about 0.1 ns at
 * slow for a nominal cell), as two fan-out-of-4 stages (FO4 about 45 ps at typ, 75 ps at

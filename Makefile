@@ -1,0 +1,63 @@
+# sevnblram: 16 x 16 6T SRAM macro on IHP SG13G2.
+# make test     builds everything from source, runs the unit tests, runs `signoff run`
+#               on each configuration in signoff/ and prints signoff/pending (what CI runs)
+# make macro    the whole-macro bench at one corner (CORNER=typ by default)
+# make mc       read SNM and write margin under kit mismatch, with and without assist
+# make tables   the sg13_lv gm/ID, current and gate-delay tables the sizing scripts read
+
+PYTHON  ?= python3
+CORNER  ?= typ
+SAMPLES ?= 50
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all ctrl stim tables sizing macro macro-march mc unit test column model clean
+
+all: ctrl stim
+
+# ---- control logic: Yosys onto kit cells, then the SPICE the decks include ----
+ctrl: build/ctrl/sevnblram_ctrl.sp
+build/ctrl/sevnblram_ctrl.sp: rtl/sevnblram_ctrl.sv scripts/synth_ctrl.ys scripts/netlist2spice.py
+	mkdir -p build/ctrl
+	TMPDIR=/tmp yosys -q -l build/ctrl/synth.log scripts/synth_ctrl.ys
+	$(PYTHON) scripts/netlist2spice.py build/ctrl/sevnblram_ctrl.json -o $@
+
+ctrl-quick: ctrl
+	sh tests/rtl/run_quick.sh
+
+# ---- the macro bench's generated includes (committed; rebuilt and compared in the tests) ----
+stim: benches/macro_stim.inc benches/macro_cycles.inc
+benches/macro_stim.inc benches/macro_cycles.inc: benches/macro_pattern.py
+	$(PYTHON) benches/macro_pattern.py
+
+# ---- sizing ----
+tables:
+	$(PYTHON) sizing/tables.py
+
+sizing:
+	@fail=0; for s in sizing/size_*.py; do echo "== $$s"; $(PYTHON) $$s || fail=1; done; exit $$fail
+
+# ---- benches through the sign-off tool, one bench at one corner ----
+macro: ctrl stim
+	signoff sim signoff/sevnblram.toml macro --corner $(CORNER)
+
+mc:
+	signoff sim signoff/sevnblram.toml snm --corner fast,fs --samples $(SAMPLES) -j 2
+	signoff sim signoff/sevnblram.toml write_margin --corner slow,sf --samples $(SAMPLES) -j 2
+	@echo "write margin without assist = wtp_mv, with assist = margin_mv (table above)"
+
+# ---- parts not built yet (signoff/pending) ----
+column model:
+	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+
+# ---- tests ----
+unit: ctrl stim
+	$(PYTHON) -m pytest -q tests
+	sh tests/rtl/run_quick.sh
+
+test: unit
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -26,6 +26,8 @@ CVDD  vdd 0 10p
 Vio   vio 0 {vdd}
 * periphery rail behind the header, both stages on
 XHD 0 0 vdd vddp header
+* the periphery rail's decap, as in the top (cells/sevnblram.sp)
+XCDP vddp 0 cap_cmim w=30u l=30u
 
 * Part 1 forces the bit-lines through 100 ohm (the WTP is read at the bit-line node itself,
 * so the drop does not matter; 1 mohm made the node so stiff that the ramp's start stopped

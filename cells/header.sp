@@ -10,7 +10,8 @@ XP1 VDDP HDR1_N VDD VDD sg13_lv_pmos w=4.0u l=0.13u ng=2 ad=0.60p as=1.20p pd=4.
 * resistance, sizing/size_header.py); the first cut's 60 um let VDDP droop 10 % in the
 * typ macro run. Stage 1 has VDDP at VDD before E1, so turning this on draws little
 XP2 VDDP HDR2_N VDD VDD sg13_lv_pmos w=240u l=0.13u ng=40 ad=36.0p as=37.8p pd=282u ps=296u
-* VDDP decap, kit MIM: 30 x 30 um = 1.4 pF; it sits from VDDP to VDD (the block's ports),
-* which holds VDDP against the stiff VDD rail during the bit-line restore of an access
-XCD VDDP VDD cap_cmim w=30u l=30u
+* The VDDP decap is not in this block: it sits from VDDP to VSS, and this block's ports
+* (architecture, "Blocks") have no VSS. It is placed in the top, cells/sevnblram.sp; a first
+* cut here, from VDDP to VDD, left the supply nodes with almost no capacitance to ground
+* and stopped the macro bench with "timestep too small" (docs/design-notes.md)
 .ends header

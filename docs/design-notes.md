@@ -1,0 +1,82 @@
+# sevnblram design notes
+
+Each design failure met on the way in, with its cause and fix. Runs named here are
+`signoff sim` runs of the benches in benches/ unless said otherwise; "dev" runs are
+plain ngspice decks outside the project (a column with the row decoder and timers,
+driven by kit buffers), which are not kept.
+
+## Circuits
+
+1. **WLOFF had the wrong sense** (dev column run, typ). The "word line down" detector
+   was followed by an inverter, so WLOFF was high while the word line was up: precharge
+   stayed off between accesses and the write driver's window opened at WR, before the
+   word line. Fix: the detector's output drives the WLOFF buffer directly
+   (cells/rowdec.sp).
+2. **SAE too late** (dev column run, slow: 2.3 ns after the clock, with the whole bit-line
+   discharged long before). Cause: four fan-out-of-4 stages after the word-line replica,
+   and a NAND3_1 driving an INV_8. Fix: two stages, RD and WLEN combined ahead of the
+   timed edge, a NAND2_2 into the INV_8 (cells/sae_timer.sp): 0.2 ns earlier at slow.
+3. **NBL depth short of its target** (dev column run, typ: -123 mV on the bit-line with a
+   1.2 x 1.2 um MIM). Fix: 1.4 x 1.4 um (3.2 fF): -150 mV at typ, -144 mV at slow.
+4. **The write-margin bench's DC sweep started on the metastable point.** With the whole
+   column on the bit-lines the sweep's operating point ignored the .nodeset (Q and QB at
+   0.52/0.55 V at slow). Fix: a slow transient ramp of the bit-line (10 mV/ns) from a
+   state set by .ic; the ramp and a DC sweep agreed within 1.3 mV on one sample when both
+   worked (bitcell helper's check).
+5. **"Timestep too small" in the write-margin bench**, 1 to 7 samples in 50 at slow, at
+   the start of the ramp. Cause: the bit-lines forced through 1 mohm (a node with a
+   femtosecond time constant) and coarse ramp steps. Fix: force through 100 ohm (the WTP
+   is read at the bit-line node, so the drop does not matter), VDD through 1 ohm with the
+   rail's capacitance (10 pF), and a 50 ps step limit on the ramp: 50 of 50 run.
+   gear integration, tried first on the tool notes' advice, stopped more samples.
+6. **Standby current 22 uA at typ** (first macro run). Cause: the standby window began
+   one edge after reset release, while the sequencer's clock still ran to synchronise
+   the release. Fix: one more cycle before the window (benches/macro_pattern.py). Next
+   run: 6.4 uA at typ.
+7. **Active power 0.55 mW at typ, over the 0.5 mW row** (first macro run). One cause
+   found: while SAE is low the sense nodes follow the bit-lines through the isolation
+   PMOS down to |Vtp|, so in every write the 0-side detector of all 16 sense amplifiers
+   sat at its trip point for the whole high phase. Fix: the detectors' NMOS are footed
+   by SAE (cells/senseamp.sp). Next run: 0.538 mW: still over; see the README.
+8. **VDDP droop 10 %** (first macro run, typ) with a 4 + 60 um header. The sizing
+   script had asked for about 620 um at slow for 3 % at an 8 mA peak. Fix: stage 2 at
+   240 um (40 fingers): 4.0 % at typ in the next run; the 3 % budget is not met yet.
+9. **The macro bench stopped at the first wake with gear integration** ("timestep too
+   small" at the VDD pin, 1.9 ns after E0, once stage 2 was 240 um). trap runs it, and
+   took 293 points where gear with reltol=1e-4 took 738 over the same 62 ns (dev runs),
+   so the macro deck uses KLU with the default trap rule.
+10. **Replica loads sized for the first-cut cell.** The word-line replicas (row decoder,
+    sae_timer) carried 16 pass gates of 0.26/0.15 um, and the NBL replica's fighting
+    cell the first-cut sizes, after the cell had become 0.20/0.16 pass gates with two
+    per row per column. Fix: 32 gates of the final size, fighting cell at the final
+    pull-up and pass-gate sizes.
+11. **The bitcell writes without the assist.** Sized for read SNM (mean - 6 sigma 122 mV
+    at fast) and then for the highest write-trip point the read target allows, every size
+    tried flips with the bit-line still above 190 mV at mean - 6 sigma (slow, sf). The
+    architecture meant the assist to let the cell be sized beyond what it could write
+    unassisted; here the read target is met with room, and the assist adds margin. The
+    depth held 0.3 ns after the kick's peak is only about -20 mV, because the written
+    cell has already flipped and its pull-down refills the floating bit-line.
+
+## Benches and scripts
+
+12. **A failed measure voids a signoff run.** The dead-read run (design review R6) gave no
+    bit_errors at first, because the Q crossings it could not find voided the run before
+    the post script. Fix: the macro bench lists tq and tclk as may_fail; the deck prints
+    no t_access_ns when any is missing.
+13. **Control-language names.** `$&v10` in a meas line was read as something else
+    ("vexprint1"), and a node that was not saved gave the same error; the reset bench
+    now saves v(vsup) and names its level `lowlvl`.
+14. **Sample names.** ngspice's wrdata writes node names without v(...); the post script
+    first looked for v(...) and found no storage node. It now takes both forms.
+15. From the bitcell helper: the SNM deck could not read `.param vdd` in .control (fix:
+    `@VDD[dc]`); the SNM post first claimed a lost lobe gives a negative SNM, its test
+    showed zero (fix: docstring and test say zero); the first-cut cell was oversized for
+    read (pull-down 0.50 um gave mean - 6 sigma 164 mV against 90): resized to 0.36.
+16. From the logic helper: Icarus would not compile an enum ternary (fix: if/else); the
+    first RTL and gate tables differed at edge 1 because RST_N started low with no edge
+    (fix: the quick bench asserts RST_N as an edge at 1 ns); one smoke run used a stale
+    netlist (fix: rebuilt, hash checked).
+17. From the sizing helper: the header's droop rule asks for about 620 um of stage 2 at
+    slow, and at that width switching stage 2 on with VDDP empty would draw 73 to 85 mA;
+    in the macro stage 1 has charged VDDP before E1, so the wide stage 2 is used.

@@ -102,7 +102,9 @@ Cqr  ready 0 10f
 
 .control
 set num_threads=1
-tran 10n 512n
+* the step is held to 1 ns at most: with the default (10 ns, the output step) the runs
+* stopped with "timestep too small" at the VDD pin on edges after quiet stretches
+tran 10n 512n 0 1n
 rusage all
 .endc
 

@@ -16,6 +16,9 @@ sevnblram whole-macro bench: sleep, wake, write and read every word, sleep and w
 
 Vsup vsup 0 {vdd}
 Rvdd vsup vddm 1
+* the supply's decoupling at the pin (board and package, plain capacitor): without it the
+* pin node, fed only through 1 ohm, stopped runs with "timestep too small" (design notes)
+Cvdd vddm 0 100p
 Vio vio 0 {vdd}
 
 * ---- inputs through kit buffers ----

@@ -99,9 +99,11 @@ Cqr  ready 0 10f
 * KLU (tool notes: about 20 % faster in transient); the default trapezoidal rule: gear
 * stopped at the first wake (E0 + 1.9 ns, "timestep too small" at vddm) and took 2.5
 * times the points of trap over the same window (docs/design-notes.md)
-* itl4=100: up to 100 Newton iterations a time point before the step is cut; with the
-* default 10 the fast, sf and fs runs stopped during the first wake (VDDP rising from 0 V)
-.option klu itl4=100
+* itl4=100 and reltol=1e-4 (tool notes): with the defaults the runs stopped with "timestep
+* too small" at the VDD pin, in the first wake (VDDP rising from 0 V) and at edges; itl4
+* allows up to 100 Newton iterations a time point before the step is cut. Before them
+* neither helped alone (docs/design-notes.md)
+.option klu itl4=100 reltol=1e-4
 
 .control
 set num_threads=1

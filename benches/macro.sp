@@ -101,8 +101,8 @@ Cqr  ready 0 10f
 * times the points of trap over the same window (docs/design-notes.md)
 * itl4=100 and reltol=1e-4 (tool notes): with the defaults the runs stopped with "timestep
 * too small" at the VDD pin, in the first wake (VDDP rising from 0 V) and at edges; itl4
-* allows up to 100 Newton iterations a time point before the step is cut. Before them
-* neither helped alone (docs/design-notes.md)
+* allows up to 100 Newton iterations a time point before the step is cut; neither of the
+* two helped alone (docs/design-notes.md)
 .option klu itl4=100 reltol=1e-4
 
 .control

@@ -70,7 +70,10 @@ Cq ready 0 10f
 .save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 .save v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 
-.option klu
+* VDDP starts collapsed, as in the macro bench: with the header off and nothing setting it,
+* the slow corner's operating point did not converge
+.ic v(vddp)=0
+.option klu itl4=100
 
 .control
 set num_threads=1

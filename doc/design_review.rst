@@ -34,7 +34,7 @@ line; the address and data registers are cleared through three kit delay cells, 
 RST_N 4 ns into a read of word 5 and into a write of word 6, and two rows of the
 project's configuration judge it at every corner: reset_access_other_wl (no other word
 line above 100 mV) and reset_access_order (the address changes after the selected word
-line is below 10 % of VDD). At typ: 5.0 mV and 0.92 ns (signoff sim, schematic).
+line is below 10 % of VDD). Over the five corners: 3.8 to 6.8 mV and 0.82 to 1.15 ns (signoff sim, schematic).
 
 Case 3: the decks simulate logic without the flow's clock tree
 ---------------------------------------------------------------

@@ -33,18 +33,36 @@ driven by kit buffers), which are not kept.
    one edge after reset release, while the sequencer's clock still ran to synchronise
    the release. Fix: one more cycle before the window (benches/macro_pattern.py). Next
    run: 6.4 uA at typ.
-7. **Active power 0.55 mW at typ, over the 0.5 mW row** (first macro run). One cause
-   found: while SAE is low the sense nodes follow the bit-lines through the isolation
-   PMOS down to |Vtp|, so in every write the 0-side detector of all 16 sense amplifiers
-   sat at its trip point for the whole high phase. Fix: the detectors' NMOS are footed
-   by SAE (cells/senseamp.sp). Next run: 0.538 mW: still over; see the README.
+7. **Active power over the 0.5 mW row at typ**, three recorded attempts:
+   (a) first macro run: 0.546 mW. One cause found: while SAE is low the sense nodes
+   follow the bit-lines through the isolation PMOS down to |Vtp|, so in every write the
+   0-side detector of all 16 sense amplifiers sat at its trip point for the whole high
+   phase. Fix: the detectors' NMOS are footed by SAE (cells/senseamp.sp): 0.538 mW.
+   (b) with the final header, decap and bench settings (run M): 0.529 mW.
+   (c) on a copy, the periphery's devices cut to what the sizing rules ask for with
+   margin (write pull-downs 2 -> 1 um, footer 4 -> 2 um, precharge 1 -> 0.6 um,
+   equalizer 0.5 -> 0.3 um, SA tail 2 -> 1 um, SA isolation 1 -> 0.6 um, the replica
+   matched): 0.512 mW at typ, and the slow corner's operating point failed; not adopted.
+   The dead-read run (SAE never fires) reads at 3.3 pJ against 4.9 pJ a read cycle, so
+   about 1.6 pJ a read is the sense amplifiers, output latches and the Q pins' loads; the
+   22 input registers' clock is most of the rest of the logic. Still open: clock-gating
+   the data registers on reads, a self-timed word-line cut-off after SAE, and smaller
+   periphery devices once the slow operating point is understood.
 8. **VDDP droop 10 %** (first macro run, typ) with a 4 + 60 um header. The sizing
    script had asked for about 620 um at slow for 3 % at an 8 mA peak. Fix: stage 2 at
    240 um (40 fingers): 4.0 % at typ in the next run; the 3 % budget is not met yet.
-9. **The macro bench stopped at the first wake with gear integration** ("timestep too
-   small" at the VDD pin, 1.9 ns after E0, once stage 2 was 240 um). trap runs it, and
-   took 293 points where gear with reltol=1e-4 took 738 over the same 62 ns (dev runs),
-   so the macro deck uses KLU with the default trap rule.
+9. **"Timestep too small" at the VDD pin in the macro bench.** Once the header's stage 2
+   was 240 um, runs stopped at random-looking places, always naming the pin node vddm:
+   in the first wake while VDDP rose from 0 V (fast, sf, fs), and at edges of active
+   cycles (typ, slow). Tried one at a time on short runs and then on whole runs:
+   gear instead of trap (stopped at E0 + 1.9 ns, and took 2.5 times the points of trap
+   over the same window); the VDDP decap from VDDP to VDD (its MIM's 55 mohm series
+   node on the pin) moved to VDDP-to-VSS, and a MIM on VDD removed again (it stopped the
+   slow run at 17 ns); itl4=100 alone; a 1 ns step limit alone; 100 pF of plain
+   decoupling at the pin; stage 2 in 10 fingers in place of 40. Each moved the failure
+   but none removed it. KLU with itl4=100 and reltol=1e-4 ran the sf case that had
+   stopped at 84 ns through, and the whole set (all of the above kept) is what the deck
+   uses now; docs/design-review.md and the README give the runs that completed.
 10. **Replica loads sized for the first-cut cell.** The word-line replicas (row decoder,
     sae_timer) carried 16 pass gates of 0.26/0.15 um, and the NBL replica's fighting
     cell the first-cut sizes, after the cell had become 0.20/0.16 pass gates with two

@@ -106,7 +106,10 @@ the five corners). That is over the 30 minutes a corner that the review allowed;
 bench keeps minutes = 60 as its guard. Cutting it (fewer idle cycles, a looser reltol
 where the runs allow it) is open.
 
-CI_TIME_PLACEHOLDER
+CI: `.ci/run` on a clean clone with an empty HOME on this 8-core machine took 36.5 minutes
+wall and 213 core-minutes (user time), ending SIGNOFF OPEN with 11 of 18 spec items met and
+the other 7 on signoff/pending; its figures equal run M. The core-minutes are over the
+review's 190: on a 2-core machine the run would take about 110 minutes of its 120.
 
 ## Budgets not met
 

@@ -11,7 +11,7 @@ SAMPLES ?= 50
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all ctrl stim tables sizing macro macro-march mc unit test column model clean
+.PHONY: all ctrl ctrl-quick stim tables sizing macro mc unit test column model clean
 
 all: ctrl stim
 

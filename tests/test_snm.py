@@ -163,10 +163,7 @@ def run_wtp(tmp_path, vtrip, pol=1):
 @pytest.mark.parametrize("vtrip_mv", [300, -150])
 def test_wtp_known_trip_and_sign(tmp_path, vtrip_mv):
     rc, wtp = run_wtp(tmp_path, vtrip_mv / 1000)
-    # the WTP is printed before the assisted-write part, which may stop on a stand-in
-    # that needs more than the assist gives (-150 mV); the extraction is what is tested
-    if vtrip_mv > 0:
-        assert rc == 0
+    assert rc == 0
     assert len(wtp) == 1
     assert wtp[0] == pytest.approx(vtrip_mv, abs=0.5)
 

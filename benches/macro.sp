@@ -98,11 +98,11 @@ Cqr  ready 0 10f
 
 * KLU (tool notes: about 20 % faster in transient); the default trapezoidal rule: gear
 * stopped at the first wake (E0 + 1.9 ns, "timestep too small" at vddm) and took 2.5
-* times the points of trap over the same window (docs/design-notes.md)
+* times the points of trap over the same window (doc/design-notes.md)
 * itl4=100 and reltol=1e-4 (tool notes): with the defaults the runs stopped with "timestep
 * too small" at the VDD pin, in the first wake (VDDP rising from 0 V) and at edges; itl4
 * allows up to 100 Newton iterations a time point before the step is cut; neither of the
-* two helped alone (docs/design-notes.md)
+* two helped alone (doc/design-notes.md)
 .option klu itl4=100 reltol=1e-4
 
 .control
@@ -281,7 +281,7 @@ if vmin > 0
   echo "vddp_droop_pct = $&x"
 end
 
-* ---- a few waves for the datasheet's plots (docs/plot_waves.py): full resolution ----
+* ---- a few waves for the datasheet's plots (doc/plot_waves.py): full resolution ----
 wrdata macro_waves.txt v(clk) v(xs.clkg) v(xs.wl0) v(xs.wl15) v(xs.wlen) v(xs.wloff) v(xs.pch_n) v(xs.pch_force) v(xs.sae) v(xs.kick) v(xs.xc0.xwd.nbl) v(xs.xc0.bl) v(xs.xc0.blb) v(xs.vddp) v(q0)
 
 * ---- samples at every cycle end for benches/macro_post.py ----

@@ -14,5 +14,5 @@ XP2 VDDP HDR2_N VDD VDD sg13_lv_pmos w=240u l=0.13u ng=10 ad=36.0p as=43.2p pd=2
 * The VDDP decap is not in this block: it sits from VDDP to VSS, and this block's ports
 * (architecture, "Blocks") have no VSS. It is placed in the top, cells/sevnblram.sp; a first
 * cut here, from VDDP to VDD, left the supply nodes with almost no capacitance to ground
-* and stopped the macro bench with "timestep too small" (docs/design-notes.md)
+* and stopped the macro bench with "timestep too small" (doc/design-notes.md)
 .ends header

@@ -21,7 +21,7 @@ XNT T SAE VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=
 * when a sense node has really fallen, not on the common-mode dip at SAE. Their NMOS
 * are footed by SAE: while SAE is low a sense node follows its bit-line down to |Vtp|
 * (a whole write's high phase on the 0 side), which would hold an unfooted detector at
-* its trip point and burn crowbar current in all 16 columns (docs/design-notes.md)
+* its trip point and burn crowbar current in all 16 columns (doc/design-notes.md)
 XDPL SX  S  VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
 XDNL SX  S  DFL  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u
 XDFL DFL SAE VSS VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u

@@ -18,7 +18,7 @@ XHDR HDR1_N HDR2_N VDD VDDP header
 * VDDP decap, kit MIM 30 x 30 um (1.4 pF), the header's (see cells/header.sp), for the
 * bit-line restore of an access. No MIM decap sits on VDD: the kit's cap_cmim carries a
 * 55 mohm series resistor, and that femtosecond node on the pin-driven VDD rail stopped
-* the macro bench with "timestep too small" (docs/design-notes.md)
+* the macro bench with "timestep too small" (doc/design-notes.md)
 XCDP VDDP VSS cap_cmim w=30u l=30u
 XRD AQ3 AQ2 AQ1 AQ0 CLKG RD WR CLAMP PCH_FORCE
 + WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0

@@ -4,7 +4,7 @@ sevnblram: second review of the plan
 Four cases found by reading the plan and the specification (nothing was simulated
 in that review). Each entry says, in the project's words, what held for the plan,
 what was done, and how it is shown now. The first review (R1..R9) is in
-docs/design-review.md.
+doc/design_review.rst.
 
 Case 1: one address selecting two rows is invisible to the pattern
 -------------------------------------------------------------------

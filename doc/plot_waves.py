@@ -1,11 +1,11 @@
 """Plots for the datasheet and the review table from a macro bench run folder.
 
-    python3 docs/plot_waves.py RUN_FOLDER NAME
+    python3 doc/plot_waves.py RUN_FOLDER NAME
 
 RUN_FOLDER is a `signoff sim ... macro --corner C` run folder (it holds macro_waves.txt,
-written by benches/macro.sp at full resolution). Writes docs/NAME_e3.png (precharge
+written by benches/macro.sp at full resolution). Writes doc/NAME_e3.png (precharge
 release against the word line at the first access after wake, design review R8) and
-docs/NAME_write_end.png (word line, WLOFF, precharge and the negative bit-line at the
+doc/NAME_write_end.png (word line, WLOFF, precharge and the negative bit-line at the
 end of a write, design review R9). Needs matplotlib.
 """
 import sys
@@ -57,13 +57,13 @@ def main(argv):
     window(t, w, e3 - 12e-9, e3 + 4e-9,
            [("clk", "CLK"), ("pch_force", "PCH_FORCE"), ("pch_n", "PCH_N"), ("wl15", "WL15"),
             ("sae", "SAE"), ("q0", "Q0")],
-           f"{name}: E2 and the first read after wake (E3), column 0", f"docs/{name}_e3.png")
+           f"{name}: E2 and the first read after wake (E3), column 0", f"doc/{name}_e3.png")
     wr = [i for i in mp.writes(cyc) if cyc[i]["a"] == 0][0]
     te = mp.T0 + wr * mp.PERIOD
     window(t, w, te + 4e-9, te + 7e-9,
            [("clk", "CLK"), ("wl0", "WL0"), ("wloff", "WLOFF"), ("pch_n", "PCH_N"),
             ("nbl", "NBL col 0"), ("bl", "BL col 0"), ("blb", "BLB col 0")],
-           f"{name}: end of the write of word 0", f"docs/{name}_write_end.png")
+           f"{name}: end of the write of word 0", f"doc/{name}_write_end.png")
     return 0
 
 

@@ -15,5 +15,5 @@ doc/design_review.rst.
 | R5 | The model's access equation with t_SAE from the sae_timer run | model_access row | not yet shown: the model is a later issue (signoff/pending) |
 | R6 | Q latches preset to differ from the first read; every read changes Q | one run outside CI on a copy patched by tests/faults/dead_read.patch (SAE never fires) | shown: bit_errors = 304 (all 19 reads x 16 bits wrong), no t_access_ns or wake_ns printed, at typ, run on a copy at commit "Macro bench: reltol=1e-4 with itl4=100"; the unpatched design gives 0 |
 | R7 | margin = WTP with the word line at its driven VDDP level + the depth held 0.3 ns after the kick's peak with that sample's cell fighting; replica bit-line with a fighting pull-up | benches/write_margin.sp, row write_margin at slow (50 samples); the same at sf outside CI | shown: write margin mean - 3 sigma 256.3 mV at slow, 236.3 mV at sf (50 samples each, run W); the held depth is -18.6 mV at slow because every sample flips before the kick; no sample needs the assist, so none is shown flipping by it alone |
-| R8 | PCH_FORCE only in E2's high phase (a rising-edge flop cut by a falling-edge flop) | macro bench first read at slow and sf; wave of PCH_N against the word line at E3 | shown: first read after wake correct at slow and sf (run M); docs/slow_e3.png: PCH_FORCE only in E2's high phase, PCH_N up 0.4 ns before WL15 at E3 |
-| R9 | End of cycle: WLEN falls; WLOFF sees the replica far word line down; footer on and plate up, pull-downs off; then precharge | macro bench p_active_mw and vddp_droop_pct; wave of WL, WLOFF, PCH_N and NBL at the end of a write | shown in order: docs/typ_write_end.png (word line down, WLOFF up, then PCH_N down and the restore); p_active_mw 0.529 at typ (row missed) and VDDP droop 5.3 % at typ against the 3 % budget (run M) |
+| R8 | PCH_FORCE only in E2's high phase (a rising-edge flop cut by a falling-edge flop) | macro bench first read at slow and sf; wave of PCH_N against the word line at E3 | shown: first read after wake correct at slow and sf (run M); doc/slow_e3.png: PCH_FORCE only in E2's high phase, PCH_N up 0.4 ns before WL15 at E3 |
+| R9 | End of cycle: WLEN falls; WLOFF sees the replica far word line down; footer on and plate up, pull-downs off; then precharge | macro bench p_active_mw and vddp_droop_pct; wave of WL, WLOFF, PCH_N and NBL at the end of a write | shown in order: doc/typ_write_end.png (word line down, WLOFF up, then PCH_N down and the restore); p_active_mw 0.529 at typ (row missed) and VDDP droop 5.3 % at typ against the 3 % budget (run M) |

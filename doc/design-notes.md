@@ -62,7 +62,7 @@ driven by kit buffers), which are not kept.
    decoupling at the pin; stage 2 in 10 fingers in place of 40. Each moved the failure
    but none removed it. KLU with itl4=100 and reltol=1e-4 ran the sf case that had
    stopped at 84 ns through, and the whole set (all of the above kept) is what the deck
-   uses now; docs/design-review.md and the README give the runs that completed.
+   uses now; doc/design_review.rst and the README give the runs that completed.
 10. **Replica loads sized for the first-cut cell.** The word-line replicas (row decoder,
     sae_timer) carried 16 pass gates of 0.26/0.15 um, and the NBL replica's fighting
     cell the first-cut sizes, after the cell had become 0.20/0.16 pass gates with two

@@ -6,28 +6,31 @@
 * hang on the bit-lines (design review watch item). SO low = BL lower = data 0.
 .subckt senseamp BL BLB SAE SO SO_N VDDP VSS
 * isolation: 1.0/0.13 passes the split to S/SB in a few ps while SAE is low
-XISL S  SAE BL  VDDP sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
-XISR SB SAE BLB VDDP sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
+XISL S  SAE BL  VDDP sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.19p as=0.34p pd=1.38u ps=2.68u
+XISR SB SAE BLB VDDP sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.19p as=0.34p pd=1.38u ps=2.68u
 * cross-coupled NMOS: 1.0 x 0.2 um sets the offset, sigma = 3.9 mV um / sqrt(0.2 um2) = 8.7 mV,
 * 6 sigma = 52 mV under the 120 mV split budget (sizing/size_senseamp.py)
-XNL S  SB T VSS sg13_lv_nmos w=1.0u l=0.2u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
-XNR SB S  T VSS sg13_lv_nmos w=1.0u l=0.2u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
+* Both pairs are drawn as two fingers a device, interdigitated ABBA with a dummy at each
+* end; the dummies have gate, drain and source on the end net, so LVS drops them and
+* they stay out of this netlist.
+XNL S  SB T VSS sg13_lv_nmos w=1.0u l=0.2u ng=2 ad=0.19p as=0.19p pd=1.76u ps=1.76u
+XNR SB S  T VSS sg13_lv_nmos w=1.0u l=0.2u ng=2 ad=0.19p as=0.19p pd=1.76u ps=1.76u
 * cross-coupled PMOS: half the NMOS strength, restores the high side to VDDP
-XPL S  SB VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XPR SB S  VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XPL S  SB VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u ng=2 ad=0.125p as=0.125p pd=1.48u ps=1.48u
+XPR SB S  VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u ng=2 ad=0.125p as=0.125p pd=1.48u ps=1.48u
 * tail: 2.0/0.13, resolves 120 mV in about 0.1 ns at typ on the sense-node load
-XNT T SAE VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
+XNT T SAE VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 ad=0.38p as=0.38p pd=2.76u ps=2.76u
 * low-threshold detectors (weak PMOS, strong NMOS, trip near 0.35 VDDP): they flip only
 * when a sense node has really fallen, not on the common-mode dip at SAE. Their NMOS
 * are footed by SAE: while SAE is low a sense node follows its bit-line down to |Vtp|
 * (a whole write's high phase on the 0 side), which would hold an unfooted detector at
 * its trip point and burn crowbar current in all 16 columns (doc/design-notes.md)
-XDPL SX  S  VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-XDNL SX  S  DFL  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u
-XDFL DFL SAE VSS VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
-XDPR SXB SB VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-XDNR SXB SB DFR  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u
-XDFR DFR SAE VSS VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
+XDPL SX  S  VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
+XDNL SX  S  DFL  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.175p pd=2.28u ps=1.38u
+XDFL DFL SAE VSS VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.175p as=0.19p pd=1.38u ps=1.38u
+XDPR SXB SB VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
+XDNR SXB SB DFR  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.175p pd=2.28u ps=1.38u
+XDFR DFR SAE VSS VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.175p as=0.19p pd=1.38u ps=1.38u
 * output gates: SO = NAND(SAE, SX), SO_N = NAND(SAE, SXB); kit cells drive the qlatch input
 XGO  SO   SAE SX  VDDP VSS sg13g2_nand2_1
 XGON SO_N SAE SXB VDDP VSS sg13g2_nand2_1

@@ -16,8 +16,8 @@ XAL  ENL   WR WIN DINB VDDP VSS sg13g2_and3_2
 XAR  ENR   WR WIN DIN  VDDP VSS sg13g2_and3_2
 * pull-downs: 2.0/0.13 discharges 10 fF of bit-line to 10 % of VDD in 0.3 ns at slow, in
 * series with the footer (sizing/size_wdrv.py)
-XNPL BL  ENL NBL VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
-XNPR BLB ENR NBL VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
+XNPL BL  ENL NBL VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 ad=0.38p as=0.38p pd=2.76u ps=2.76u
+XNPR BLB ENR NBL VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 ad=0.38p as=0.38p pd=2.76u ps=2.76u
 * ---- footer control: set-reset latch, set by KICK, reset (dominant) while WLOFF = 1 ----
 XIK  KICKB  KICK  VDDP VSS sg13g2_inv_1
 XIO  WLOFFB WLOFF VDDP VSS sg13g2_inv_1
@@ -27,8 +27,9 @@ XL2  FON  WLOFFB FOFF VDDP VSS sg13g2_nand2_1
 * falls, and closes before the plate rises
 XBF  FG  FON VDDP VSS sg13g2_buf_2
 XBP  PL  FG  VDDP VSS sg13g2_buf_2
-* footer: 4.0/0.13, twice the pull-down, so the series pair stays pull-down limited
-XNF  NBL FG VSS VSS sg13_lv_nmos w=4.0u l=0.13u ng=2 ad=0.60p as=1.20p pd=4.6u ps=9.2u
+* footer: 4.0/0.13, twice the pull-down, so the series pair stays pull-down limited; drawn
+* as four 1.0 um fingers between the pull-downs
+XNF  NBL FG VSS VSS sg13_lv_nmos w=4.0u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
 * coupling capacitor: kit MIM 1.4 x 1.4 um = 3.2 fF with fringe; top plate on NBL, bottom
 * plate (the larger parasitic) on the driven plate node; sets about -170 mV at typ with
 * C_BL about 10 fF and C_NBL about 4 fF (sizing/size_wdrv.py)

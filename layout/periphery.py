@@ -307,6 +307,7 @@ YM = Y5 + 2.30                                 # VSS between write driver and se
 SA0 = YM + 0.08                                # datum of the sense amplifier's strips
 YP = SA0 + 6.94                                # VDDP under the precharge
 BL_JOIN = SA0 + 5.58                           # bit-line contact of the isolation devices
+PERIPHERY_HEIGHT = round(YP + 1.94, 3)         # top of the precharge's gate landings
 
 # Metal4 tracks that run through several rows
 TRACK = {"SO": 0.36, "SX": 0.87, "ENL": 1.38, "SAE": 1.89, "FG": 2.40, "WR": 2.40,
@@ -463,7 +464,7 @@ def draw_wdrv(library, cell):
     # ---- DIN from the bottom edge to both its gates ----
     a = r0.pin("XID", "A")
     c = r0.pin("XAR", "C", 1.685)
-    wire(cell, 2, [(a[0], 0.0), a])
+    box(cell, METAL2, a[0] - 0.10, 0.0, a[0] + 0.10, a[1])
     pin_via(cell, a, 3)
     wire(cell, 3, [a, (c[0], a[1])])
     pin_via(cell, (c[0], a[1]), 3)
@@ -704,8 +705,8 @@ def draw_senseamp(library, cell):
         stub = 1.44 if out == "SO" else 3.90
         wire(cell, 3, [(TRACK[out], 0.50), (stub, 0.50)])
         via(cell, 2, stub, 0.50)
-        wire(cell, 2, [(stub, 0.50), (stub, 0.0)])
-        pins[out] = (METAL2, stub - 0.10, 0.0, stub + 0.10, 0.40)
+        box(cell, METAL2, stub - 0.13, 0.0, stub + 0.13, 0.50)
+        pins[out] = (METAL2, stub - 0.13, 0.0, stub + 0.13, 0.40)
     left, right = row.pin("XGO", "A"), row.pin("XGON", "A")
     wire(cell, 3, [(left[0], Y5 - 0.50), (right[0], Y5 - 0.50)])
     stack(cell, TRACK["SAE"], Y5 - 0.50, 3, 4)
@@ -833,9 +834,6 @@ def draw_senseamp(library, cell):
 #  Periphery
 # ======================================================================
 
-PERIPHERY_HEIGHT = 0.0          # set by draw_periphery's first call
-
-
 def blocks(library):
     """The three block cells, each complete with its own ties and rails."""
     precharge = library.new_cell("periph_precharge")
@@ -854,12 +852,13 @@ def blocks(library):
 def draw_periphery(library):
     """Adds the periphery cell and its subcells to library; returns the cell (origin
     at the slice's bottom-left corner) and its pins."""
-    global PERIPHERY_HEIGHT
     cells, lines, pins, top = blocks(library)
-    periphery = library.new_cell("periph")
+    if snap(top) != snap(PERIPHERY_HEIGHT):
+        raise RuntimeError(f"periphery top {top:.3f} um differs from PERIPHERY_HEIGHT")
+    top = PERIPHERY_HEIGHT
+    periphery = library.new_cell("periph_slice")
     for cell in cells.values():
         periphery.add(gdstk.Reference(cell))
-    PERIPHERY_HEIGHT = snap(top)
 
     for name, x in (("BL", BL_X), ("BLB", BLB_X)):
         pins[name] = (METAL2, x - 0.10, top - 0.40, x + 0.10, top)

@@ -12,8 +12,7 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from layers import (ACTIV, GATPOLY, PSD, CONT, NWELL, METAL1, VIA1, METAL2, VIA2,
                     METAL3, VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1,
-                    METAL1_TEXT, METAL2_PIN, METAL2_TEXT, METAL3_TEXT,
-                    METAL4_TEXT, TOPMETAL1_TEXT, PRBOUNDARY)
+                    METAL1_TEXT, METAL2_TEXT, METAL3_TEXT, METAL4_TEXT, TOPMETAL1_TEXT)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(ROOT, "build", "periph")
@@ -116,13 +115,12 @@ class Strip:
     CONT_GATE_NARROW = 0.14
     PAD_OFFSET = 0.23           # finger edge to gate contact
 
-    def __init__(self, cell, kind, x, y, diffs, gates, align="bottom", contacts=None):
+    def __init__(self, cell, kind, x, y, diffs, gates, align="bottom"):
         self.cell, self.kind = cell, kind
         self.diffs, self.gates = diffs, gates
         self.dx, self.gx = [], []
         narrow = [g[1] < 0.30 for g in gates]
-        first_narrow = narrow[0]
-        cx = x + (0.15 if first_narrow else 0.15)
+        cx = x + 0.15
         self.left = x
         self.dx.append(cx)
         for i, (net, width, length, side) in enumerate(gates):
@@ -140,7 +138,6 @@ class Strip:
                 self.spans.append((y - width / 2, y + width / 2))
         self.y0 = min(s[0] for s in self.spans)
         self.y1 = max(s[1] for s in self.spans)
-        self.contacts = contacts or {}
         self._draw(narrow)
 
     def diff_span(self, i):
@@ -188,9 +185,6 @@ class Strip:
             if high - low < 0.30:
                 centre = (low + high) / 2
                 low, high = centre - 0.15, centre + 0.15
-            limit = self.contacts.get(i)
-            if limit:
-                low, high = max(low, limit[0]), min(high, limit[1])
             count = max(1, int((high - low - 0.14 + 0.18 + 1e-6) / 0.34))
             span = count * 0.16 + (count - 1) * 0.18
             start = (low + high) / 2 - span / 2
@@ -361,15 +355,11 @@ class Row:
     def place(self, name, kit, mirror=False):
         master = kit_cell(self.library, kit)
         width = WIDTH[kit]
+        y = self.base + (ROW if self.flipped else 0.0)
         if mirror:
-            origin = (self.x + width, self.base + (ROW if self.flipped else 0.0))
-            rotation = math.pi if self.flipped else 0.0
-            reflect = not self.flipped
-            if reflect:
-                rotation = math.pi
+            origin, rotation, reflect = (self.x + width, y), math.pi, not self.flipped
         else:
-            origin = (self.x, self.base + (ROW if self.flipped else 0.0))
-            rotation, reflect = 0.0, self.flipped
+            origin, rotation, reflect = (self.x, y), 0.0, self.flipped
         self.cell.add(gdstk.Reference(master, origin, rotation=rotation,
                                       x_reflection=reflect))
         self.placed[name] = (kit, self.x, mirror)
@@ -396,9 +386,9 @@ def track(cell, name, y0, y1):
     box(cell, METAL4, x - 0.10, min(y0, y1) - 0.10, x + 0.10, max(y0, y1) + 0.10)
 
 
-def line(cell, layer, y, width=0.20):
+def line(cell, layer, y):
     """A shared horizontal line across the whole slice."""
-    box(cell, layer, 0.0, y - width / 2, PITCH, y + width / 2)
+    box(cell, layer, 0.0, y - 0.10, PITCH, y + 0.10)
 
 
 # ======================================================================

@@ -649,8 +649,9 @@ def draw_wdrv(library, cell):
         via(cell, 1, x, bl_y)
         box(cell, METAL2, x - 0.10, bl_y - 0.145, x + 0.10, BL_JOIN)
 
-    # capacitor over row 4, its top plate widened to the TopMetal1 minimum and run
-    # up to the NBL landing
+    # capacitor over row 4. The PCell draws a 1.26 um TopMetal1 plate at this size,
+    # under the 1.64 um minimum (TM1.a), so the plate is widened here and run up to
+    # the NBL landing.
     cap = cap_cell(library)
     cap_x, cap_y = 1.70, 16.40
     cell.add(gdstk.Reference(cap, (cap_x, cap_y)))

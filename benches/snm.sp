@@ -35,7 +35,6 @@ VFQB  fqb 0 0
 RFQB  fqb x1.qb 1e12
 
 .control
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 set num_threads=1
 set wr_singlescale
 set wr_vecnames=false

@@ -104,7 +104,6 @@ CWWL wl 0 6f
 * integration: the default trapezoidal rule
 
 .control
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 set num_threads=1
 
 let vmax = @VDD[dc]

@@ -13,11 +13,13 @@ synthesis script), two ports on one net, a missing or garbled JSON.
 
 import argparse
 import json
+import os
 import re
 import sys
 from pathlib import Path
 
-KIT_SPICE = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT_SPICE = os.path.join(os.environ.get("PDK_ROOT", "$PDK_ROOT"), "ihp-sg13g2", "libs.ref",
+                         "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 SUPPLIES = ("VDD", "VSS")
 
 # Port order of the control block's subcircuit, as the macro decks instantiate it

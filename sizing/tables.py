@@ -26,7 +26,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from sizing import measure  # noqa: E402
 
-KIT = "/opt/pdk/ihp-sg13g2"
+if "PDK_ROOT" not in os.environ:
+    sys.exit("tables.py: PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 OSDI = KIT + "/libs.tech/ngspice/osdi/psp103.osdi"
 MOSLIB = KIT + "/libs.tech/ngspice/models/cornerMOSlv.lib"
 STDCELL = KIT + "/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"

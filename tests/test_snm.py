@@ -146,10 +146,13 @@ def run_wtp(tmp_path, vtrip, pol=1):
         pytest.fail("ngspice is not installed: the write-trip extraction cannot be checked")
     with open(os.path.join(ROOT, "benches", "write_margin.sp")) as f:
         body = f.read()
-    kit = "/opt/pdk/ihp-sg13g2"
+    if "PDK_ROOT" not in os.environ:
+        pytest.fail("PDK_ROOT is not set: the write-trip extraction cannot be checked")
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
     periphery = "".join(f".include {os.path.join(ROOT, 'cells', c + '.sp')}\n"
                         for c in ("header", "precharge", "wdrv", "senseamp", "nbl_timer"))
     deck = (f"* write-trip extraction test\n.param vdd=1.08 vtrip={vtrip} pol={pol}\n"
+            f".control\npre_osdi {kit}/libs.tech/ngspice/osdi/psp103.osdi\n.endc\n"
             f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss\n"
             f".lib {kit}/libs.tech/ngspice/models/cornerCAP.lib cap_wcs\n"
             f".include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n"

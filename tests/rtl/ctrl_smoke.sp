@@ -8,8 +8,8 @@
 * read's high phase: RD falls at once, A_q0 after the delay chain.
 * Run from the project root: ngspice -b tests/rtl/ctrl_smoke.sp
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include build/ctrl/sevnblram_ctrl.sp
 .temp 27
 .param vdd=1.2
@@ -58,7 +58,7 @@ Caq0 aq0 0 10f
 + v(pch_force) v(iso) v(ready) v(aq0) v(dq0) i(Vsup)
 
 .control
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 set num_threads=1
 tran 10p 82n
 * Crossing times in seconds at VDD/2, printed by the measures themselves; a

@@ -5,7 +5,7 @@
 # Needs build/ctrl/sevnblram_ctrl.v from scripts/synth_ctrl.ys. Run from the
 # project root:  sh tests/rtl/run_quick.sh
 set -eu
-KIT=/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+KIT=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 OUT=build/ctrl
 MODELS="$KIT/sg13g2_stdcell.v $KIT/sg13g2_udp.v"
 mkdir -p $OUT

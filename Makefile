@@ -46,8 +46,13 @@ mc:
 	signoff sim signoff/sevnblram.toml write_margin --corner slow,sf --samples $(SAMPLES) -j 2
 	@echo "write margin without assist = wtp_mv, with assist = margin_mv (table above)"
 
+# ---- column slice: layout, then DRC, LVS, extraction and its bench ----
+column:
+	$(PYTHON) layout/column.py
+	signoff run signoff/column.toml
+
 # ---- parts not built yet (signoff/pending) ----
-column model:
+model:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 # ---- tests ----

@@ -1,5 +1,6 @@
 * column: one bit of the macro: 16 bitcells, precharge, negative bit-line write
-* driver and sense amplifier, with estimated wire loads until the column is drawn.
+* driver and sense amplifier. Drawn by layout/column.py, whose extracted netlist
+* carries the bit-line wire.
 * Ports WL15 .. WL0 PCH_N DIN WLEN WLOFF WR KICK SAE SO SO_N VDDP VDD VSS.
 * Row r of the column is the cell on WLr. The bitcell array is on VDD, the periphery
 * on VDDP.
@@ -23,10 +24,6 @@ XB12 BL BLB WL12 VDD VSS bitcell
 XB13 BL BLB WL13 VDD VSS bitcell
 XB14 BL BLB WL14 VDD VSS bitcell
 XB15 BL BLB WL15 VDD VSS bitcell
-* estimated wire: bit-line pair on Metal2 over 16 cells and the periphery, about 42 um
-* at 0.12 fF/um each (capacitance only; the drawn column replaces it)
-CWBL  BL  VSS 5f
-CWBLB BLB VSS 5f
 XPC BL BLB PCH_N VDDP precharge
 XWD BL BLB DIN WLEN WLOFF WR KICK VDDP VSS wdrv
 XSA BL BLB SAE SO SO_N VDDP VSS senseamp

@@ -252,3 +252,111 @@ def draw_array(library):
     lines["BL"] = (X_NL, X_NL + 0.20)
     lines["BLB"] = (PITCH - X_NL - 0.20, PITCH - X_NL)
     return cell, lines
+
+
+# ----------------------------------------------------------------------
+#  Column slice: periphery below, array above
+# ----------------------------------------------------------------------
+PORTS = [f"WL{row}" for row in range(ROWS - 1, -1, -1)] + [
+    "PCH_N", "DIN", "WLEN", "WLOFF", "WR", "KICK", "SAE", "SO", "SO_N",
+    "VDDP", "VDD", "VSS"]
+
+# spacing kept between the periphery's top and the array's bottom tie row
+SPACE = {L.ACTIV: 0.21, L.PSD: 0.31, L.GATPOLY: 0.18, L.METAL1: 0.22,
+         L.METAL2: 0.24, L.METAL3: 0.24, L.METAL4: 0.24}
+NWELL_SPACE = 1.80       # PWell between the VDDP and the VDD wells
+ARRAY_NWELL_BOTTOM = -0.90
+
+STACK = [L.METAL1, L.METAL2, L.METAL3, L.METAL4]
+VIAS = {L.METAL1: L.VIA1, L.METAL2: L.VIA2, L.METAL3: L.VIA3}
+
+
+def extent(cell, layer, top=True):
+    polygons = cell.get_polygons(layer=layer[0], datatype=layer[1])
+    if not polygons:
+        return None
+    ys = [y for polygon in polygons for _, y in polygon.points]
+    return max(ys) if top else min(ys)
+
+
+def array_origin(periphery_cell, periphery_height, array_cell):
+    """Lowest y of row 0 that keeps every layer of the bottom tie row
+    clear of the periphery, and the two wells apart."""
+    y = periphery_height - TIE_HEIGHT
+    for layer, space in SPACE.items():
+        periphery_top = extent(periphery_cell, layer)
+        array_bottom = extent(array_cell, layer, top=False)
+        if periphery_top is not None and array_bottom is not None:
+            y = max(y, periphery_top + space - array_bottom)
+    well_top = extent(periphery_cell, L.NWELL)
+    if well_top is not None:
+        y = max(y, well_top + NWELL_SPACE - ARRAY_NWELL_BOTTOM)
+    return round(y * 100 + 0.4999) / 100
+
+
+def via_stack(d, lower, upper, x, y):
+    """Vias from metal `lower` up to metal `upper` at (x, y), with pads on
+    the metals between."""
+    i, j = STACK.index(lower), STACK.index(upper)
+    for k in range(i, j):
+        d.square(VIAS[STACK[k]], x, y, VIA)
+        if i < k:
+            d.rect(STACK[k], x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+
+
+def draw_column(library):
+    import periphery
+
+    periphery_cell, pins = periphery.draw_periphery(library)
+    array_cell, lines = draw_array(library)
+    top = library.new_cell("column")
+    d = Drawing(top)
+
+    y0 = array_origin(periphery_cell, periphery.PERIPHERY_HEIGHT, array_cell)
+    top.add(gdstk.Reference(periphery_cell, (0, 0)))
+    top.add(gdstk.Reference(array_cell, (0, y0)))
+
+    # bit lines down to the periphery, with a jog in the gap if needed
+    y_gap = (periphery.PERIPHERY_HEIGHT + y0 - TIE_HEIGHT) / 2
+    for name in ("BL", "BLB"):
+        layer, x0, _, x1, y1 = pins[name]
+        ax0, ax1 = lines[name]
+        if abs(x0 - ax0) < 1e-6 and abs(x1 - ax1) < 1e-6:
+            d.rect(L.METAL2, ax0, y1, ax1, y0)
+        else:
+            d.rect(L.METAL2, x0, y1, x1, y_gap + 0.10)
+            d.rect(L.METAL2, min(x0, ax0), y_gap - 0.10, max(x1, ax1), y_gap + 0.10)
+            d.rect(L.METAL2, ax0, y_gap - 0.10, ax1, y0)
+
+    # array VSS strap down to the periphery's VSS line
+    layer, x0, y_vss0, x1, y_vss1 = pins["VSS"]
+    y_vss = (y_vss0 + y_vss1) / 2
+    d.rect(L.METAL4, X_VSS - 0.10, y_vss - 0.145, X_VSS + 0.10, y0 - TIE_HEIGHT + 0.10)
+    if layer != L.METAL4:
+        via_stack(d, layer, L.METAL4, X_VSS, y_vss)
+
+    # ports
+    for row in range(ROWS):
+        y = y0 + lines[f"WL{row}"]
+        pin(top, *METAL_PINS[L.METAL3], f"WL{row}", 0.10, y - 0.10, 0.50, y + 0.10)
+    y = y0 + lines["VDD"]
+    pin(top, *METAL_PINS[L.METAL3], "VDD", 0.10, y - 0.10, 0.50, y + 0.10)
+    for name in PORTS:
+        if name in pins:
+            layer, x0, y_0, x1, y_1 = pins[name]
+            pin(top, (layer[0], 2), (layer[0], 25), name, x0, y_0, x1, y_1)
+    return top
+
+
+def main():
+    library = gdstk.Library("sevnblram_column", unit=1e-6, precision=1e-9)
+    top = draw_column(library)
+    out = HERE.parent / "build" / "column" / "column.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"{out.relative_to(HERE.parent)}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+
+
+if __name__ == "__main__":
+    main()

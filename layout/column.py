@@ -267,8 +267,15 @@ SPACE = {L.ACTIV: 0.21, L.PSD: 0.31, L.GATPOLY: 0.18, L.METAL1: 0.22,
 NWELL_SPACE = 1.80       # PWell between the VDDP and the VDD wells
 ARRAY_NWELL_BOTTOM = -0.90
 
-STACK = [L.METAL1, L.METAL2, L.METAL3, L.METAL4]
-VIAS = {L.METAL1: L.VIA1, L.METAL2: L.VIA2, L.METAL3: L.VIA3}
+STACK = [L.METAL1, L.METAL2, L.METAL3, L.METAL4, L.METAL5]
+VIAS = {L.METAL1: L.VIA1, L.METAL2: L.VIA2, L.METAL3: L.VIA3, L.METAL4: L.VIA4}
+
+# VSS of the array reaches the periphery's VSS line on Metal5: a via stack at
+# VSS_STACK_X on that line, a jog at VSS_JOG_Y (under the MIM capacitor, whose
+# plate is on Metal5), and a vertical line at VSS_RISER_X up to the bottom tie row.
+VSS_STACK_X = 2.10
+VSS_JOG_Y   = 14.0
+VSS_RISER_X = 0.36
 
 
 def extent(cell, layer, top=True):
@@ -294,14 +301,35 @@ def array_origin(periphery_cell, periphery_height, array_cell):
     return round(y * 100 + 0.4999) / 100
 
 
-def via_stack(d, lower, upper, x, y):
-    """Vias from metal `lower` up to metal `upper` at (x, y), with pads on
-    the metals between."""
-    i, j = STACK.index(lower), STACK.index(upper)
-    for k in range(i, j):
-        d.square(VIAS[STACK[k]], x, y, VIA)
-        if i < k:
-            d.rect(STACK[k], x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+class Route:
+    """Wiring of the assembly over the periphery. Every rectangle is checked
+    against the periphery's shapes of its layer, so that a change of the
+    periphery stops the script instead of shorting a net."""
+
+    def __init__(self, cell, periphery_cell):
+        self.drawing = Drawing(cell)
+        self.periphery = periphery_cell
+        self.shapes = {}
+
+    def rect(self, layer, x0, y0, x1, y1, space=0.21):
+        if layer not in self.shapes:
+            self.shapes[layer] = [polygon.bounding_box() for polygon in
+                                  self.periphery.get_polygons(layer=layer[0], datatype=layer[1])]
+        for (a0, b0), (a1, b1) in self.shapes[layer]:
+            if a0 < x1 + space and a1 > x0 - space and b0 < y1 + space and b1 > y0 - space:
+                raise SystemExit(f"column.py: the assembly's {layer} wire at "
+                                 f"({x0:.3f}, {y0:.3f}, {x1:.3f}, {y1:.3f}) meets the periphery's "
+                                 f"shape at ({a0:.3f}, {b0:.3f}, {a1:.3f}, {b1:.3f})")
+        self.drawing.rect(layer, x0, y0, x1, y1)
+
+    def stack(self, lower, upper, x, y):
+        """Vias from metal `lower` up to metal `upper`, with pads on the
+        metals between."""
+        i, j = STACK.index(lower), STACK.index(upper)
+        for k in range(i, j):
+            self.drawing.square(VIAS[STACK[k]], x, y, VIA)
+            if i < k:
+                self.rect(STACK[k], x - 0.145, y - 0.25, x + 0.145, y + 0.25)
 
 
 def draw_column(library):
@@ -310,7 +338,7 @@ def draw_column(library):
     periphery_cell, pins = periphery.draw_periphery(library)
     array_cell, lines = draw_array(library)
     top = library.new_cell("column")
-    d = Drawing(top)
+    route = Route(top, periphery_cell)
 
     y0 = array_origin(periphery_cell, periphery.PERIPHERY_HEIGHT, array_cell)
     top.add(gdstk.Reference(periphery_cell, (0, 0)))
@@ -322,18 +350,23 @@ def draw_column(library):
         layer, x0, _, x1, y1 = pins[name]
         ax0, ax1 = lines[name]
         if abs(x0 - ax0) < 1e-6 and abs(x1 - ax1) < 1e-6:
-            d.rect(L.METAL2, ax0, y1, ax1, y0)
+            route.drawing.rect(L.METAL2, ax0, y1, ax1, y0)
         else:
-            d.rect(L.METAL2, x0, y1, x1, y_gap + 0.10)
-            d.rect(L.METAL2, min(x0, ax0), y_gap - 0.10, max(x1, ax1), y_gap + 0.10)
-            d.rect(L.METAL2, ax0, y_gap - 0.10, ax1, y0)
+            route.drawing.rect(L.METAL2, x0, y1, x1, y_gap + 0.10)
+            route.drawing.rect(L.METAL2, min(x0, ax0), y_gap - 0.10, max(x1, ax1), y_gap + 0.10)
+            route.drawing.rect(L.METAL2, ax0, y_gap - 0.10, ax1, y0)
 
-    # array VSS strap down to the periphery's VSS line
-    layer, x0, y_vss0, x1, y_vss1 = pins["VSS"]
+    # array VSS to the periphery's VSS line
+    layer, _, y_vss0, _, y_vss1 = pins["VSS"]
     y_vss = (y_vss0 + y_vss1) / 2
-    d.rect(L.METAL4, X_VSS - 0.10, y_vss - 0.145, X_VSS + 0.10, y0 - TIE_HEIGHT + 0.10)
-    if layer != L.METAL4:
-        via_stack(d, layer, L.METAL4, X_VSS, y_vss)
+    y_tie = y0 + lines["VSS"]
+    route.stack(layer, L.METAL5, VSS_STACK_X, y_vss)
+    route.rect(L.METAL5, VSS_STACK_X - 0.10, y_vss - 0.145, VSS_STACK_X + 0.10, VSS_JOG_Y + 0.10)
+    route.rect(L.METAL5, VSS_RISER_X - 0.10, VSS_JOG_Y - 0.10, VSS_STACK_X + 0.10, VSS_JOG_Y + 0.10)
+    route.rect(L.METAL5, VSS_RISER_X - 0.10, VSS_JOG_Y - 0.10, VSS_RISER_X + 0.10, y_tie + 0.145)
+    route.drawing.via3(VSS_RISER_X, y_tie)
+    route.drawing.square(L.VIA4, VSS_RISER_X, y_tie, VIA)
+    route.drawing.rect(L.METAL4, VSS_RISER_X - 0.145, y_tie - 0.25, VSS_RISER_X + 0.145, y_tie + 0.25)
 
     # ports
     for row in range(ROWS):

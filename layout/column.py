@@ -326,10 +326,11 @@ class Route:
         """Vias from metal `lower` up to metal `upper`, with pads on the
         metals between."""
         i, j = STACK.index(lower), STACK.index(upper)
+        bottom = max(y - 0.25, 0.0)
         for k in range(i, j):
             self.drawing.square(VIAS[STACK[k]], x, y, VIA)
             if i < k:
-                self.rect(STACK[k], x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+                self.rect(STACK[k], x - 0.145, bottom, x + 0.145, bottom + 0.50)
 
 
 def draw_column(library):

@@ -1,0 +1,271 @@
+sevnblram column slice: write 0 and 1, read both back on rows 0 and 15
+* ----------------------------------------------------------------------
+*  column_rw.sp    Column slice write and read, driven as in macro
+* ----------------------------------------------------------------------
+* The column is instantiated by name, so signoff supplies the extracted netlist, or the
+* schematic under --schematic. Row decoder, timers, header and output latch are the
+* macro's own schematic blocks. The control registers are kit flops clocked by CLKG.
+* t_read_ns runs from CLKG crossing VDD/2 to the first of SO and SO_N crossing VDD/2.
+* The macro's t_access_ns adds the clock gate ahead of CLKG and the qlatch after SO.
+.include cells/column.sp
+.include cells/bitcell.sp
+.include cells/precharge.sp
+.include cells/wdrv.sp
+.include cells/senseamp.sp
+.include cells/rowdec.sp
+.include cells/nbl_timer.sp
+.include cells/sae_timer.sp
+.include cells/header.sp
+.include cells/qlatch.sp
+
+* ----------------------------------------------------------------------
+*  Supplies
+* ----------------------------------------------------------------------
+Vsup  vsup 0 {vdd}
+Rvdd  vsup vddm 1
+Cvdd  vddm 0 100p
+Vio   vio  0 {vdd}
+XHDR  0 0 vddm vddp header
+XCDP  vddp 0 cap_cmim w=30u l=30u
+
+* ----------------------------------------------------------------------
+*  Pattern: 10 ns cycles, rising edges at 2 + 10 k ns
+* ----------------------------------------------------------------------
+* cycle  1 write row 0 D=0    cycle 5 write row 0 D=1
+* cycle  2 write row 15 D=1   cycle 6 write row 15 D=0
+* cycle  3 read row 0         cycle 7 read row 0
+* cycle  4 read row 15        cycle 8 read row 15
+Vclk  clk_src 0 pulse(0 {vdd} 1.95n 0.1n 0.1n 4.9n 10n)
+Vrst  rst_src 0 pwl(0 0 1n 0 1.1n {vdd})
+Ven   en_src  0 pwl(0 0 7n 0 7.1n {vdd} 87n {vdd} 87.1n 0)
+Vwe   we_src  0 pwl(0 0 7n 0 7.1n {vdd} 27n {vdd} 27.1n 0 47n 0 47.1n {vdd} 67n {vdd} 67.1n 0)
+Va    a_src   0 pwl(0 0 17n 0 17.1n {vdd} 27n {vdd} 27.1n 0 37n 0 37.1n {vdd} 47n {vdd} 47.1n 0
++                   57n 0 57.1n {vdd} 67n {vdd} 67.1n 0 77n 0 77.1n {vdd})
+Vd    d_src   0 pwl(0 0 17n 0 17.1n {vdd} 57n {vdd} 57.1n 0)
+
+* ----------------------------------------------------------------------
+*  Inputs through kit buffers, registers on CLKG
+* ----------------------------------------------------------------------
+Xbclk clk   clk_src vio 0 sg13g2_buf_2
+Xbrst rst_n rst_src vio 0 sg13g2_buf_2
+Xben  en    en_src  vio 0 sg13g2_buf_2
+Xbwe  we    we_src  vio 0 sg13g2_buf_2
+Xba0  a0    a_src   vio 0 sg13g2_buf_2
+Xba1  a1    a_src   vio 0 sg13g2_buf_2
+Xba2  a2    a_src   vio 0 sg13g2_buf_2
+Xba3  a3    a_src   vio 0 sg13g2_buf_2
+Xbd   d     d_src   vio 0 sg13g2_buf_2
+
+* clock buffer: the macro buffers CLKG after its clock gate to an edge under 0.15 ns
+Xclkg clkg clk vddm 0 sg13g2_buf_8
+
+Xrwr  rwi   en we    vddm 0 sg13g2_and2_1
+Xwe_n wen   we       vddm 0 sg13g2_inv_1
+Xrrd  rri   en wen   vddm 0 sg13g2_and2_1
+Xfrd  rd    clkg rri rst_n vddm 0 sg13g2_dfrbpq_1
+Xfwr  wr    clkg rwi rst_n vddm 0 sg13g2_dfrbpq_1
+Xfa0  aq0   clkg a0  rst_n vddm 0 sg13g2_dfrbpq_1
+Xfa1  aq1   clkg a1  rst_n vddm 0 sg13g2_dfrbpq_1
+Xfa2  aq2   clkg a2  rst_n vddm 0 sg13g2_dfrbpq_1
+Xfa3  aq3   clkg a3  rst_n vddm 0 sg13g2_dfrbpq_1
+Xfd   din   clkg d   rst_n vddm 0 sg13g2_dfrbpq_1
+
+* ----------------------------------------------------------------------
+*  Row decoder, timers, column and output latch
+* ----------------------------------------------------------------------
+XRD   aq3 aq2 aq1 aq0 clkg rd wr 0 0
++     wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
++     wlen wloff pch_n vddp vddm 0 rowdec
+XNT   wlen wr kick vddp 0 nbl_timer
+XST   wlen rd sae vddp 0 sae_timer
+
+XCOL  wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
++     pch_n din wlen wloff wr kick sae so so_n vddp vddm 0 column
+
+XQ    so so_n 0 q vddm 0 qlatch
+Xlq   nq 0 q vio vio 0 sg13g2_dfrbpq_1
+Cq    q 0 10f
+
+* ----------------------------------------------------------------------
+*  The other 15 columns of the macro
+* ----------------------------------------------------------------------
+* Their gate loads are lumped, one device per polarity and line, with the summed width of
+* the inputs that each column hangs on the line. Wire estimates are those of the top.
+* word lines 0 and 15: 30 pass gates of 0.20/0.16
+XLW0   0 wl0  0 0 sg13_lv_nmos w=6.0u l=0.16u ng=30
+XLW15  0 wl15 0 0 sg13_lv_nmos w=6.0u l=0.16u ng=30
+CWL0   wl0  0 5f
+CWL15  wl15 0 5f
+* PCH_N: two pull-ups of 1.0 and an equalizer of 0.5 a column
+XLPC   vddp pch_n vddp vddp sg13_lv_pmos w=37.5u l=0.13u ng=15
+* WLEN: wdrv's inv_1
+XLENN  0    wlen 0    0    sg13_lv_nmos w=11.1u l=0.13u ng=15
+XLENP  vddp wlen vddp vddp sg13_lv_pmos w=16.8u l=0.13u ng=15
+* WLOFF: wdrv's nand2_1 and inv_1
+XLOFN  0    wloff 0    0    sg13_lv_nmos w=22.2u l=0.13u ng=30
+XLOFP  vddp wloff vddp vddp sg13_lv_pmos w=33.6u l=0.13u ng=30
+* WR: two and3_2 inputs
+XLWRN  0    wr 0    0    sg13_lv_nmos w=19.2u l=0.13u ng=30
+XLWRP  vddp wr vddp vddp sg13_lv_pmos w=25.2u l=0.13u ng=30
+* KICK: wdrv's inv_1
+XLKN   0    kick 0    0    sg13_lv_nmos w=11.1u l=0.13u ng=15
+XLKP   vddp kick vddp vddp sg13_lv_pmos w=16.8u l=0.13u ng=15
+* SAE: tail 2.0, two footers 1.0, two isolation PMOS 1.0, two nand2_1 inputs
+XLSN   0    sae 0    0    sg13_lv_nmos w=82.2u l=0.13u ng=75
+XLSP   vddp sae vddp vddp sg13_lv_pmos w=63.6u l=0.13u ng=60
+CWPCH  pch_n 0 12f
+CWWLE  wlen  0 12f
+CWWLO  wloff 0 12f
+CWWR   wr    0 12f
+CWK    kick  0 12f
+CWSAE  sae   0 12f
+
+* ----------------------------------------------------------------------
+*  Initial state
+* ----------------------------------------------------------------------
+* Row 0 holds 1 and row 15 holds 0, so the first writes flip both cells; the output latch
+* holds 1, so the first read must change it.
+.ic v(xcol.xb0.q)={vdd} v(xcol.xb0.qb)=0 v(xcol.xb15.q)=0 v(xcol.xb15.qb)={vdd}
+.ic v(xq.qi)={vdd} v(xq.qib)=0
+
+.save v(vio) v(clk) v(clkg) v(wl0) v(wl15) v(wlen) v(wloff) v(pch_n) v(sae) v(kick)
+.save v(so) v(so_n) v(q) v(din) v(rd) v(wr) v(vddp)
+.save v(xcol.bl) v(xcol.blb) v(xcol.xwd.nbl)
+
+.option klu itl4=100 reltol=1e-4
+
+.control
+set num_threads=1
+tran 10p 92n 0 0.5n
+rusage totaltime
+
+* ----------------------------------------------------------------------
+*  Measurements
+* ----------------------------------------------------------------------
+* A failed measure keeps its old value, so every result is preset to an impossible value
+* and checked before use.
+let vh = v(vio)[0] / 2
+let t0 = 2e-9
+let per = 1e-8
+compose wrc values 1 2 5 6
+compose rdc values 3 4 7 8
+compose rdx values 0 1 1 0
+
+* selected bit-line depth in every write
+let nbl_deep = 10
+let nbl_shallow = -10
+let nblmiss = 0
+let i = 0
+while i < length(wrc)
+  let ta = t0 + wrc[i] * per
+  let tb = ta + per
+  let m1 = 10
+  let m2 = 10
+  meas tran m1 min v(xcol.bl) from=$&ta to=$&tb
+  meas tran m2 min v(xcol.blb) from=$&ta to=$&tb
+  let m = m1
+  if m2 < m1
+    let m = m2
+  end
+  if m > 5
+    let nblmiss = nblmiss + 1
+  else
+    if m < nbl_deep
+      let nbl_deep = m
+    end
+    if m > nbl_shallow
+      let nbl_shallow = m
+    end
+  end
+  let i = i + 1
+end
+
+* reads: CLKG edge to SO or SO_N, data at the cycle end, split at SAE
+let tread = 0
+let nerr = 0
+let split_min = 10
+let i = 0
+while i < length(rdc)
+  let ta = t0 + rdc[i] * per - 1e-9
+  let tb = t0 + rdc[i] * per + 5e-9
+  let te = t0 + (rdc[i] + 1) * per - 0.2e-9
+  let tc = -1
+  let tso = -1
+  let ts = -1
+  let m0 = -1
+  let m1 = -1
+  let ms = -1
+  meas tran tc when v(clkg)=$&vh rise=1 from=$&ta to=$&tb
+  meas tran m0 min v(so) from=$&ta to=$&te
+  meas tran m1 min v(so_n) from=$&ta to=$&te
+  meas tran ms max v(sae) from=$&ta to=$&tb
+  let got = -1
+  if m1 < vh and m0 > vh
+    let got = 1
+    meas tran tso when v(so_n)=$&vh fall=1 from=$&ta to=$&te
+  end
+  if m0 < vh and m1 > vh
+    let got = 0
+    meas tran tso when v(so)=$&vh fall=1 from=$&ta to=$&te
+  end
+  if ms > vh
+    meas tran ts when v(sae)=$&vh rise=1 from=$&ta to=$&tb
+  end
+  let want = rdx[i]
+  let qend = -1
+  meas tran qend find v(q) at=$&te
+  let qbit = -1
+  if qend > 0.8 * v(vio)[0]
+    let qbit = 1
+  end
+  if qend < 0.2 * v(vio)[0] and qend > -0.5
+    let qbit = 0
+  end
+  if got <> want or qbit <> want or tc < 0 or tso < 0
+    let nerr = nerr + 1
+  else
+    if tso - tc > tread
+      let tread = tso - tc
+    end
+  end
+  if ts > 0
+    let vbl = 0
+    let vblb = 0
+    meas tran vbl find v(xcol.bl) at=$&ts
+    meas tran vblb find v(xcol.blb) at=$&ts
+    let sp = abs(vbl - vblb)
+    if sp < split_min
+      let split_min = sp
+    end
+    let x = (ts - tc) * 1e9
+    let y = sp * 1e3
+    echo "column_rw: read $&i  SAE at $&x ns, split $&y mV, data $&got, Q $&qbit"
+  else
+    let nerr = nerr + 1
+  end
+  let i = i + 1
+end
+
+* ----------------------------------------------------------------------
+*  Figures
+* ----------------------------------------------------------------------
+echo "bit_errors = $&nerr"
+if nerr = 0
+  let x = tread * 1e9
+  echo "t_read_ns = $&x"
+  let x = split_min * 1e3
+  echo "sae_split_mv = $&x"
+else
+  echo "column_rw: $&nerr reads wrong or unresolved: no t_read_ns"
+end
+if nblmiss = 0
+  let x = nbl_deep * 1e3
+  echo "nbl_mv = $&x"
+  let x = nbl_shallow * 1e3
+  echo "nbl_mv = $&x"
+else
+  echo "column_rw: $&nblmiss bit-line minima not measured: no nbl_mv"
+end
+wrdata crw_waves.txt v(clkg) v(wl0) v(wl15) v(wlen) v(wloff) v(pch_n) v(sae) v(kick) v(so) v(so_n) v(q) v(din) v(rd) v(wr) v(xcol.bl) v(xcol.blb) v(xcol.xwd.nbl) v(vddp)
+.endc
+.end

@@ -11,7 +11,7 @@ SAMPLES ?= 50
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all ctrl ctrl-quick stim tables sizing macro mc unit test column model clean
+.PHONY: all ctrl ctrl-quick stim tables sizing macro mc unit test column rules model clean
 
 all: ctrl stim
 
@@ -51,7 +51,13 @@ mc:
 # ---- column slice: layout, then DRC, LVS, extraction and its bench ----
 column:
 	$(PYTHON) layout/column.py
+	$(PYTHON) layout/rules.py build/column/column.gds --cell column
 	signoff run signoff/column.toml
+
+# ---- LU.b and wide-metal spacing on the drawn column ----
+rules:
+	$(PYTHON) layout/column.py
+	$(PYTHON) layout/rules.py build/column/column.gds --cell column
 
 # ---- parts not built yet (signoff/pending) ----
 model:
@@ -62,7 +68,7 @@ unit: ctrl stim
 	$(PYTHON) -m pytest -q tests
 	sh tests/rtl/run_quick.sh
 
-test: unit
+test: unit rules
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 	@echo "== signoff/pending"; cat signoff/pending
 

@@ -267,15 +267,34 @@ SPACE = {L.ACTIV: 0.21, L.PSD: 0.31, L.GATPOLY: 0.18, L.METAL1: 0.22,
 NWELL_SPACE = 1.80       # PWell between the VDDP and the VDD wells
 ARRAY_NWELL_BOTTOM = -0.90
 
-STACK = [L.METAL1, L.METAL2, L.METAL3, L.METAL4, L.METAL5]
-VIAS = {L.METAL1: L.VIA1, L.METAL2: L.VIA2, L.METAL3: L.VIA3, L.METAL4: L.VIA4}
-
-# VSS of the array reaches the periphery's VSS line on Metal5: a via stack at
-# VSS_STACK_X on that line, a jog at VSS_JOG_Y (under the MIM capacitor, whose
-# plate is on Metal5), and a vertical line at VSS_RISER_X up to the bottom tie row.
-VSS_STACK_X = 2.10
-VSS_JOG_Y   = 14.0
-VSS_RISER_X = 0.36
+# ----------------------------------------------------------------------
+#  Supply straps on Metal5
+# ----------------------------------------------------------------------
+# The periphery's rails are separate pieces of VSS and VDDP. Each is tapped
+# by a via stack at (x, rail, escape): Via1 on the rail, a Metal2 jog to the
+# escape height where Metal3 and Metal4 are free (WLEN, KICK, FG and SAE run
+# on Metal3 over rails), then Via2 to Via4 onto a Metal5 spine. The MIM
+# capacitor's plate holds Metal5 from x 1.10 to 3.70 over y 15.8 to 18.4, so
+# VSS passes it on the left and VDDP on the right.
+VDDP_SPINE_X = 4.05
+VDDP_TAPS = [            # x, rail index or name, escape (um), square Metal2 pad
+    (3.95, 1, -0.50),
+    (2.20, 3, -0.50),
+    (3.95, 5, 0.0),
+    (3.95, "YP", 0.0),
+]
+VSS_TAPS = [
+    (2.20, 0, 0.0),
+    (2.50, 2, 0.0, True),
+    (0.875, 4, 0.0),
+    (2.925, 6, -1.00),
+    (2.925, "YM", 0.50),
+]
+# VSS spine: up from VSS_TAPS[0] at x 2.20, left to 1.00 along rail 2, up to
+# rail 4, left to VSS_RISER_X past the capacitor and up to the array's tie row
+VSS_LOW_X   = 2.20
+VSS_MID_X   = 1.00
+VSS_RISER_X = 0.60
 
 
 def extent(cell, layer, top=True):
@@ -322,15 +341,31 @@ class Route:
                                  f"shape at ({a0:.3f}, {b0:.3f}, {a1:.3f}, {b1:.3f})")
         self.drawing.rect(layer, x0, y0, x1, y1)
 
-    def stack(self, lower, upper, x, y):
-        """Vias from metal `lower` up to metal `upper`, with pads on the
-        metals between."""
-        i, j = STACK.index(lower), STACK.index(upper)
-        bottom = max(y - 0.25, 0.0)
-        for k in range(i, j):
-            self.drawing.square(VIAS[STACK[k]], x, y, VIA)
-            if i < k:
-                self.rect(STACK[k], x - 0.145, bottom, x + 0.145, bottom + 0.50)
+    def tap(self, x, y_rail, y_via, square=False):
+        """Via1 on a Metal1 rail, a Metal2 jog to y_via, Via2 to Via4 up to
+        Metal5. Pads meet the 0.144 um2 minimum area, the Metal2 pad of a tap
+        with no jog as a 0.40 um square or a 0.72 um bar."""
+        d = self.drawing
+        d.via1(x, y_rail)
+        low = min(y_rail, y_via) - 0.145
+        high = max(y_rail, y_via) + 0.145
+        half = 0.10
+        if high - low < 0.72 and square:
+            half, low, high = 0.20, y_via - 0.20, y_via + 0.20
+        elif high - low < 0.72:
+            grow = (0.72 - (high - low)) / 2
+            low, high = low - grow, high + grow
+        if low < 0.0:
+            low, high = 0.0, high - low
+        self.rect(L.METAL2, x - half, low, x + half, high)
+        bottom = max(y_via - 0.25, 0.0)
+        d.square(L.VIA2, x, y_via, VIA)
+        self.rect(L.METAL3, x - 0.25, y_via - 0.15, x + 0.25, y_via + 0.15)
+        d.square(L.VIA3, x, y_via, VIA)
+        self.rect(L.METAL4, x - 0.15, bottom, x + 0.15, bottom + 0.50)
+        d.square(L.VIA4, x, y_via, VIA)
+        self.rect(L.METAL5, x - 0.15, y_via - 0.15, x + 0.15, y_via + 0.15)
+        return y_via
 
 
 def draw_column(library):
@@ -357,17 +392,34 @@ def draw_column(library):
             route.drawing.rect(L.METAL2, min(x0, ax0), y_gap - 0.10, max(x1, ax1), y_gap + 0.10)
             route.drawing.rect(L.METAL2, ax0, y_gap - 0.10, ax1, y0)
 
-    # array VSS to the periphery's VSS line
-    layer, _, y_vss0, _, y_vss1 = pins["VSS"]
-    y_vss = (y_vss0 + y_vss1) / 2
+    # supply straps
+    def rail_y(key):
+        return getattr(periphery, key) if isinstance(key, str) else periphery.RAILS[key]
+
+    spine = [route.tap(x, rail_y(key), rail_y(key) + escape, *rest)
+             for x, key, escape, *rest in VDDP_TAPS]
+    route.rect(L.METAL5, VDDP_SPINE_X - 0.10, spine[0] - 0.15, VDDP_SPINE_X + 0.10, spine[-1] + 0.15)
+    for (x, *_), y in zip(VDDP_TAPS, spine):
+        route.rect(L.METAL5, min(x, VDDP_SPINE_X) - 0.15, y - 0.15,
+                   max(x, VDDP_SPINE_X) + 0.15, y + 0.15)
+
+    # horizontal runs are as tall as the tap pads, to leave no notch
     y_tie = y0 + lines["VSS"]
-    route.stack(layer, L.METAL5, VSS_STACK_X, y_vss)
-    route.rect(L.METAL5, VSS_STACK_X - 0.10, y_vss - 0.145, VSS_STACK_X + 0.10, VSS_JOG_Y + 0.10)
-    route.rect(L.METAL5, VSS_RISER_X - 0.10, VSS_JOG_Y - 0.10, VSS_STACK_X + 0.10, VSS_JOG_Y + 0.10)
-    route.rect(L.METAL5, VSS_RISER_X - 0.10, VSS_JOG_Y - 0.10, VSS_RISER_X + 0.10, y_tie + 0.145)
+    taps = [route.tap(x, rail_y(key), rail_y(key) + escape, *rest)
+            for x, key, escape, *rest in VSS_TAPS]
+    path = [(VSS_LOW_X, taps[0]), (VSS_LOW_X, taps[1]), (VSS_MID_X, taps[1]),
+            (VSS_MID_X, taps[2]), (VSS_RISER_X, taps[2]), (VSS_RISER_X, y_tie)]
+    for (xa, ya), (xb, yb) in zip(path, path[1:]):
+        half = (0.15, 0.15) if ya == yb else (0.10, 0.10)
+        route.rect(L.METAL5, min(xa, xb) - half[0], min(ya, yb) - half[1],
+                   max(xa, xb) + half[0], max(ya, yb) + half[1])
+    for (x, *_), y in list(zip(VSS_TAPS, taps))[2:]:
+        route.rect(L.METAL5, min(x, VSS_RISER_X) - 0.15, y - 0.15,
+                   max(x, VSS_RISER_X) + 0.15, y + 0.15)
     route.drawing.via3(VSS_RISER_X, y_tie)
     route.drawing.square(L.VIA4, VSS_RISER_X, y_tie, VIA)
-    route.drawing.rect(L.METAL4, VSS_RISER_X - 0.145, y_tie - 0.25, VSS_RISER_X + 0.145, y_tie + 0.25)
+    route.drawing.rect(L.METAL4, VSS_RISER_X - 0.15, y_tie - 0.25, VSS_RISER_X + 0.15, y_tie + 0.25)
+    route.drawing.rect(L.METAL5, VSS_RISER_X - 0.15, y_tie - 0.15, VSS_RISER_X + 0.15, y_tie + 0.15)
 
     # ports
     for row in range(ROWS):

@@ -2,6 +2,7 @@
 # make test     builds everything from source, runs the unit tests, runs `signoff run`
 #               on each configuration in signoff/ and prints signoff/pending (what CI runs)
 # make macro    the whole-macro bench at one corner (CORNER=typ by default)
+# make column   the column slice's GDS into build/column/, then its sign-off run
 # make mc       read SNM and write margin under kit mismatch, with and without assist
 # make tables   the sg13_lv gm/ID, current and gate-delay tables the sizing scripts read
 
@@ -11,7 +12,7 @@ SAMPLES ?= 50
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all ctrl ctrl-quick stim tables sizing macro mc unit test column model clean
+.PHONY: all ctrl ctrl-quick stim tables sizing macro mc unit test column column-gds model clean
 
 all: ctrl stim
 
@@ -49,8 +50,11 @@ mc:
 	@echo "write margin without assist = wtp_mv, with assist = margin_mv (table above)"
 
 # ---- column slice: layout, then DRC, LVS, extraction and its bench ----
-column:
+column-gds:
+	@test -n "$(PDK_ROOT)" || { echo "make $@: PDK_ROOT is not set (the kit's cells and PCells come from it)" >&2; exit 1; }
 	$(PYTHON) layout/column.py
+
+column: column-gds
 	signoff run signoff/column.toml
 
 # ---- parts not built yet (signoff/pending) ----
@@ -62,7 +66,7 @@ unit: ctrl stim
 	$(PYTHON) -m pytest -q tests
 	sh tests/rtl/run_quick.sh
 
-test: unit
+test: unit column-gds
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 	@echo "== signoff/pending"; cat signoff/pending
 

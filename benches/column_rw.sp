@@ -5,8 +5,9 @@ sevnblram column slice: write 0 and 1, read both back on rows 0 and 15
 * The column is instantiated by name, so signoff supplies the extracted netlist, or the
 * schematic under --schematic. Row decoder, timers, header and output latch are the
 * macro's own schematic blocks. The control registers are kit flops clocked by CLKG.
-* t_read_ns runs from CLKG crossing VDD/2 to the first of SO and SO_N crossing VDD/2.
-* The macro's t_access_ns adds the clock gate ahead of CLKG and the qlatch after SO.
+* benches/column_rw_post.py prints the figures. t_read_ns runs from CLKG crossing VDD/2
+* to the first of SO and SO_N crossing VDD/2. The macro's t_access_ns adds the clock
+* gate ahead of CLKG and the qlatch after SO.
 .include cells/column.sp
 .include cells/bitcell.sp
 .include cells/precharge.sp
@@ -128,8 +129,8 @@ CWSAE  sae   0 12f
 .ic v(xcol.xb0.q)={vdd} v(xcol.xb0.qb)=0 v(xcol.xb15.q)=0 v(xcol.xb15.qb)={vdd}
 .ic v(xq.qi)={vdd} v(xq.qib)=0
 
-.save v(vio) v(clk) v(clkg) v(wl0) v(wl15) v(wlen) v(wloff) v(pch_n) v(sae) v(kick)
-.save v(so) v(so_n) v(q) v(din) v(rd) v(wr) v(vddp)
+.save v(vio) v(clkg) v(wl0) v(wl15) v(wlen) v(wloff) v(pch_n) v(sae) v(kick)
+.save v(so) v(so_n) v(q) v(vddp)
 .save v(xcol.bl) v(xcol.blb) v(xcol.xwd.nbl)
 
 .option klu itl4=100 reltol=1e-4
@@ -139,133 +140,9 @@ set num_threads=1
 tran 10p 92n 0 0.5n
 rusage totaltime
 
-* ----------------------------------------------------------------------
-*  Measurements
-* ----------------------------------------------------------------------
-* A failed measure keeps its old value, so every result is preset to an impossible value
-* and checked before use.
-let vh = v(vio)[0] / 2
-let t0 = 2e-9
-let per = 1e-8
-compose wrc values 1 2 5 6
-compose rdc values 3 4 7 8
-compose rdx values 0 1 1 0
-
-* selected bit-line depth in every write
-let nbl_deep = 10
-let nbl_shallow = -10
-let nblmiss = 0
-let i = 0
-while i < length(wrc)
-  let ta = t0 + wrc[i] * per
-  let tb = ta + per
-  let m1 = 10
-  let m2 = 10
-  meas tran m1 min v(xcol.bl) from=$&ta to=$&tb
-  meas tran m2 min v(xcol.blb) from=$&ta to=$&tb
-  let m = m1
-  if m2 < m1
-    let m = m2
-  end
-  if m > 5
-    let nblmiss = nblmiss + 1
-  else
-    if m < nbl_deep
-      let nbl_deep = m
-    end
-    if m > nbl_shallow
-      let nbl_shallow = m
-    end
-  end
-  let i = i + 1
-end
-
-* reads: CLKG edge to SO or SO_N, data at the cycle end, split at SAE
-let tread = 0
-let nerr = 0
-let split_min = 10
-let i = 0
-while i < length(rdc)
-  let ta = t0 + rdc[i] * per - 1e-9
-  let tb = t0 + rdc[i] * per + 5e-9
-  let te = t0 + (rdc[i] + 1) * per - 0.2e-9
-  let tc = -1
-  let tso = -1
-  let ts = -1
-  let m0 = -1
-  let m1 = -1
-  let ms = -1
-  meas tran tc when v(clkg)=$&vh rise=1 from=$&ta to=$&tb
-  meas tran m0 min v(so) from=$&ta to=$&te
-  meas tran m1 min v(so_n) from=$&ta to=$&te
-  meas tran ms max v(sae) from=$&ta to=$&tb
-  let got = -1
-  if m1 < vh and m0 > vh
-    let got = 1
-    meas tran tso when v(so_n)=$&vh fall=1 from=$&ta to=$&te
-  end
-  if m0 < vh and m1 > vh
-    let got = 0
-    meas tran tso when v(so)=$&vh fall=1 from=$&ta to=$&te
-  end
-  if ms > vh
-    meas tran ts when v(sae)=$&vh rise=1 from=$&ta to=$&tb
-  end
-  let want = rdx[i]
-  let qend = -1
-  meas tran qend find v(q) at=$&te
-  let qbit = -1
-  if qend > 0.8 * v(vio)[0]
-    let qbit = 1
-  end
-  if qend < 0.2 * v(vio)[0] and qend > -0.5
-    let qbit = 0
-  end
-  if got <> want or qbit <> want or tc < 0 or tso < 0
-    let nerr = nerr + 1
-  else
-    if tso - tc > tread
-      let tread = tso - tc
-    end
-  end
-  if ts > 0
-    let vbl = 0
-    let vblb = 0
-    meas tran vbl find v(xcol.bl) at=$&ts
-    meas tran vblb find v(xcol.blb) at=$&ts
-    let sp = abs(vbl - vblb)
-    if sp < split_min
-      let split_min = sp
-    end
-    let x = (ts - tc) * 1e9
-    let y = sp * 1e3
-    echo "column_rw: read $&i  SAE at $&x ns, split $&y mV, data $&got, Q $&qbit"
-  else
-    let nerr = nerr + 1
-  end
-  let i = i + 1
-end
-
-* ----------------------------------------------------------------------
-*  Figures
-* ----------------------------------------------------------------------
-echo "bit_errors = $&nerr"
-if nerr = 0
-  let x = tread * 1e9
-  echo "t_read_ns = $&x"
-  let x = split_min * 1e3
-  echo "sae_split_mv = $&x"
-else
-  echo "column_rw: $&nerr reads wrong or unresolved: no t_read_ns"
-end
-if nblmiss = 0
-  let x = nbl_deep * 1e3
-  echo "nbl_mv = $&x"
-  let x = nbl_shallow * 1e3
-  echo "nbl_mv = $&x"
-else
-  echo "column_rw: $&nblmiss bit-line minima not measured: no nbl_mv"
-end
-wrdata crw_waves.txt v(clkg) v(wl0) v(wl15) v(wlen) v(wloff) v(pch_n) v(sae) v(kick) v(so) v(so_n) v(q) v(din) v(rd) v(wr) v(xcol.bl) v(xcol.blb) v(xcol.xwd.nbl) v(vddp)
+* waves for benches/column_rw_post.py, which prints the figures
+set wr_vecnames
+set wr_singlescale
+wrdata column_rw_waves.txt v(vio) v(clkg) v(sae) v(so) v(so_n) v(q) v(xcol.bl) v(xcol.blb) v(wl0) v(wl15) v(wlen) v(wloff) v(pch_n) v(kick) v(xcol.xwd.nbl) v(vddp)
 .endc
 .end

@@ -124,9 +124,26 @@ CWSAE  sae   0 12f
 * ----------------------------------------------------------------------
 *  Initial state
 * ----------------------------------------------------------------------
-* Row 0 holds 1 and row 15 holds 0, so the first writes flip both cells; the output latch
-* holds 1, so the first read must change it.
-.ic v(xcol.xb0.q)={vdd} v(xcol.xb0.qb)=0 v(xcol.xb15.q)=0 v(xcol.xb15.qb)={vdd}
+* A checkerboard down the column, with row 0 at 1 and row 15 at 0, so the first writes flip
+* both cells. Without it the operating point leaves the unwritten cells at their metastable
+* point, and at fs on the extracted column their release stopped the run with "timestep too
+* small" at the VDD pin. The output latch holds 1, so the first read must change it.
+.ic v(xcol.xb0.q)={vdd} v(xcol.xb0.qb)=0
+.ic v(xcol.xb1.q)=0 v(xcol.xb1.qb)={vdd}
+.ic v(xcol.xb2.q)={vdd} v(xcol.xb2.qb)=0
+.ic v(xcol.xb3.q)=0 v(xcol.xb3.qb)={vdd}
+.ic v(xcol.xb4.q)={vdd} v(xcol.xb4.qb)=0
+.ic v(xcol.xb5.q)=0 v(xcol.xb5.qb)={vdd}
+.ic v(xcol.xb6.q)={vdd} v(xcol.xb6.qb)=0
+.ic v(xcol.xb7.q)=0 v(xcol.xb7.qb)={vdd}
+.ic v(xcol.xb8.q)={vdd} v(xcol.xb8.qb)=0
+.ic v(xcol.xb9.q)=0 v(xcol.xb9.qb)={vdd}
+.ic v(xcol.xb10.q)={vdd} v(xcol.xb10.qb)=0
+.ic v(xcol.xb11.q)=0 v(xcol.xb11.qb)={vdd}
+.ic v(xcol.xb12.q)={vdd} v(xcol.xb12.qb)=0
+.ic v(xcol.xb13.q)=0 v(xcol.xb13.qb)={vdd}
+.ic v(xcol.xb14.q)={vdd} v(xcol.xb14.qb)=0
+.ic v(xcol.xb15.q)=0 v(xcol.xb15.qb)={vdd}
 .ic v(xq.qi)={vdd} v(xq.qib)=0
 
 .save v(vio) v(clkg) v(wl0) v(wl15) v(wlen) v(wloff) v(pch_n) v(sae) v(kick)

@@ -125,9 +125,10 @@ CWSAE  sae   0 12f
 *  Initial state
 * ----------------------------------------------------------------------
 * A checkerboard down the column, with row 0 at 1 and row 15 at 0, so the first writes flip
-* both cells. Without it the operating point leaves the unwritten cells at their metastable
-* point, and at fs on the extracted column their release stopped the run with "timestep too
-* small" at the VDD pin. The output latch holds 1, so the first read must change it.
+* both cells. The output latch holds 1, so the first read must change it.
+* The replica cells of nbl_timer are set too. Left to the operating point, identical cells
+* sit at their metastable point and resolve together about 0.3 ns after the reset, and
+* that stopped runs with "timestep too small" at the VDD pin (fast schematic, fs extracted).
 .ic v(xcol.xb0.q)={vdd} v(xcol.xb0.qb)=0
 .ic v(xcol.xb1.q)=0 v(xcol.xb1.qb)={vdd}
 .ic v(xcol.xb2.q)={vdd} v(xcol.xb2.qb)=0
@@ -144,6 +145,21 @@ CWSAE  sae   0 12f
 .ic v(xcol.xb13.q)=0 v(xcol.xb13.qb)={vdd}
 .ic v(xcol.xb14.q)={vdd} v(xcol.xb14.qb)=0
 .ic v(xcol.xb15.q)=0 v(xcol.xb15.qb)={vdd}
+.ic v(xnt.xc0.q)={vdd} v(xnt.xc0.qb)=0
+.ic v(xnt.xc1.q)={vdd} v(xnt.xc1.qb)=0
+.ic v(xnt.xc2.q)={vdd} v(xnt.xc2.qb)=0
+.ic v(xnt.xc3.q)={vdd} v(xnt.xc3.qb)=0
+.ic v(xnt.xc4.q)={vdd} v(xnt.xc4.qb)=0
+.ic v(xnt.xc5.q)={vdd} v(xnt.xc5.qb)=0
+.ic v(xnt.xc6.q)={vdd} v(xnt.xc6.qb)=0
+.ic v(xnt.xc7.q)={vdd} v(xnt.xc7.qb)=0
+.ic v(xnt.xc8.q)={vdd} v(xnt.xc8.qb)=0
+.ic v(xnt.xc9.q)={vdd} v(xnt.xc9.qb)=0
+.ic v(xnt.xc10.q)={vdd} v(xnt.xc10.qb)=0
+.ic v(xnt.xc11.q)={vdd} v(xnt.xc11.qb)=0
+.ic v(xnt.xc12.q)={vdd} v(xnt.xc12.qb)=0
+.ic v(xnt.xc13.q)={vdd} v(xnt.xc13.qb)=0
+.ic v(xnt.xc14.q)={vdd} v(xnt.xc14.qb)=0
 .ic v(xq.qi)={vdd} v(xq.qib)=0
 
 .save v(vio) v(clkg) v(wl0) v(wl15) v(wlen) v(wloff) v(pch_n) v(sae) v(kick)

@@ -396,26 +396,27 @@ def draw_column(library):
     def rail_y(key):
         return getattr(periphery, key) if isinstance(key, str) else periphery.RAILS[key]
 
+    def metal5(xa, ya, xb, yb):
+        # a horizontal run is as tall as the tap pads, to leave no notch
+        half = 0.15 if ya == yb else 0.10
+        route.rect(L.METAL5, min(xa, xb) - half, min(ya, yb) - half,
+                   max(xa, xb) + half, max(ya, yb) + half)
+
     spine = [route.tap(x, rail_y(key), rail_y(key) + escape, *rest)
              for x, key, escape, *rest in VDDP_TAPS]
-    route.rect(L.METAL5, VDDP_SPINE_X - 0.10, spine[0] - 0.15, VDDP_SPINE_X + 0.10, spine[-1] + 0.15)
+    metal5(VDDP_SPINE_X, spine[0], VDDP_SPINE_X, spine[-1])
     for (x, *_), y in zip(VDDP_TAPS, spine):
-        route.rect(L.METAL5, min(x, VDDP_SPINE_X) - 0.15, y - 0.15,
-                   max(x, VDDP_SPINE_X) + 0.15, y + 0.15)
+        metal5(x, y, VDDP_SPINE_X, y)
 
-    # horizontal runs are as tall as the tap pads, to leave no notch
-    y_tie = y0 + lines["VSS"]
     taps = [route.tap(x, rail_y(key), rail_y(key) + escape, *rest)
             for x, key, escape, *rest in VSS_TAPS]
+    y_tie = y0 + lines["VSS"]
     path = [(VSS_LOW_X, taps[0]), (VSS_LOW_X, taps[1]), (VSS_MID_X, taps[1]),
             (VSS_MID_X, taps[2]), (VSS_RISER_X, taps[2]), (VSS_RISER_X, y_tie)]
     for (xa, ya), (xb, yb) in zip(path, path[1:]):
-        half = (0.15, 0.15) if ya == yb else (0.10, 0.10)
-        route.rect(L.METAL5, min(xa, xb) - half[0], min(ya, yb) - half[1],
-                   max(xa, xb) + half[0], max(ya, yb) + half[1])
-    for (x, *_), y in list(zip(VSS_TAPS, taps))[2:]:
-        route.rect(L.METAL5, min(x, VSS_RISER_X) - 0.15, y - 0.15,
-                   max(x, VSS_RISER_X) + 0.15, y + 0.15)
+        metal5(xa, ya, xb, yb)
+    for (x, *_), y in list(zip(VSS_TAPS, taps))[3:]:
+        metal5(VSS_RISER_X, y, x, y)
     route.drawing.via3(VSS_RISER_X, y_tie)
     route.drawing.square(L.VIA4, VSS_RISER_X, y_tie, VIA)
     route.drawing.rect(L.METAL4, VSS_RISER_X - 0.15, y_tie - 0.25, VSS_RISER_X + 0.15, y_tie + 0.25)

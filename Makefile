@@ -12,7 +12,7 @@ SAMPLES ?= 50
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all ctrl ctrl-quick stim tables sizing macro mc unit test column column-gds model clean
+.PHONY: all ctrl ctrl-quick stim tables sizing macro mc unit test column column-gds column-plot model clean
 
 all: ctrl stim
 
@@ -56,6 +56,9 @@ column-gds:
 
 column: column-gds
 	signoff run signoff/column.toml
+
+column-plot: column-gds
+	$(PYTHON) layout/plot_column.py
 
 # ---- parts not built yet (signoff/pending) ----
 model:

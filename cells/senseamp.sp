@@ -8,8 +8,9 @@
 * isolation: 1.0/0.13 passes the split to S/SB in a few ps while SAE is low
 XISL S  SAE BL  VDDP sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
 XISR SB SAE BLB VDDP sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
-* cross-coupled NMOS: 1.0 x 0.2 um sets the offset, sigma = 3.9 mV um / sqrt(0.2 um2) = 8.7 mV,
-* 6 sigma = 52 mV under the 120 mV split budget (sizing/size_senseamp.py)
+* cross-coupled NMOS: 1.0 x 0.2 um sets the offset. The pair's sigma is sqrt(2) x 3.9 mV um
+* / sqrt(0.2 um2) = 12.3 mV; the sense_margin bench measures 15.8 mV at slow with both pairs
+* and the isolation devices (50 samples), so 6 sigma = 95 mV under the 120 mV split budget
 XNL S  SB T VSS sg13_lv_nmos w=1.0u l=0.2u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
 XNR SB S  T VSS sg13_lv_nmos w=1.0u l=0.2u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
 * cross-coupled PMOS: half the NMOS strength, restores the high side to VDDP

@@ -11,7 +11,7 @@ SAMPLES ?= 50
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all ctrl ctrl-quick stim tables sizing macro mc unit test column model clean
+.PHONY: all ctrl ctrl-quick stim tables sizing macro mc crossings unit test column model clean
 
 all: ctrl stim
 
@@ -44,9 +44,19 @@ macro: ctrl stim
 	signoff sim signoff/sevnblram.toml macro --corner $(CORNER)
 
 mc:
-	signoff sim signoff/sevnblram.toml snm --corner fast,fs --samples $(SAMPLES) -j 2
-	signoff sim signoff/sevnblram.toml write_margin --corner slow,sf --samples $(SAMPLES) -j 2
-	@echo "write margin without assist = wtp_mv, with assist = margin_mv (table above)"
+	signoff sim signoff/sevnblram.toml snm --corner fast,fs --samples $(SAMPLES) -j 2 --out build/mc/snm
+	signoff sim signoff/sevnblram.toml write_margin --corner slow,sf --samples $(SAMPLES) -j 2 --out build/mc/write_margin
+	signoff sim signoff/sevnblram.toml sense_margin --corner slow,sf --samples $(SAMPLES) -j 2 --out build/mc/sense_margin
+	$(PYTHON) scripts/mc_stats.py build/mc/snm/spec/snm read_snm_mv hold_snm_mv
+	$(PYTHON) scripts/mc_stats.py build/mc/write_margin/spec/write_margin wtp_mv margin_mv
+	$(PYTHON) scripts/mc_stats.py build/mc/sense_margin/spec/sense_margin split_mv offset_mv margin_mv
+	@echo "write margin without assist = wtp_mv, with assist = margin_mv"
+
+# the short benches once at each crossing corner of benches/crossings.toml
+CROSSINGS := slow_cold,slow_hot,fast_hot_low,fast_cold_high,pass_wcs_fast,pass_bcs_slow
+crossings: ctrl
+	@set -e; for b in snm write_margin sense_margin reset_access; do \
+	  signoff sim benches/crossings.toml $$b --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/$$b; done
 
 # ---- parts not built yet (signoff/pending) ----
 column model:

@@ -129,18 +129,14 @@ if wtp > 5
 end
 let wtp_mv = 1000 * wtp
 echo "wtp_mv = $&wtp_mv"
-* kept as a string: part 2's transient makes a new plot without part 1's vectors
+* kept as a string: the next transient makes a new plot without these vectors
 set wtp_str = "$&wtp_mv"
 
-* ---- NBL depth part (main designer) ----
-* The assisted write transient of the same sample (a column's wdrv and nbl_timer with
-* this cell fighting) goes here; it prints depth_mv and margin_mv = wtp_mv + |depth_mv|.
-* Part 2 (design review R7): the same sample written by the column's write driver. The
-* cell starts at Q = 1 again and fights the write; KICK from the nbl_timer (its replica
-* line has a fighting pull-up too) opens the footer and drops the plate. depth_mv is
-* the selected bit-line 0.3 ns after its lowest point, the depth still held while the
-* line refills; margin_mv = wtp_mv + the depth below 0 V (a depth that has refilled
-* above 0 V adds nothing). wtp_mv alone is the margin without the assist.
+* ---- assisted write of the same sample ----
+* The cell starts at Q = 1 again and fights the column's write driver; KICK from the
+* nbl_timer opens the footer and drops the plate. depth_mv is the selected bit-line
+* 0.3 ns after its lowest point, the depth still held while the line refills, and only
+* a depth below 0 V adds to the margin.
 alter rbl resistance = 1e12
 alter rblb resistance = 1e12
 * the transient's operating point takes each source's DC value: set them to the

@@ -98,3 +98,23 @@ driven by kit buffers), which are not kept.
 17. From the sizing helper: the header's droop rule asks for about 620 um of stage 2 at
     slow, and at that width switching stage 2 on with VDDP empty would draw 73 to 85 mA;
     in the macro stage 1 has charged VDDP before E1, so the wide stage 2 is used.
+18. **The sense-margin bench's draw guard.** The bench reads the split, searches the
+    offset by bisection on the same sample and reads the split again; signoff keeps a
+    sample's mismatch across alter, alterparam and reset. Plain ngspice 45 keeps the draw
+    across alter and tran as well, and draws again only on alterparam with reset and no
+    fixed seed, so the bench's test plants a new draw by altering one cell's threshold
+    (delvto) between the search and the second read, and the bench must stop.
+19. **A series source moves the split a little.** The sense-margin test puts +-20 mV in
+    series with the amplifier's BL input to give a known offset. The split, read on the
+    bit-lines ahead of the source, moved by 2.9 mV between the two signs (the amplifier's
+    side loads the bit-line through the isolation devices), so the test allows 8 mV of
+    the 40 mV between the sources.
+
+## Layout
+
+20. From the periphery helper: the kit's cap_cmim PCell at 1.4 um drew a TopMetal1 plate
+    under TM1.a's minimum width (fix: the plate widened in the drawing); an Activ width
+    step broke Act.c (fix: one width per strip); pSD.i and pSD.j spacing at the
+    precharge's tap (fix: the implant merged); Metal1 area and spacing at pin stubs;
+    the sense node S came out as two nets in LVS (fix: a Metal2 column joins the
+    latch's halves).

@@ -70,8 +70,7 @@ def draw_panel(axes, shapes, labels, x_range, y_range, title):
 def plot(gds, out, split):
     cell, shapes, labels = polygons_by_layer(gds)
     (x0, y0), (x1, y1) = cell.bounding_box()
-    figure, (left, right) = plt.subplots(1, 2, figsize=(5.2, 9.0),
-                                         gridspec_kw={"height_ratios": [1]})
+    figure, (left, right) = plt.subplots(1, 2, figsize=(5.2, 9.0))
     draw_panel(left, shapes, labels, (x0, x1), (y0, split), "periphery")
     draw_panel(right, shapes, labels, (x0, x1), (split, y1), "bitcell array")
     left.set_ylabel("y (um)", fontsize=7)

@@ -118,3 +118,20 @@ driven by kit buffers), which are not kept.
     precharge's tap (fix: the implant merged); Metal1 area and spacing at pin stubs;
     the sense node S came out as two nets in LVS (fix: a Metal2 column joins the
     latch's halves).
+21. **The column's supplies were several nets.** The first whole-column LVS found 97
+    nets against 94: the kit cells' VDDP rails, and the NWells under them, were separate
+    pieces, and the VSS pieces met only through the substrate. Fix: Metal5 straps join
+    the periphery's VSS and VDDP rail pieces, so each supply is one net on metal.
+22. **The first straps failed DRC**: Metal2 minimum area (M2.d) on pads with no jog, Via4
+    end enclosure (M5.c1) at the top of the VSS line, and a Metal5 notch (M5.b) where a
+    pad met a corner. Fix: 0.72 um bar or 0.40 um square Metal2 pads, a Metal5 pad at the
+    top of the VSS line, and horizontal runs as tall as the pads.
+23. **Shorted dummies carry the sense nodes' diffusion in Magic's extraction.** One dummy
+    of each interdigitated pair gets the whole node's diffusion (S 2.90 pm2 and 28.2 um,
+    SB 2.69 pm2 and 25.2 um), about 2.5 fF more on each sense node at typ than is drawn.
+    The error only slows the extracted amplifier and is within 0.17 fF between the two
+    sides, so it adds little offset. Tying the dummies to a rail would need both pair
+    rows redrawn (no free Metal1 or Metal2 track at their outer diffusions), so the
+    drawing keeps them shorted.
+24. Two floating GatPoly pieces in the kit's sg13g2_fill_2 cells appear as Rfloat
+    resistors in the extracted netlist; they carry no current.

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------
+#  snm_post.py     Butterfly SNM from the curves of snm.sp
+# ----------------------------------------------------------------------
 """Butterfly static noise margin of the bitcell from the curves that benches/snm.sp writes.
 
 Method: the SNM is the side of the largest square that fits in the smaller lobe of

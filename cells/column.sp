@@ -1,11 +1,8 @@
-* column: one bit of the macro: 16 bitcells, precharge, negative bit-line write
-* driver and sense amplifier. Drawn by layout/column.py, whose extracted netlist
-* carries the bit-line wire.
-* Ports WL15 .. WL0 PCH_N DIN WLEN WLOFF WR KICK SAE SO SO_N VDDP VDD VSS.
-* Row r of the column is the cell on WLr. The bitcell array is on VDD, the periphery
-* on VDDP.
-* The 16 cell lines are regular; they were typed out by a shell loop when this file was
-* first written and are kept by hand since.
+* ----------------------------------------------------------------------
+*  column.sp     One bit: 16 cells and their periphery
+* ----------------------------------------------------------------------
+* Row r is the cell on WLr. The array is on VDD, the periphery on VDDP. The bit-line
+* wire comes with the extracted layout (layout/column.py).
 .subckt column WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0
 + PCH_N DIN WLEN WLOFF WR KICK SAE SO SO_N VDDP VDD VSS
 XB0 BL BLB WL0 VDD VSS bitcell

@@ -1,7 +1,7 @@
-* precharge: bit-line precharge and equalize, one per column, on VDDP.
-* Ports BL BLB PCH_N VDDP. PCH_N low = precharge on.
-* Sizes: restore a bit-line from the NBL floor (-0.25 V) to VDDP - 10 mV within
-* 1.5 ns of WLOFF at slow (architecture, budget "Precharge"); C_BL about 10 fF.
+* ----------------------------------------------------------------------
+*  precharge.sp  Bit-line precharge and equalizer, on VDDP
+* ----------------------------------------------------------------------
+* PCH_N low = precharge on.
 .subckt precharge BL BLB PCH_N VDDP
 * pull-ups: 1.0/0.13 gives about 1.5 kohm at slow, tau = 15 ps on 10 fF with room for the
 * wdrv pull-down's drain and the SA isolation load (sizing/size_precharge.py)

@@ -1,7 +1,8 @@
-* qlatch: per-bit output latch on the always-on VDD rail.
-* Ports SO SO_N ISO Q VDD VSS. SO low = read data 0, SO_N low = read data 1
-* (both high while SAE is low). ISO = 1 forces both latch inputs inactive, so Q is
-* held through sleep while SO/SO_N (VDDP domain) collapse (design review R2).
+* ----------------------------------------------------------------------
+*  qlatch.sp     Output latch with isolation, on VDD
+* ----------------------------------------------------------------------
+* SO low = read data 0, SO_N low = read data 1; both sit high while SAE is low.
+* ISO = 1 holds Q through sleep while SO and SO_N collapse with VDDP.
 .subckt qlatch SO SO_N ISO Q VDD VSS
 * isolation: OR gates on VDD; with ISO = 1 their outputs sit high whatever SO/SO_N do
 XOR_R R_N SO   ISO VDD VSS sg13g2_or2_1

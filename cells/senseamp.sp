@@ -1,9 +1,8 @@
-* senseamp: latch-type sense amplifier with bit-line isolation, on VDDP.
-* Ports BL BLB SAE SO SO_N VDDP VSS.
-* SAE low: isolation PMOS on, sense nodes S/SB follow the bit-lines, tail off.
-* SAE high: isolation off, tail on, the cross-coupled pair regenerates.
-* SO/SO_N come from NAND gates with SAE, so both sit high while SAE is low and never
-* hang on the bit-lines (design review watch item). SO low = BL lower = data 0.
+* ----------------------------------------------------------------------
+*  senseamp.sp   Latch sense amplifier with isolation, on VDDP
+* ----------------------------------------------------------------------
+* SO and SO_N come from NAND gates with SAE, so both sit high while SAE is low and
+* never hang on the bit-lines. SO low = BL lower = data 0.
 .subckt senseamp BL BLB SAE SO SO_N VDDP VSS
 * isolation: 1.0/0.13 passes the split to S/SB in a few ps while SAE is low
 XISL S  SAE BL  VDDP sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.19p as=0.34p pd=1.38u ps=2.68u

@@ -1,12 +1,10 @@
-* wdrv: negative bit-line write driver, one per column, on VDDP.
-* Ports BL BLB DIN WLEN WLOFF WR KICK VDDP VSS.
-* The 0-side bit-line is pulled through an NMOS to NBL, which the footer holds at VSS.
-* When KICK fires (the replica bit-line has reached its floor), the footer opens and
-* the plate of a kit MIM capacitor falls, pushing NBL and the selected bit-line below
-* VSS: depth = -VDDP * C_B / (C_B + C_BL + C_NBL).
-* End of cycle (design review R9): the pull-down window stays open until WLOFF reports
-* the word line down; then the footer closes first, the plate rises, and only after
-* that does the row decoder release precharge.
+* ----------------------------------------------------------------------
+*  wdrv.sp       Negative bit-line write driver, on VDDP
+* ----------------------------------------------------------------------
+* The kicked plate pushes NBL and the 0-side bit-line below VSS by about
+* VDDP * C_B / (C_B + C_BL + C_NBL). The pull-down window stays open until WLOFF
+* reports the word line down; then the footer closes first and the plate rises
+* before precharge is released.
 .subckt wdrv BL BLB DIN WLEN WLOFF WR KICK VDDP VSS
 * ---- window: WR and (WLEN or word line not yet seen down) ----
 XIW  WLENB WLEN VDDP VSS sg13g2_inv_1

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------
+#  measure.py      Sweep measurements and table reader for sizing
+# ----------------------------------------------------------------------
 """Measurements behind the sizing tables, and the reader the sizing scripts use.
 
 gm/ID from an ID(VGS) sweep, 50 % crossing delays with their edge directions, charge

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------
+#  size_bitcell.py Bitcell ratios against read and write targets
+# ----------------------------------------------------------------------
 """bitcell: cell ratio at fast and typ (read stability), pull-up ratio at slow (write)."""
 from sizelib import Sizing, main
 

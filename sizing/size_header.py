@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------
+#  size_header.py  Header droop and wake inrush
+# ----------------------------------------------------------------------
 """header: VDDP droop at the peak periphery current (R_on from the tables) and wake
 inrush of the staged PMOS header into the VDDP capacitance."""
 from sizelib import Sizing, main

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------
+#  size_precharge.pyPrecharge restore time at slow
+# ----------------------------------------------------------------------
 """precharge: bit-line restore from -0.25 V to VDD - 10 mV within 1.5 ns at slow
 (first-order RC with the PMOS on-resistance from the tables)."""
 import math

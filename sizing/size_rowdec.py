@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------
+#  size_rowdec.py  Word-line driver and decode delay
+# ----------------------------------------------------------------------
 """rowdec: word-line driver delay from the FO4 table scaled by effective fan-out;
 decode (two FO4 stages) + far WL within 0.6 ns at slow."""
 from sizelib import Sizing, main

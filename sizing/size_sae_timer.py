@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------
+#  size_sae_timer.pySense-enable replica stage count
+# ----------------------------------------------------------------------
 """sae_timer: number of FO4-loaded inverter stages to cover t_WL + t_split, with
 30 % of the split time more at sf, per corner from fo4.csv."""
 import math

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------
+#  size_senseamp.pySense amplifier offset and tail
+# ----------------------------------------------------------------------
 """senseamp: input-pair offset against the bit-line split budget; tail current."""
 import math
 

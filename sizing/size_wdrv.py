@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------
+#  size_wdrv.py    Write driver discharge and NBL capacitor
+# ----------------------------------------------------------------------
 """wdrv: bit-line pull-down discharge at slow; NBL coupling cap for -170 mV at typ."""
 from sizelib import Sizing, cmim_figures, main, square_side
 

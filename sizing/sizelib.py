@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------
+#  sizelib.py      Shared tables, corners and report of sizing
+# ----------------------------------------------------------------------
 """Shared helper of the sizing scripts: tables, corners, the printed table, exit code.
 
 Each script prints rows of: item, first cut, what its rule gives, the target, and the

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------
+#  tables.py       Generates the sg13_lv sizing tables
+# ----------------------------------------------------------------------
 """Generator of the sizing tables (make tables).
 
 For each corner of the locked limits it writes two ngspice decks into the run folder,

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------
+#  test_sizing.py  Sizing tables, reader and scripts
+# ----------------------------------------------------------------------
 """Tests of the sizing measurements (sizing/measure.py) and the table reader."""
 import os
 import shutil

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------
+#  test_snm.py     Butterfly SNM measurement and bench
+# ----------------------------------------------------------------------
 """Tests of the bitcell measurements: the butterfly SNM (benches/snm_post.py) and the
 write-trip extraction in the control block of benches/write_margin.sp.
 

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------
+#  snm_make.py     Generates the SNM test curves
+# ----------------------------------------------------------------------
 """Writes the butterfly-SNM test cases under tests/cases/snm_*/ (run from anywhere).
 
 Each case folder holds the four curve files that benches/snm.sp writes

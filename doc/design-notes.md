@@ -135,3 +135,24 @@ driven by kit buffers), which are not kept.
     drawing keeps them shorted.
 24. Two floating GatPoly pieces in the kit's sg13g2_fill_2 cells appear as Rfloat
     resistors in the extracted netlist; they carry no current.
+
+## Sizes
+
+25. **Bitcell.** Sized by the butterfly read SNM (1.32 V, ff and fs, 85 C) and the write
+    trip point with the word line at VDD (1.08 V, ss and sf, -40 C), on the schematic
+    with the kit's mismatch. Targets: read SNM mean - 6 sigma at least 90 mV at fast and
+    fs, write trip point mean - 6 sigma at least -100 mV at slow and sf (the negative
+    bit-line adds 150 to 190 mV), and the write trip point as high as the read target
+    allows. The per-device figures are 20-sample sweeps of one size at a time.
+    Pull-down: with the pass gate 0.20/0.15 and the pull-up 0.15/0.17, 0.30 gave fast
+    read SNM 169 / 10.4 mV (mean - 6 sigma 107 mV, too near 90 for a 20-sample sigma
+    and the drawn cell), 0.36 gave 186 / 9.6 mV (128 mV) for 9 mV less sf write trip
+    point. Pass gate: width 0.18 to 0.22 moved fast read SNM from 191 to 179 mV and sf
+    write trip point from 284 to 293 mV, so 0.20 sits between; L 0.13 to 0.15 raised both
+    (read 3 mV, sf write 16 mV, with PD 0.30), and 0.16 with the 0.18 pull-up gave 301 mV
+    for 2 mV less read SNM. Pull-up: with PD 0.30 and PG 0.20/0.13, L 0.13, 0.15, 0.17
+    and 0.20 gave sf write trip points of 235, 262, 279 and 295 mV and fast read SNM of
+    192, 177, 167 and 155 mV; 0.20 took read SNM mean - 6 sigma to 89 mV. Final sizes,
+    50 samples a corner (mean / sigma, mean - 6 sigma): read SNM fast 183.3 / 10.3 mV
+    (121.6), fs 190.5 / 10.2 mV (129.6); write trip point slow 311.7 / 18.8 mV (198.9),
+    sf 302.1 / 18.4 mV (191.5). The 300-sample runs are in the README.

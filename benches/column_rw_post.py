@@ -2,13 +2,8 @@
 # ----------------------------------------------------------------------
 #  column_rw_post.py    Figures of the column_rw bench from its waves
 # ----------------------------------------------------------------------
-"""Reads column_rw_waves.txt from the run folder ($SIGNOFF_DIR, or the path given) and
-prints bit_errors, t_read_ns, sae_split_mv and nbl_mv (deepest and shallowest).
-
-t_read_ns runs from CLKG rising through half the supply to the first of SO and SO_N
-falling through it. A read is wrong when SO and SO_N do not resolve to the expected
-data within the cycle, when SAE does not rise, or when Q is not at the expected level
-at the cycle end. nbl_mv is the lowest of BL and BLB in each write cycle.
+"""A read counts as wrong when SO and SO_N do not resolve to the expected data, when SAE
+does not rise, or when Q is not at the expected level at the end of the cycle.
 """
 import os
 import sys

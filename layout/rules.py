@@ -2,17 +2,10 @@
 # ----------------------------------------------------------------------
 #  rules.py    Latch-up tie distance and wide-metal spacing on GDS
 # ----------------------------------------------------------------------
-"""Measures two SG13G2 rules on a written GDS, flattened from one cell.
-
-LU.b: every point of N+ active outside NWell lies within 20 um of a substrate tie.
-Layers follow the kit's KLayout deck: N+ active is Activ without pSD or nSD:block,
-a tie is Activ with pSD, and both count only in the P-well (outside NWell and
-PWell:block).
-
-Wide-metal spacing: a line wider than W keeps space S to any other metal over a
-parallel run above R (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). As in the kit, the wide part is
-the metal opened by a square of side W, and the run is the overlap of the two facing
-edges with nothing between them.
+"""Layers follow the kit's KLayout deck. N+ active is Activ without pSD or nSD:block, a
+substrate tie is Activ with pSD, and both count only outside NWell and PWell:block. A
+wide part is the metal opened by a square of the rule's width, and a run is the overlap
+of two facing edges with no metal between them.
 """
 
 import argparse

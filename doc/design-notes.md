@@ -110,9 +110,19 @@ driven by kit buffers), which are not kept.
     side loads the bit-line through the isolation devices), so the test allows 8 mV of
     the 40 mV between the sources.
 
+26. **"Timestep too small" about 0.3 ns after reset in the column bench** (fs extracted,
+    fast schematic). The nbl_timer's 15 replica cells start at their metastable point
+    after the operating point and resolve together. Fix: column_rw sets them with .ic,
+    with the column's cells as a checkerboard.
+27. **The extracted write depth is 50 to 70 mV shallower than the schematic's** (column_rw:
+    -131 to -159 mV extracted against -186 to -226 mV on the schematic column, which has
+    no bit-line wire). nbl_depth is judged on the extracted column and met at every
+    corner, with 31 mV left at sf; the depth budget of -150 to -190 mV is missed at
+    four corners of five.
+
 ## Layout
 
-20. From the periphery helper: the kit's cap_cmim PCell at 1.4 um drew a TopMetal1 plate
+20. Periphery layout: the kit's cap_cmim PCell at 1.4 um drew a TopMetal1 plate
     under TM1.a's minimum width (fix: the plate widened in the drawing); an Activ width
     step broke Act.c (fix: one width per strip); pSD.i and pSD.j spacing at the
     precharge's tap (fix: the implant merged); Metal1 area and spacing at pin stubs;

@@ -20,17 +20,17 @@ XPL S  SB VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u ng=2 ad=0.125p as=0.125p pd=1.48
 XPR SB S  VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u ng=2 ad=0.125p as=0.125p pd=1.48u ps=1.48u
 * tail: 2.0/0.13, resolves 120 mV in about 0.1 ns at typ on the sense-node load
 XNT T SAE VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 ad=0.38p as=0.38p pd=2.76u ps=2.76u
-* low-threshold detectors (weak PMOS, strong NMOS, trip near 0.35 VDDP): they flip only
-* when a sense node has really fallen, not on the common-mode dip at SAE. Their NMOS
-* are footed by SAE: while SAE is low a sense node follows its bit-line down to |Vtp|
-* (a whole write's high phase on the 0 side), which would hold an unfooted detector at
-* its trip point and burn crowbar current in all 16 columns (doc/design-notes.md)
-XDPL SX  S  VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
-XDNL SX  S  DFL  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.175p pd=2.28u ps=1.38u
-XDFL DFL SAE VSS VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.175p as=0.19p pd=1.38u ps=1.38u
-XDPR SXB SB VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
-XDNR SXB SB DFR  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.175p pd=2.28u ps=1.38u
-XDFR DFR SAE VSS VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.175p as=0.19p pd=1.38u ps=1.38u
+* low-threshold detectors (weak PMOS, strong NMOS; DC trip 0.40 to 0.49 VDDP over the
+* corners, under the common-mode dip at SAE). The PMOS take their source from SAE, not
+* VDDP. While SAE is low they cannot pull up, so a sense node that follows its bit-line
+* down to |Vtp| in a write draws no crowbar current, and the NMOS hold SX and SXB low
+* whenever S and SB are precharged. Each SAE rise therefore finds both detectors low,
+* so the winning side's NAND never sees a stale high SX. The gates are those of the
+* earlier footed detectors, so S and SB carry the same load as before.
+XDPL SX  S  SAE VDDP sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
+XDNL SX  S  VSS VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.175p pd=2.28u ps=1.38u
+XDPR SXB SB SAE VDDP sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
+XDNR SXB SB VSS VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.175p pd=2.28u ps=1.38u
 * output gates: SO = NAND(SAE, SX), SO_N = NAND(SAE, SXB); kit cells drive the qlatch input
 XGO  SO   SAE SX  VDDP VSS sg13g2_nand2_1
 XGON SO_N SAE SXB VDDP VSS sg13g2_nand2_1

@@ -665,7 +665,7 @@ def draw_wdrv(library, cell):
 
 def draw_senseamp(library, cell):
     """Output gates in row 5; tail, detectors and the n-channel pair above the write
-    driver; the p-channel pair, isolation and detector loads under the precharge."""
+    driver; the p-channel pair, isolation and detector pull-ups under the precharge."""
     row = Row(library, cell, 5)
     row.place("XGO", "sg13g2_nand2_1")
     row.place("FILL", "sg13g2_fill_2")
@@ -704,20 +704,20 @@ def draw_senseamp(library, cell):
     track(cell, "SAE", Y5 - 0.50, YM)
     stack(cell, TRACK["SAE"], YM, 3, 4)
 
-    # ---- tail, detector feet and detectors ----
-    tail = Strip(cell, "n", 0.72, SA0 + 0.40,
-                 ["SX", "DFL", "VSS", "T", "VSS", "DFR", "SXB"],
-                 [("S", 0.8, 0.13, "top"), ("SAE", 1.0, 0.13, "top"),
-                  ("SAE", 1.0, 0.13, "top"), ("SAE", 1.0, 0.13, "top"),
-                  ("SAE", 1.0, 0.13, "top"), ("SB", 0.8, 0.13, "top")])
-    tail.tie(2, YM)
-    tail.tie(4, YM)
-    sae_y = tail.bar(1, 4)
+    # ---- detector pull-downs either side of the tail ----
+    det_l = Strip(cell, "n", 0.72, SA0 + 0.40, ["SX", "VSS"], [("S", 0.8, 0.13, "top")])
+    tail = Strip(cell, "n", 1.74, SA0 + 0.40, ["VSS", "T", "VSS"],
+                 [("SAE", 1.0, 0.13, "top"), ("SAE", 1.0, 0.13, "top")])
+    det_r = Strip(cell, "n", 3.27, SA0 + 0.40, ["VSS", "SXB"], [("SB", 0.8, 0.13, "top")])
+    for strip, i in ((det_l, 1), (tail, 0), (tail, 2), (det_r, 0)):
+        strip.tie(i, YM)
+    sae_y = tail.bar(0, 1, tail.gx[0] - 0.13 - (TRACK["SAE"] - 0.175))
     via(cell, 1, TRACK["SAE"], sae_y, (0.29, 0.21))
     wire(cell, 2, [(TRACK["SAE"], sae_y), (TRACK["SAE"], YM)])
     via(cell, 2, TRACK["SAE"], YM)
-    for i, name in ((0, "SX"), (6, "SXB")):
-        stack(cell, tail.dx[i], SA0 + 0.55, 1, 4)
+    for strip, i in ((det_l, 0), (det_r, 1)):
+        stack(cell, strip.dx[i], SA0 + 0.55, 1, 4)
+    pull_y = det_l.pad_y[0]
 
     # ---- n-channel pair: S at the ends and on the inner gates, SB in the middle ----
     pair_n = Strip(cell, "n", 0.51, SA0 + 2.50,
@@ -732,8 +732,8 @@ def draw_senseamp(library, cell):
     pair_n.tie(3, sb_y)
 
     # detector gate DNL straight up to the S bar; DNR reaches SB on Metal2 at x = 4.0
-    box(cell, METAL1, tail.gx[0] - 0.08, sae_y, tail.gx[0] + 0.08, s_y)
-    box(cell, METAL1, tail.gx[5] - 0.13, sae_y - 0.105, 4.13, sae_y + 0.105)
+    box(cell, METAL1, det_l.gx[0] - 0.08, pull_y, det_l.gx[0] + 0.08, s_y)
+    box(cell, METAL1, det_r.gx[0] - 0.13, pull_y - 0.105, 4.13, pull_y + 0.105)
     sb_x = 4.00
 
     # tail node: pair sources joined on Metal3 and down to the tail drain
@@ -741,8 +741,8 @@ def draw_senseamp(library, cell):
     for i in (2, 4):
         stack(cell, pair_n.dx[i], t_y, 1, 3)
     wire(cell, 3, [(pair_n.dx[2], t_y), (pair_n.dx[4], t_y)])
-    stack(cell, tail.dx[3], SA0 + 0.90, 1, 3)
-    wire(cell, 3, [(tail.dx[3], SA0 + 0.90), (tail.dx[3], t_y)])
+    stack(cell, tail.dx[1], SA0 + 0.90, 1, 3)
+    wire(cell, 3, [(tail.dx[1], SA0 + 0.90), (tail.dx[1], t_y)])
 
     # ---- p-channel pair: SB at the ends and on the inner gates, S in the middle ----
     centre = SA0 + 3.945
@@ -763,11 +763,11 @@ def draw_senseamp(library, cell):
     for i in (2, 4):
         stack(cell, pair_p.dx[i], centre, 1, 3, {1: False})
 
-    # ---- isolation, detector loads ----
+    # ---- isolation, detector pull-ups ----
     bottom = SA0 + 5.08
     iso_l = Strip(cell, "p", 0.21, bottom, ["S", "S", "BL"],
                   [("S", 1.0, 0.13, "bottom"), ("SAE", 1.0, 0.13, "top")])
-    load = Strip(cell, "p", 1.74, bottom, ["SX", "VDDP", "SXB"],
+    load = Strip(cell, "p", 1.74, bottom, ["SX", "SAE", "SXB"],
                  [("S", 0.3, 0.13, "bottom"), ("SB", 0.3, 0.13, "bottom")])
     iso_r = Strip(cell, "p", 3.27, bottom, ["BLB", "SB", "SB"],
                   [("SAE", 1.0, 0.13, "top"), ("SB", 1.0, 0.13, "bottom")])
@@ -784,9 +784,9 @@ def draw_senseamp(library, cell):
     wire(cell, 2, [(0.80, s_y), (0.80, low_y)])
 
     # SB column on Metal2: detector gate DNR, the pair's SB, the right-hand SB group
-    for y in (sae_y, psb_y, low_y):
+    for y in (pull_y, psb_y, low_y):
         via(cell, 1, sb_x, y, (0.29, 0.21))
-    wire(cell, 2, [(sb_x, sae_y), (sb_x, low_y)])
+    wire(cell, 2, [(sb_x, pull_y), (sb_x, low_y)])
 
     # detector outputs on Metal4 down to the output gates
     det_y = bottom + 0.15
@@ -797,16 +797,15 @@ def draw_senseamp(library, cell):
             max(x, load.dx[i]) + 0.10, det_y + 0.10)
         track(cell, name, det_y, row.pin("XGO", "B")[1])
 
-    # detector source to the VDDP rail, and to the VDDP line of the pair
-    load.tie(1, YP)
-    via(cell, 1, load.dx[1], det_y, False)
-    wire(cell, 2, [(load.dx[1], det_y), (load.dx[1], centre)])
+    # VDDP rail down to the VDDP line of the pair on Metal2
+    via(cell, 1, load.dx[1], YP, False)
+    wire(cell, 2, [(load.dx[1], YP), (load.dx[1], centre)])
     via(cell, 2, load.dx[1], centre)
 
-    # isolation gates out to the edges, down to the SAE line on Metal2
+    # isolation gates and the detector source on one bar, down to the SAE line on Metal2
     top_y = iso_l.pad_y[1]
-    iso_l.bar(1, 1, iso_l.gx[1] - 0.13 - 0.25)
-    iso_r.bar(0, 0, 0.0, 4.55 - iso_r.gx[0] - 0.13)
+    box(cell, METAL1, 0.25, top_y - 0.105, 4.55, top_y + 0.105)
+    load.tie(1, top_y)
     for x in (0.35, 4.45):
         via(cell, 1, x, top_y, (0.29, 0.21))
         wire(cell, 2, [(x, top_y), (x, YM)])

@@ -31,11 +31,11 @@ def read_subckt(path, name):
     return text, match, ports
 
 
-def deck(text, match, ports, name, net, levels, kit):
+def deck(text, match, ports, name, net, levels, kit, inner):
     """One AC deck: net carries the 1 V AC source, every other port and the
-    bit-lines (brought out as extra ports) sit at their DC level."""
-    body = text[:match.end()] + " " + " ".join(INTERNAL) + text[match.end():]
-    pins = ports + INTERNAL
+    bit-lines and inner nets (brought out as extra ports) sit at their DC level."""
+    body = text[:match.end()] + " " + " ".join(inner) + text[match.end():]
+    pins = ports + inner
     lines = [f"* effective capacitance of {net}", ".control", "set num_threads=1"]
     if kit:
         lines.append(f"pre_osdi {kit}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi")
@@ -54,18 +54,23 @@ def deck(text, match, ports, name, net, levels, kit):
     return "\n".join(lines) + "\n"
 
 
-def measure(netlist, nets, levels, name="column", out=ROOT / "build" / "caps"):
+def measure(netlist, nets, levels, name="column", out=ROOT / "build" / "caps", inner=()):
     kit = os.environ.get("PDK_ROOT")
     if not kit:
         raise SystemExit("column_caps.py: PDK_ROOT is not set")
     text, match, ports = read_subckt(netlist, name)
+    body = text[match.end():text.lower().find(".ends", match.end())]
+    for net in inner:
+        if not re.search(rf"(?<!\S){re.escape(net)}(?!\S)", body):
+            raise SystemExit(f"column_caps.py: no net {net} inside {name}")
+    inner = INTERNAL + [net for net in inner if net not in INTERNAL]
     out.mkdir(parents=True, exist_ok=True)
     results = {}
     for net in nets:
-        if net not in ports + INTERNAL or net == "VSS":
-            raise SystemExit(f"column_caps.py: {net} is not a port or bit-line of {name}")
+        if net not in ports + inner or net == "VSS":
+            raise SystemExit(f"column_caps.py: {net} is not a port, bit-line or inner net of {name}")
         path = out / f"{net}.sp"
-        path.write_text(deck(text, match, ports, name, net, levels, kit))
+        path.write_text(deck(text, match, ports, name, net, levels, kit, inner))
         run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
                              timeout=600)
         found = re.search(r"^c_ff\s*=\s*(\S+)", run.stdout, re.M)
@@ -85,9 +90,13 @@ def main(argv=None):
     parser.add_argument("nets", nargs="*", default=DEFAULT_NETS)
     parser.add_argument("--low", nargs="*", default=[],
                         help="nets held at 0 V instead of their precharged level")
+    parser.add_argument("--high", nargs="*", default=[],
+                        help="more nets held at VDD (SAE, or sense nodes such as xsa_s)")
+    parser.add_argument("--inner", nargs="*", default=[],
+                        help="inner nets of the extracted column to bring out (xsa_s xsa_sb)")
     arguments = parser.parse_args(argv)
-    levels = {net: VDD for net in HIGH if net not in arguments.low}
-    results = measure(arguments.netlist, arguments.nets, levels)
+    levels = {net: VDD for net in HIGH | set(arguments.high) if net not in arguments.low}
+    results = measure(arguments.netlist, arguments.nets, levels, inner=arguments.inner)
     print(f"{'net':<8} {'C_eff_fF':>9}   (typ, 1 MHz)")
     for net, value in results.items():
         print(f"{net:<8} {value:9.2f}")

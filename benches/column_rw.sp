@@ -111,9 +111,17 @@ XLWRP  vddp wr vddp vddp sg13_lv_pmos w=25.2u l=0.13u ng=30
 * KICK: wdrv's inv_1
 XLKN   0    kick 0    0    sg13_lv_nmos w=11.1u l=0.13u ng=15
 XLKP   vddp kick vddp vddp sg13_lv_pmos w=16.8u l=0.13u ng=15
-* SAE: tail 2.0, two footers 1.0, two isolation PMOS 1.0, two nand2_1 inputs
-XLSN   0    sae 0    0    sg13_lv_nmos w=82.2u l=0.13u ng=75
+* SAE: tail 2.0, two isolation PMOS 1.0, two nand2_1 inputs
+XLSN   0    sae 0    0    sg13_lv_nmos w=52.2u l=0.13u ng=60
 XLSP   vddp sae vddp vddp sg13_lv_pmos w=63.6u l=0.13u ng=60
+* SAE also supplies the detector pull-ups: in each column the losing side charges its SX
+* (5.9 fF extracted) from SAE. The 15 are lumped as one pull-up with its gate held low
+* and an NMOS that empties SXL while SAE is low, so the charge is drawn from SAE's edge,
+* earlier than in the macro.
+XLXP   sxl  0    sae  vddp sg13_lv_pmos w=4.5u l=0.13u ng=15
+XLXN   sxl  saen 0    0    sg13_lv_nmos w=12u l=0.13u ng=15
+XLXI   saen sae  vddp 0    sg13g2_inv_1
+CLX    sxl  0    89f
 CWPCH  pch_n 0 12f
 CWWLE  wlen  0 12f
 CWWLO  wloff 0 12f
@@ -165,6 +173,7 @@ CWSAE  sae   0 12f
 .save v(vio) v(clkg) v(wl0) v(wl15) v(wlen) v(wloff) v(pch_n) v(sae) v(kick)
 .save v(so) v(so_n) v(q) v(vddp)
 .save v(xcol.bl) v(xcol.blb) v(xcol.xwd.nbl)
+.save v(xcol.xsa.s) v(xcol.xsa.sb) v(xcol.xsa.sx) v(xcol.xsa.sxb)
 
 .option klu itl4=100 reltol=1e-4
 
@@ -177,5 +186,6 @@ rusage totaltime
 set wr_vecnames
 set wr_singlescale
 wrdata column_rw_waves.txt v(vio) v(clkg) v(sae) v(so) v(so_n) v(q) v(xcol.bl) v(xcol.blb) v(wl0) v(wl15) v(wlen) v(wloff) v(pch_n) v(kick) v(xcol.xwd.nbl) v(vddp)
++ v(xcol.xsa.s) v(xcol.xsa.sb) v(xcol.xsa.sx) v(xcol.xsa.sxb)
 .endc
 .end

@@ -19,18 +19,18 @@ XNR SB S  T VSS sg13_lv_nmos w=1.0u l=0.2u ng=2 ad=0.19p as=0.19p pd=1.76u ps=1.
 XPL S  SB VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u ng=2 ad=0.125p as=0.125p pd=1.48u ps=1.48u
 XPR SB S  VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u ng=2 ad=0.125p as=0.125p pd=1.48u ps=1.48u
 * tail: 2.0/0.13, resolves 120 mV in about 0.1 ns at typ on the sense-node load
-XNT T SAE VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 ad=0.38p as=0.38p pd=2.76u ps=2.76u
-* low-threshold detectors (weak PMOS, strong NMOS; DC trip 0.40 to 0.49 VDDP over the
-* corners, under the common-mode dip at SAE). The PMOS take their source from SAE, not
-* VDDP. While SAE is low they cannot pull up, so a sense node that follows its bit-line
-* down to |Vtp| in a write draws no crowbar current, and the NMOS hold SX and SXB low
-* whenever S and SB are precharged. Each SAE rise therefore finds both detectors low,
-* so the winning side's NAND never sees a stale high SX. The gates are those of the
-* earlier footed detectors, so S and SB carry the same load as before.
+XNT T SAE VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+* low-threshold detectors (weak PMOS, strong NMOS): DC trip 0.40 to 0.49 VDDP over the
+* corners, under the common-mode dip at SAE. Their PMOS take their source from SAE, so
+* while SAE is low a sense node that follows its bit-line down to |Vtp| in a write draws
+* no crowbar current, and the unfooted NMOS empty SX and SXB once S and SB are
+* precharged. Every SAE rise then finds both detectors low, so no stale SX can pull the
+* winning side's NAND down. The gates are unchanged, so S and SB keep their load; kit
+* or2_1 gates on S and an inverted SAE would trip at 0.46 to 0.53 VDDP.
 XDPL SX  S  SAE VDDP sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
-XDNL SX  S  VSS VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.175p pd=2.28u ps=1.38u
+XDNL SX  S  VSS VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XDPR SXB SB SAE VDDP sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
-XDNR SXB SB VSS VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.175p pd=2.28u ps=1.38u
+XDNR SXB SB VSS VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 * output gates: SO = NAND(SAE, SX), SO_N = NAND(SAE, SXB); kit cells drive the qlatch input
 XGO  SO   SAE SX  VDDP VSS sg13g2_nand2_1
 XGON SO_N SAE SXB VDDP VSS sg13g2_nand2_1

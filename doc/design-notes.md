@@ -37,7 +37,8 @@ driven by kit buffers), which are not kept.
    (a) first macro run: 0.546 mW. One cause found: while SAE is low the sense nodes
    follow the bit-lines through the isolation PMOS down to |Vtp|, so in every write the
    0-side detector of all 16 sense amplifiers sat at its trip point for the whole high
-   phase. Fix: the detectors' NMOS are footed by SAE (cells/senseamp.sp): 0.538 mW.
+   phase. Fix: the detectors' NMOS were footed by SAE: 0.538 mW (since note 28 the
+   detectors take their supply from SAE instead).
    (b) with the final header, decap and bench settings (run M): 0.529 mW.
    (c) on a copy, the periphery's devices cut to what the sizing rules ask for with
    margin (write pull-downs 2 -> 1 um, footer 4 -> 2 um, precharge 1 -> 0.6 um,
@@ -119,6 +120,24 @@ driven by kit buffers), which are not kept.
     no bit-line wire). nbl_depth is judged on the extracted column and met at every
     corner, with 31 mV left at sf; the depth budget of -150 to -190 mV is missed at
     four corners of five.
+
+28. **Sense amplifier outputs dipped at SAE's rise** (extracted column_rw). The footed
+    detectors floated while SAE was low and kept their last value, so a stale high SX
+    pulled the winning side's NAND down, and after a write both outputs dipped: at sf the
+    wrong output fell to 0.47 V while the right one fell too, a set-reset race in the
+    qlatch. Fix: the detector PMOS take their source from SAE and the NMOS lose their
+    feet (cells/senseamp.sp, redrawn). SX is low at every SAE rise and draws no crowbar
+    current in a write. The wrong output now stays at or above 0.997 VDDP at every
+    corner. The kit or2_1 was tried on paper and swept: its trip point is 0.46 to 0.53
+    VDDP, above the 0.45 ceiling.
+29. **The fast read after a write was an artefact.** SAE to SO of 91 ps at typ came from
+    the stale SX pointing the right way; the real detector path was the read after a
+    read (234 ps). A CMOS detector's DC trip point is set by its NMOS threshold: 0.40 to
+    0.49 VDDP for PMOS 0.15 to 0.3 um and NMOS 0.8 to 1.0 um, not the 0.35 VDDP the
+    first comment claimed.
+30. **Detectors supplied from SAE load SAE.** With an inv_8 driver SAE sagged to about
+    0.97 V at slow while the 16 outputs charged, adding 54 to 107 ps to a read. A
+    stiffer SAE driver removes it.
 
 ## Layout
 

@@ -22,7 +22,7 @@ WRITES     = [(1, 0, 0), (2, 15, 1), (5, 0, 1), (6, 15, 0)]    # cycle, row, dat
 READS      = [(3, 0, 0), (4, 15, 1), (7, 0, 1), (8, 15, 0)]
 END        = FIRST_EDGE + 9 * PERIOD
 
-REQUIRED = ["vio", "clkg", "sae", "so", "so_n", "q", "xcol.bl", "xcol.blb"]
+REQUIRED = ["vio", "clkg", "sae", "so", "so_n", "q", "xcol.bl", "xcol.blb", "kick"]
 
 
 class WaveError(Exception):
@@ -148,10 +148,27 @@ def figures(waves):
         reads.append((cycle, row, expected, data, q_data, t_clkg, t_sae, t_out, split))
 
     result = {"bit_errors": errors, "nbl_mv": [1e3 * min(depths), 1e3 * max(depths)], "reads": reads}
+    kicks = kick_levels(waves)
+    result["kicks"] = kicks
+    if None not in kicks:
+        result["kick_bl_mv"] = 1e3 * max(kicks)
     if errors == 0:
         result["t_read_ns"] = 1e9 * max(read_times)
         result["sae_split_mv"] = 1e3 * min(splits)
     return result
+
+
+def kick_levels(waves):
+    """Highest 0-side bit-line voltage while KICK is high, in each write's high phase."""
+    time = waves["time"]
+    half = float(np.median(waves["vio"])) / 2
+    levels = []
+    for cycle, _, data in WRITES:
+        edge = FIRST_EDGE + cycle * PERIOD
+        line = waves["xcol.bl"] if data == 0 else waves["xcol.blb"]
+        kicked = (time >= edge) & (time <= edge + PERIOD / 2) & (waves["kick"] >= half)
+        levels.append(float(line[kicked].max()) if kicked.any() else None)
+    return levels
 
 
 def report(result):
@@ -171,6 +188,11 @@ def report(result):
         lines.append("column_rw: a read failed, so no t_read_ns")
     for value in result["nbl_mv"]:
         lines.append(f"nbl_mv = {value:.2f}")
+    for (cycle, _, _), level in zip(WRITES, result["kicks"]):
+        if level is None:
+            lines.append(f"column_rw: KICK never rose in the write of cycle {cycle}")
+    if "kick_bl_mv" in result:
+        lines.append(f"kick_bl_mv = {result['kick_bl_mv']:.1f}")
     return "\n".join(lines)
 
 

@@ -28,13 +28,13 @@ def pulse(time, start, stop, low, high):
 
 
 def waves(read_delays=(1.0, 1.0, 1.0, 1.0), depths=(-0.15, -0.15, -0.15, -0.15),
-          data=None, split_slope=0.5, sae_delay=0.6):
+          data=None, split_slope=0.5, sae_delay=0.6, kick_at=(1.5, 1.5, 1.5, 1.5)):
     """One run of the pattern: CLKG 0.15 ns after each edge, SAE sae_delay after CLKG, the
     low bit-line falling at split_slope V/ns from the CLKG edge, SO or SO_N falling
     read_delay after CLKG, Q following the data."""
     time = np.arange(0, post.END + 1 * NS, 5e-12)
     wave = {name: np.zeros_like(time) for name in
-            ["clkg", "sae", "xcol.bl", "xcol.blb"]}
+            ["clkg", "sae", "xcol.bl", "xcol.blb", "kick"]}
     wave["vio"] = np.full_like(time, VDD)
     wave["so"] = np.full_like(time, VDD)
     wave["so_n"] = np.full_like(time, VDD)
@@ -46,10 +46,12 @@ def waves(read_delays=(1.0, 1.0, 1.0, 1.0), depths=(-0.15, -0.15, -0.15, -0.15),
         edge = post.FIRST_EDGE + k * post.PERIOD
         wave["clkg"] += pulse(time, edge + 0.15 * NS, edge + 5.15 * NS, 0, VDD)
 
-    for (cycle, _, _), depth in zip(post.WRITES, depths):
+    for (cycle, _, value), depth, kick in zip(post.WRITES, depths, kick_at):
         edge = post.FIRST_EDGE + cycle * post.PERIOD
-        dip = np.where((time > edge + 1 * NS) & (time < edge + 2 * NS), depth - VDD, 0)
-        wave["xcol.bl"] += dip
+        dip = np.where((time > edge + 1 * NS) & (time < edge + 5.5 * NS), depth - VDD, 0)
+        wave["xcol.bl" if value == 0 else "xcol.blb"] += dip
+        if kick is not None:
+            wave["kick"] += pulse(time, edge + kick * NS, edge + 5.2 * NS, 0, VDD)
 
     expected = [d for _, _, d in post.READS] if data is None else data
     for (cycle, _, _), delay, value in zip(post.READS, read_delays, expected):
@@ -98,6 +100,30 @@ def test_worst_read_and_depths_in_both_orders(tmp_path):
                                                     waves(read_delays=delays, depths=depths))))
         assert result["t_read_ns"] == pytest.approx(1.3, abs=2e-3)
         assert result["nbl_mv"] == pytest.approx([-180, -120], abs=0.5)
+
+
+def test_kick_level_known_and_worst_in_both_orders(tmp_path):
+    # the 0-side line sits at VDD until 1 ns after the edge, then at its depth
+    result = post.figures(post.read_waves(write(tmp_path / "w.txt", waves())))
+    assert result["kick_bl_mv"] == pytest.approx(-150, abs=0.5)
+    for kicks in ((0.5, 1.5, 1.5, 1.5), (1.5, 1.5, 1.5, 0.5)):
+        result = post.figures(post.read_waves(write(tmp_path / "w.txt", waves(kick_at=kicks))))
+        assert result["kick_bl_mv"] == pytest.approx(1000 * VDD, abs=0.5)
+        assert sorted(result["kicks"])[:3] == pytest.approx([-0.15] * 3, abs=5e-4)
+
+
+def test_kick_high_before_the_write_reads_the_precharged_line(tmp_path):
+    wave = waves()
+    wave["kick"][:] = VDD
+    result = post.figures(post.read_waves(write(tmp_path / "w.txt", wave)))
+    assert result["kick_bl_mv"] == pytest.approx(1000 * VDD, abs=0.5)
+
+
+def test_kick_that_never_rises_gives_no_figure(tmp_path):
+    completed = run(write(tmp_path / "w.txt", waves(kick_at=(1.5, None, 1.5, 1.5))))
+    assert completed.returncode == 0
+    assert "KICK never rose in the write of cycle 2" in completed.stdout
+    assert "kick_bl_mv" not in completed.stdout
 
 
 def test_wrong_data_counts_and_withholds_read_time(tmp_path):

@@ -139,6 +139,15 @@ driven by kit buffers), which are not kept.
     0.97 V at slow while the 16 outputs charged, adding 54 to 107 ps to a read. A
     stiffer SAE driver removes it.
 
+31. **A planted kick slip that the column bench first missed.** With the nbl_timer's
+    KICK driver inverted (tests/faults/kick_polarity.patch), column_rw still wrote and
+    read every bit at all five corners with nbl_mv of -128 to -152 mV, so a fault aimed
+    at its bit_errors row was not caught (signoff run --only faults, 888 CPU-s). The
+    cell writes without the assist at nominal, so function alone cannot see a kick that
+    comes early. The bench now prints kick_bl_mv, the highest written bit-line voltage
+    while KICK is high: 8.7 to 27.9 mV in the design, 1126 to 1247 mV with the slip, and
+    the fault targets the kick_timing row (at most 100 mV).
+
 ## Layout
 
 20. Periphery layout: the kit's cap_cmim PCell at 1.4 um drew a TopMetal1 plate

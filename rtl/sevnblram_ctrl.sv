@@ -1,10 +1,6 @@
-// sevnblram control logic, always-on domain (VDD).
-//
-// Input registers, the two latch-based clock gates and the sleep/wake sequencer.
-// Protocol: architecture, "Ports and protocol" and "Cycle and modes"; fixes R1
-// (the access sampled at S0 is still performed), R2 (ISO released at E2 only),
-// R3 (the sequencer's own clock stops in SLEEP), R8 (PCH_FORCE covers the high
-// phase of E2 only) of the design review.
+// ----------------------------------------------------------------------------
+// sevnblram_ctrl.sv: pin gate, input registers and sleep/wake sequencer
+// ----------------------------------------------------------------------------
 //
 // Edge names: S0 = the edge that samples PD=1, S1 and S2 the two after it;
 // E0 = the edge that samples PD=0 in SLEEP, E1 and E2 the two after it; E3 is
@@ -52,13 +48,31 @@ module sevnblram_ctrl (
     state_t state_nx;
 
     // ------------------------------------------------------------------
-    // Reset release synchroniser. It runs on the sequencer's gated clock,
-    // which stays on while the release is pending (rst_sync_n low), so it
-    // never free-runs in a long sleep (R3).
+    // Pin gate. CLK enters exactly one kit AND; every flop and clock-gate latch
+    // sits behind it, so in SLEEP nothing inside toggles. Its enable falls at a
+    // falling edge of the gated clock (stop flop) and rises through the wake
+    // gate only while CLK is low, so no runt pulse reaches a flop whatever the
+    // phase at which PD falls.
+    logic pclk, stop_q, wake_n, asleep;
     logic rst_meta_n, rst_sync_n;
-    logic seq_clk;
 
-    always_ff @(posedge seq_clk or negedge RST_N) begin
+    assign asleep = (state == SLEEP) && PD && rst_sync_n;
+
+    (* keep *) sg13g2_and2_2 u_pin (.X(pclk), .A(CLK), .B(!stop_q));
+
+    // Wake gate: low (clearing the stop flop) while CLK is low and PD=0 or
+    // RST_N=0. It is the only other cell on the CLK pin.
+    (* keep *) sg13g2_a21o_1 u_wake (.X(wake_n), .A1(PD), .A2(RST_N), .B1(CLK));
+
+    always_ff @(negedge pclk or negedge wake_n) begin
+        if (!wake_n) stop_q <= 1'b0;
+        else         stop_q <= asleep;
+    end
+
+    // ------------------------------------------------------------------
+    // Reset release synchroniser on the pin-gated clock, which keeps running
+    // while the release is pending (asleep is 0 until rst_sync_n rises).
+    always_ff @(posedge pclk or negedge RST_N) begin
         if (!RST_N) begin
             rst_meta_n <= 1'b0;
             rst_sync_n <= 1'b0;
@@ -67,14 +81,6 @@ module sevnblram_ctrl (
             rst_sync_n <= rst_meta_n;
         end
     end
-
-    // Sequencer clock gate: runs unless asleep, PD held and no release pending.
-    // PD changes at the falling edge; the gate latch is open while CLK is low,
-    // so the gate and the state flops see the same PD at the next edge.
-    logic seq_en;
-    assign seq_en = !PD || (state != SLEEP) || !rst_sync_n;
-
-    sg13g2_lgcp_1 u_seq_cg (.GCLK(seq_clk), .CLK(CLK), .GATE(seq_en));
 
     // ------------------------------------------------------------------
     // Next state. The state flops are cleared straight by RST_N (SLEEP at
@@ -99,7 +105,7 @@ module sevnblram_ctrl (
     // stay on and the header keeps the stages it had until S2.
     logic hdr1_n_q, hdr2_n_q, clamp_q, iso_q, ready_q;
 
-    always_ff @(posedge seq_clk or negedge RST_N) begin
+    always_ff @(posedge pclk or negedge RST_N) begin
         if (!RST_N) begin
             state    <= SLEEP;
             hdr1_n_q <= 1'b1;
@@ -147,12 +153,12 @@ module sevnblram_ctrl (
     // AND with CLK could.
     logic pch_set_q, pch_cut_q;
 
-    always_ff @(posedge seq_clk or negedge RST_N) begin
+    always_ff @(posedge pclk or negedge RST_N) begin
         if (!RST_N) pch_set_q <= 1'b0;
         else        pch_set_q <= (state == WAKE1) && (state_nx == RUN);
     end
 
-    always_ff @(negedge seq_clk or negedge RST_N) begin
+    always_ff @(negedge pclk or negedge RST_N) begin
         if (!RST_N) pch_cut_q <= 1'b0;
         else        pch_cut_q <= pch_set_q;
     end
@@ -165,10 +171,15 @@ module sevnblram_ctrl (
     // DOWN0 and READY was 0, so RD and WR go back to 0. No pulse in SLEEP or
     // during the wake, where RD and WR are already 0. A wake cut short by PD
     // passes DOWN0 too: one pulse that captures RD=WR=0 (READY was 0).
-    logic clkg_en;
+    logic clkg_en, clkg_raw;
     assign clkg_en = (state == RUN) || (state == DOWN0);
 
-    sg13g2_lgcp_1 u_acc_cg (.GCLK(CLKG), .CLK(CLK), .GATE(clkg_en));
+    sg13g2_lgcp_1 u_acc_cg (.GCLK(clkg_raw), .CLK(pclk), .GATE(clkg_en));
+
+    // CLKG tree: one buf_8 for the 22 register clocks and the decoder's tap.
+    // The clock gate alone gave a 0.81 ns edge at slow, which the whole read
+    // path waited for.
+    (* keep *) sg13g2_buf_8 u_clkg_buf (.X(CLKG), .A(clkg_raw));
 
     // Delayed reset for A_q and D_q: RD and WR clear at once and take the word
     // line down; the address must not move before that line is down, or a

@@ -1,11 +1,10 @@
-// Quick run of the control logic: reset, sleep with the clock running, wake,
-// write and read, sleep with an access at S0 (R1), wake and read, a wake cut
-// short by PD, and a reset in the middle of an access. One line per rising
-// edge. Not self-checking: the run script compares the RTL and gate-level
-// tables, and the later sequencer bench checks the protocol.
+// ----------------------------------------------------------------------------
+// ctrl_quick_tb.sv: quick table run of the control logic
+// ----------------------------------------------------------------------------
 //
 // Compiled once on rtl/sevnblram_ctrl.sv and once on the synthesised netlist
-// (define GATE), both with the kit's Verilog cell models.
+// (define GATE), both with the kit's Verilog cell models. The run script
+// compares the two tables and fails on any unknown value or runt line.
 
 `timescale 1ns/10ps
 
@@ -24,10 +23,19 @@ module ctrl_quick_tb;
 
     always #(T/2) CLK = ~CLK;
 
-    // Pulses of the two gated clocks since the last table line.
-    int n_clkg = 0, n_seq = 0;
+    // Pulses of the pin-gated clock and of CLKG since the last table line
+    int n_clkg = 0, n_pin = 0;
     always @(posedge CLKG) n_clkg++;
-    always @(posedge dut.seq_clk) n_seq++;
+    always @(posedge dut.pclk) n_pin++;
+
+    // Runt check: every pulse of the pin-gated clock must last the whole high
+    // phase of CLK.
+    realtime t_pin_rise = 0;
+    always @(posedge dut.pclk) t_pin_rise = $realtime;
+    always @(negedge dut.pclk)
+        if ($realtime - t_pin_rise < T/2 - 0.01)
+            $display("%6.1f RUNT pulse on the pin-gated clock, %0.2f ns wide",
+                     $realtime, $realtime - t_pin_rise);
 
     // PCH_FORCE must be gone by the falling edge; record it just after
     // (0 until the first falling edge, which is a bench value, not the DUT's).
@@ -56,10 +64,10 @@ module ctrl_quick_tb;
     task automatic line(input string tag);
         $display("%6.1f %3s %-5s |  %b   %b  %b  %b  %h %h | %-5s |  %0d   %0d  |  %b  %b  %h %h |   %b      %b     %b    %b    %b     %b     %b   | %s",
                  $realtime, tag, "", s_rst, s_pd, s_en, s_we, s_a, s_d,
-                 state_name(dut.state), n_seq, n_clkg, RD, WR, A_q, D_q,
+                 state_name(dut.state), n_pin, n_clkg, RD, WR, A_q, D_q,
                  HDR1_N, HDR2_N, CLAMP, ISO, PCH_FORCE, pch_at_fall, READY, note);
         n_clkg = 0;
-        n_seq = 0;
+        n_pin = 0;
     endtask
 
     always @(posedge CLK) begin
@@ -68,7 +76,7 @@ module ctrl_quick_tb;
         #1 line($sformatf("%0d", edge_no));
     end
 
-    // Inputs move only at falling edges (5 ns setup and hold).
+    // Inputs move only at falling edges (5 ns setup and hold)
     task automatic cyc(input logic pd, en, we, input logic [3:0] a,
                        input logic [15:0] d, input string why);
         @(negedge CLK);
@@ -78,7 +86,7 @@ module ctrl_quick_tb;
     initial begin
         // Reset asserted as an edge, 1 ns in, so that it acts at once (async).
         #1 RST_N = 1'b0;
-        $display("  t/ns edge       | RST PD EN WE A D    | state | seq clkg | RD WR A_q D_q  | HDR1_N HDR2_N CLAMP ISO PCH PCH@fall READY | inputs for this edge");
+        $display("  t/ns edge       | RST PD EN WE A D    | state | pin clkg | RD WR A_q D_q  | HDR1_N HDR2_N CLAMP ISO PCH PCH@fall READY | inputs for this edge");
         repeat (3) cyc(1, 0, 0, 4'h0, 16'h0000, "reset held, clock running");
         @(negedge CLK); RST_N = 1'b1; note = "reset released (sync)";
         repeat (4) cyc(1, 0, 0, 4'h0, 16'h0000, "asleep, PD=1");
@@ -101,7 +109,10 @@ module ctrl_quick_tb;
         cyc(1, 0, 0, 4'h0, 16'h0000, "S1");
         cyc(1, 0, 0, 4'h0, 16'h0000, "S2");
         repeat (2) cyc(1, 0, 0, 4'h0, 16'h0000, "asleep");
-        cyc(0, 0, 0, 4'h0, 16'h0000, "E0");
+        // PD falls 2.5 ns into the high phase: the clock restarts at the falling
+        // edge, and the first full pulse is E0
+        @(posedge CLK); #2.5 PD = 1'b0; note = "E0: PD fell while CLK was high";
+        @(negedge CLK);
         cyc(1, 1, 1, 4'h7, 16'h7777, "PD=1 during the wake (S0), write ignored");
         cyc(1, 0, 0, 4'h0, 16'h0000, "S1");
         cyc(1, 0, 0, 4'h0, 16'h0000, "S2");

@@ -5,7 +5,7 @@
 # Needs build/ctrl/sevnblram_ctrl.v from scripts/synth_ctrl.ys. Run from the
 # project root:  sh tests/rtl/run_quick.sh
 set -eu
-KIT=/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+KIT=${PDK_ROOT:?run_quick: PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 OUT=build/ctrl
 MODELS="$KIT/sg13g2_stdcell.v $KIT/sg13g2_udp.v"
 mkdir -p $OUT
@@ -33,6 +33,9 @@ done
 if cat $OUT/quick_rtl.txt $OUT/quick_gate.txt | grep -E '^ *[0-9]' | grep -v '\$finish' \
         | sed 's/|[^|]*$//' | grep -q -E '[xXzZ?]'; then
     echo "run_quick: unknown value (x/z) or state in a table" >&2; status=1
+fi
+if grep -q RUNT $OUT/quick_rtl.txt $OUT/quick_gate.txt; then
+    echo "run_quick: runt pulse on the pin-gated clock" >&2; status=1
 fi
 if diff $OUT/quick_rtl.txt $OUT/quick_gate.txt > $OUT/quick_diff.txt; then
     echo "== gate level ($OUT/sevnblram_ctrl.v): same table, line for line =="

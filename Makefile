@@ -18,7 +18,9 @@ all: ctrl stim
 # ---- control logic: Yosys onto kit cells, then the SPICE the decks include ----
 ctrl: build/ctrl/sevnblram_ctrl.sp
 build/ctrl/sevnblram_ctrl.sp: rtl/sevnblram_ctrl.sv scripts/synth_ctrl.ys scripts/netlist2spice.py
+	@test -n "$(PDK_ROOT)" || { echo "make ctrl: PDK_ROOT is not set" >&2; exit 1; }
 	mkdir -p build/ctrl
+	ln -sf $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/ctrl/stdcell_typ.lib
 	TMPDIR=/tmp yosys -q -l build/ctrl/synth.log scripts/synth_ctrl.ys
 	$(PYTHON) scripts/netlist2spice.py build/ctrl/sevnblram_ctrl.json -o $@
 

@@ -13,11 +13,12 @@ synthesis script), two ports on one net, a missing or garbled JSON.
 
 import argparse
 import json
+import os
 import re
 import sys
 from pathlib import Path
 
-KIT_SPICE = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SUPPLIES = ("VDD", "VSS")
 
 # Port order of the control block's subcircuit, as the macro decks instantiate it
@@ -232,10 +233,15 @@ def main(argv=None):
     ap.add_argument("--top", help="top module (default: the one marked top)")
     ap.add_argument("--ports", help="space-separated port order (buses by name)")
     ap.add_argument("--source", help="source named in the first line")
-    ap.add_argument("--kit-spice", default=KIT_SPICE, help="kit standard-cell SPICE")
+    ap.add_argument("--kit-spice", help="kit standard-cell SPICE (default: under $PDK_ROOT)")
     args = ap.parse_args(argv)
     try:
-        kit = read_kit_pins(args.kit_spice)
+        kit_spice = args.kit_spice
+        if kit_spice is None:
+            if not os.environ.get("PDK_ROOT"):
+                raise NetlistError("PDK_ROOT is not set and no --kit-spice given")
+            kit_spice = str(Path(os.environ["PDK_ROOT"]) / KIT_SPICE)
+        kit = read_kit_pins(kit_spice)
         data = load_json(args.json)
         order = args.ports.split() if args.ports else None
         text, ncell, ntran = convert(data, kit, args.top, order, args.source)

@@ -1,6 +1,7 @@
 """Tests of scripts/netlist2spice.py on hand-written netlists in tests/cases/."""
 
 import json
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -31,7 +32,8 @@ Xc2 Q1 VDD VSS sg13g2_tielo
 
 @pytest.fixture(scope="module")
 def kit():
-    return n2s.read_kit_pins(n2s.KIT_SPICE)
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    return n2s.read_kit_pins(Path(os.environ["PDK_ROOT"]) / n2s.KIT_SPICE)
 
 
 def small():
@@ -153,3 +155,10 @@ def test_ports_differing_only_in_case_fail(kit):
     data["modules"]["tiny"]["ports"]["clk"] = data["modules"]["tiny"]["ports"].pop("DIN")
     with pytest.raises(n2s.NetlistError, match="case"):
         n2s.convert(data, kit)
+
+
+def test_no_pdk_root_and_no_kit_spice_fails(tmp_path):
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    r = subprocess.run([sys.executable, str(SCRIPT), str(SMALL), "-o", str(tmp_path / "x.sp")],
+                       capture_output=True, text=True, env=env)
+    assert r.returncode != 0 and "PDK_ROOT" in r.stderr

@@ -1,23 +1,17 @@
-sevnblram whole-macro bench: sleep, wake, write and read every word, sleep and wake again
-* Architecture, "Benches": the macro starts asleep with VDDP at 0 V, the cells set to a
-* checkerboard and the Q latches to word 0's value; the pattern is in
-* benches/macro_pattern.py, which also types out the two generated includes.
-* Every input comes from its source through a kit sg13g2_buf_2 (real edges), every Q
-* and READY is loaded by a sg13g2_dfrbpq_1 D pin plus 10 fF of wire, and VDD comes
-* through 1 ohm. The bench's drivers and loads sit on their own supply VIO, so the
-* current measured at VDD is the macro's alone.
-* Prints t_access_ns, wake_ns, nbl_mv (deepest and shallowest), i_standby_ua,
-* p_active_mw, e_read_pj, e_write_pj, vddp_droop_pct; benches/macro_post.py prints
-* bit_errors from the sampled storage nodes and Q pins.
+sevnblram whole-macro bench: sleep, wake, write every word, read rows 0 and 15, sleep and wake again
+* ----------------------------------------------------------------------------
+* macro.sp: whole-macro bench, one corner a run
+* ----------------------------------------------------------------------------
 .include cells/column.sp
 .include cells/sevnblram.sp
 .include build/ctrl/sevnblram_ctrl.sp
 .include benches/macro_stim.inc
 
+* ---- supplies ----
+* VDD through 1 ohm with the board's decoupling at the pin; the bench's drivers and loads
+* sit on their own rail VIO, so the current at VSUP is the macro's alone
 Vsup vsup 0 {vdd}
 Rvdd vsup vddm 1
-* the supply's decoupling at the pin (board and package, plain capacitor): without it the
-* pin node, fed only through 1 ohm, stopped runs with "timestep too small" (design notes)
 Cvdd vddm 0 100p
 Vio vio 0 {vdd}
 
@@ -27,26 +21,26 @@ Xbrst rst_n rst_n_src vio 0 sg13g2_buf_2
 Xbpd  pd    pd_src    vio 0 sg13g2_buf_2
 Xben  en    en_src    vio 0 sg13g2_buf_2
 Xbwe  we    we_src    vio 0 sg13g2_buf_2
-Xba0 a0 a0_src vio 0 sg13g2_buf_2
-Xba1 a1 a1_src vio 0 sg13g2_buf_2
-Xba2 a2 a2_src vio 0 sg13g2_buf_2
-Xba3 a3 a3_src vio 0 sg13g2_buf_2
-Xbd0  d0  d0_src  vio 0 sg13g2_buf_2
-Xbd1  d1  d1_src  vio 0 sg13g2_buf_2
-Xbd2  d2  d2_src  vio 0 sg13g2_buf_2
-Xbd3  d3  d3_src  vio 0 sg13g2_buf_2
-Xbd4  d4  d4_src  vio 0 sg13g2_buf_2
-Xbd5  d5  d5_src  vio 0 sg13g2_buf_2
-Xbd6  d6  d6_src  vio 0 sg13g2_buf_2
-Xbd7  d7  d7_src  vio 0 sg13g2_buf_2
-Xbd8  d8  d8_src  vio 0 sg13g2_buf_2
-Xbd9  d9  d9_src  vio 0 sg13g2_buf_2
-Xbd10 d10 d10_src vio 0 sg13g2_buf_2
-Xbd11 d11 d11_src vio 0 sg13g2_buf_2
-Xbd12 d12 d12_src vio 0 sg13g2_buf_2
-Xbd13 d13 d13_src vio 0 sg13g2_buf_2
-Xbd14 d14 d14_src vio 0 sg13g2_buf_2
-Xbd15 d15 d15_src vio 0 sg13g2_buf_2
+Xba0  a0    a0_src    vio 0 sg13g2_buf_2
+Xba1  a1    a1_src    vio 0 sg13g2_buf_2
+Xba2  a2    a2_src    vio 0 sg13g2_buf_2
+Xba3  a3    a3_src    vio 0 sg13g2_buf_2
+Xbd0  d0    d0_src    vio 0 sg13g2_buf_2
+Xbd1  d1    d1_src    vio 0 sg13g2_buf_2
+Xbd2  d2    d2_src    vio 0 sg13g2_buf_2
+Xbd3  d3    d3_src    vio 0 sg13g2_buf_2
+Xbd4  d4    d4_src    vio 0 sg13g2_buf_2
+Xbd5  d5    d5_src    vio 0 sg13g2_buf_2
+Xbd6  d6    d6_src    vio 0 sg13g2_buf_2
+Xbd7  d7    d7_src    vio 0 sg13g2_buf_2
+Xbd8  d8    d8_src    vio 0 sg13g2_buf_2
+Xbd9  d9    d9_src    vio 0 sg13g2_buf_2
+Xbd10 d10   d10_src   vio 0 sg13g2_buf_2
+Xbd11 d11   d11_src   vio 0 sg13g2_buf_2
+Xbd12 d12   d12_src   vio 0 sg13g2_buf_2
+Xbd13 d13   d13_src   vio 0 sg13g2_buf_2
+Xbd14 d14   d14_src   vio 0 sg13g2_buf_2
+Xbd15 d15   d15_src   vio 0 sg13g2_buf_2
 
 * ---- the macro ----
 XS clk rst_n pd en we a3 a2 a1 a0
@@ -54,24 +48,27 @@ XS clk rst_n pd en we a3 a2 a1 a0
 + q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
 + ready vddm 0 sevnblram
 
-* ---- output loads: a kit flop's D pin (its clock held low) plus 10 fF of wire ----
-Xl0  nq0  0 q0  vio vio 0 sg13g2_dfrbpq_1
-Xl1  nq1  0 q1  vio vio 0 sg13g2_dfrbpq_1
-Xl2  nq2  0 q2  vio vio 0 sg13g2_dfrbpq_1
-Xl3  nq3  0 q3  vio vio 0 sg13g2_dfrbpq_1
-Xl4  nq4  0 q4  vio vio 0 sg13g2_dfrbpq_1
-Xl5  nq5  0 q5  vio vio 0 sg13g2_dfrbpq_1
-Xl6  nq6  0 q6  vio vio 0 sg13g2_dfrbpq_1
-Xl7  nq7  0 q7  vio vio 0 sg13g2_dfrbpq_1
-Xl8  nq8  0 q8  vio vio 0 sg13g2_dfrbpq_1
-Xl9  nq9  0 q9  vio vio 0 sg13g2_dfrbpq_1
-Xl10 nq10 0 q10 vio vio 0 sg13g2_dfrbpq_1
-Xl11 nq11 0 q11 vio vio 0 sg13g2_dfrbpq_1
-Xl12 nq12 0 q12 vio vio 0 sg13g2_dfrbpq_1
-Xl13 nq13 0 q13 vio vio 0 sg13g2_dfrbpq_1
-Xl14 nq14 0 q14 vio vio 0 sg13g2_dfrbpq_1
-Xl15 nq15 0 q15 vio vio 0 sg13g2_dfrbpq_1
-Xlr  nrdy 0 ready vio vio 0 sg13g2_dfrbpq_1
+* ---- output loads ----
+* The next stage's input is a flop's D pin (1.42 fF in the kit's typ Liberty). A
+* dlygate4sd1_1 input (1.49 fF) stands in for it, with 10 fF of wire: the same load
+* with 8 devices in place of the flop's 32, whose master latch followed every Q edge.
+Xl0  nq0  q0  vio 0 sg13g2_dlygate4sd1_1
+Xl1  nq1  q1  vio 0 sg13g2_dlygate4sd1_1
+Xl2  nq2  q2  vio 0 sg13g2_dlygate4sd1_1
+Xl3  nq3  q3  vio 0 sg13g2_dlygate4sd1_1
+Xl4  nq4  q4  vio 0 sg13g2_dlygate4sd1_1
+Xl5  nq5  q5  vio 0 sg13g2_dlygate4sd1_1
+Xl6  nq6  q6  vio 0 sg13g2_dlygate4sd1_1
+Xl7  nq7  q7  vio 0 sg13g2_dlygate4sd1_1
+Xl8  nq8  q8  vio 0 sg13g2_dlygate4sd1_1
+Xl9  nq9  q9  vio 0 sg13g2_dlygate4sd1_1
+Xl10 nq10 q10 vio 0 sg13g2_dlygate4sd1_1
+Xl11 nq11 q11 vio 0 sg13g2_dlygate4sd1_1
+Xl12 nq12 q12 vio 0 sg13g2_dlygate4sd1_1
+Xl13 nq13 q13 vio 0 sg13g2_dlygate4sd1_1
+Xl14 nq14 q14 vio 0 sg13g2_dlygate4sd1_1
+Xl15 nq15 q15 vio 0 sg13g2_dlygate4sd1_1
+Xlr  nrdy ready vio 0 sg13g2_dlygate4sd1_1
 Cq0  q0  0 10f
 Cq1  q1  0 10f
 Cq2  q2  0 10f
@@ -93,30 +90,23 @@ Cqr  ready 0 10f
 .save v(vsup) v(vddm) i(vsup) v(clk) v(pd) v(ready) v(xs.vddp)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 .save v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-.save v(xs.wl0) v(xs.wl15) v(xs.wlen) v(xs.wloff) v(xs.pch_n) v(xs.sae) v(xs.kick)
-.save v(xs.xc0.xwd.nbl) v(xs.clkg) v(xs.pch_force)
+.save v(xs.wlen) v(xs.wloff) v(xs.pch_n) v(xs.sae) v(xs.kick) v(xs.clkg) v(xs.pch_force)
+.save v(xs.xc0.xwd.nbl)
 
-* KLU (tool notes: about 20 % faster in transient); the default trapezoidal rule: gear
-* stopped at the first wake (E0 + 1.9 ns, "timestep too small" at vddm) and took 2.5
-* times the points of trap over the same window (doc/design-notes.md)
-* itl4=100 and reltol=1e-4 (tool notes): with the defaults the runs stopped with "timestep
-* too small" at the VDD pin, in the first wake (VDDP rising from 0 V) and at edges; itl4
-* allows up to 100 Newton iterations a time point before the step is cut; neither of the
-* two helped alone (doc/design-notes.md)
-.option klu itl4=100 reltol=1e-4
+.option klu itl4=100 rshunt=1e12
+
+.include benches/macro_cycles.inc
 
 .control
 set num_threads=1
 * the step is held to 1 ns at most: with the default (10 ns, the output step) the runs
 * stopped with "timestep too small" at the VDD pin on edges after quiet stretches
-tran 10n 512n 0 1n
+tran 10n $&tstop 0 1n
 rusage all
 .endc
 
-.include benches/macro_cycles.inc
-
 .control
-* ---- measurements; a failed measure is caught by presetting its result to -1 ----
+* ---- measurements; a failed measure is caught by presetting its result ----
 let vh = v(vsup)[0] / 2
 let vdd_v = v(vsup)[0]
 let pw = -i(vsup) * v(vddm)
@@ -200,19 +190,11 @@ while i < length(wrc)
   let i = i + 1
 end
 
-* standby: mean VDD current asleep, clock running, VDDP collapsed
-let ta = t0 + stb_from * per - 1e-9
-let tb = t0 + stb_to * per - 1e-9
-let istb = 1
-meas tran istb avg i(vsup) from=$&ta to=$&tb
-
 * active power over the alternating write and read cycles, and energy a cycle
 let ta = t0 + act_from * per
 let tb = t0 + act_to * per
 let pact = -1
 meas tran pact avg pw from=$&ta to=$&tb
-let vmin = -1
-meas tran vmin min v(xs.vddp) from=$&ta to=$&tb
 let erd = 0
 let ewr = 0
 let emiss = 0
@@ -241,6 +223,12 @@ while i < length(awrc)
   let i = i + 1
 end
 
+* VDDP droop over every access between the first wake and S0
+let ta = t0 + droop_from * per
+let tb = t0 + droop_to * per
+let vmin = -1
+meas tran vmin min v(xs.vddp) from=$&ta to=$&tb
+
 * ---- figures: printed only when every measure behind them succeeded ----
 if nmiss = 0
   let x = tacc * 1e9
@@ -262,12 +250,6 @@ if nblmiss = 0
 else
   echo "macro: $&nblmiss bit-line minima not measured: no nbl_mv"
 end
-if istb < 0
-  let x = -istb * 1e6
-  echo "i_standby_ua = $&x"
-else
-  echo "macro: standby current not measured: no i_standby_ua"
-end
 if pact > 0 and emiss = 0
   let x = pact * 1e3
   echo "p_active_mw = $&x"
@@ -281,12 +263,12 @@ if vmin > 0
   echo "vddp_droop_pct = $&x"
 end
 
-* ---- a few waves for the datasheet's plots (doc/plot_waves.py): full resolution ----
-wrdata macro_waves.txt v(clk) v(xs.clkg) v(xs.wl0) v(xs.wl15) v(xs.wlen) v(xs.wloff) v(xs.pch_n) v(xs.pch_force) v(xs.sae) v(xs.kick) v(xs.xc0.xwd.nbl) v(xs.xc0.bl) v(xs.xc0.blb) v(xs.vddp) v(q0)
-
-* ---- samples at every cycle end for benches/macro_post.py ----
+* ---- files for benches/macro_post.py and doc/plot_waves.py ----
+* waves at the simulator's own time points (standby current, word lines, the read path);
+* then every vector sampled at every cycle end
 set wr_vecnames
 set wr_singlescale
+wrdata macro_waves.txt v(vsup) i(vsup) v(clk) v(pd) v(xs.clkg) v(xs.wlen) v(xs.wloff) v(xs.pch_n) v(xs.pch_force) v(xs.sae) v(xs.kick) v(xs.xc0.xwd.nbl) v(xs.xc0.bl) v(xs.xc0.blb) v(xs.vddp) v(q0) v(xs.wl0) v(xs.wl1) v(xs.wl2) v(xs.wl3) v(xs.wl4) v(xs.wl5) v(xs.wl6) v(xs.wl7) v(xs.wl8) v(xs.wl9) v(xs.wl10) v(xs.wl11) v(xs.wl12) v(xs.wl13) v(xs.wl14) v(xs.wl15)
 linearize
 wrdata macro_samples.txt all
 .endc

@@ -1,27 +1,23 @@
-"""The access pattern of benches/macro.sp and the contents it expects.
+# ----------------------------------------------------------------------------
+# macro_pattern.py: access patterns of the whole-macro bench
+# ----------------------------------------------------------------------------
+"""Access patterns of benches/macro.sp and the contents they expect.
 
-One module serves both ends of the bench: `python3 benches/macro_pattern.py` types out
-benches/macro_stim.inc (input waveforms, initial cell and latch states, saved nodes) and
-benches/macro_cycles.inc (the read and write cycles, for the deck's measurements),
-and benches/macro_post.py compares the sampled storage nodes and Q pins with
-`expected()`.
+`python3 benches/macro_pattern.py` types out the CI pattern's includes,
+benches/macro_stim.inc and benches/macro_cycles.inc; `--march DIR` types the full
+march's includes, a copy of the deck that reads them and a configuration that runs it
+into DIR (under build/). benches/macro_post.py compares the sampled storage nodes and
+Q pins with `expected()`.
 
 Clock: 100 MHz, rising edge of cycle c at T0 + c * PERIOD, inputs change at the falling
-edge before it (5 ns setup and hold). Sample k is taken at k * PERIOD, 8 ns after the
-rising edge of cycle k - 1, when that cycle's access is complete.
+edge before it. Sample k is taken at k * PERIOD, 8 ns after the rising edge of cycle
+k - 1, when that cycle's access is complete.
 
-Pattern (architecture, "Benches"; design review R1, R2, R6; second review cases 1, 4):
-  cells start as a checkerboard (word w, bit b holds (w + b) mod 2), Q latches start at
-  word 0's value, VDDP starts at 0 V, RST_N low for the first cycle, PD = 1;
-  reset released and synchronised, then two cycles of standby with the clock running; wake (E0..E2); first read of word 15;
-  then for w = 0..14: write the inverse into word w and read word w - 1 (word 2 after
-  word 0), which holds the opposite data, so the sense amplifier works against the
-  write's residue and every read changes Q;
-  the write of word 15 is sampled at the same edge as PD = 1 (S0, R1);
-  two cycles asleep; wake; read words 14, 15 and 0.
-Every storage node and every Q bit is compared at every sample, so a second row
-selected by one address shows as soon as it is written.
+The cells start as a checkerboard (word w, bit b holds (w + b) mod 2), so even words
+hold X = checkerboard(0) and odd words Y = inverse(X); the Q latches start at X and
+VDDP at 0 V. Every read changes every Q bit, so a dead read cannot pass.
 """
+import argparse
 import sys
 from pathlib import Path
 
@@ -30,6 +26,9 @@ T0 = 2e-9
 EDGE = 100e-12
 WORDS = 16
 BITS = 16
+
+# PD falls this long after the rising edge before E0 in the wake marked pd_high
+PD_HIGH_DELAY = 2.5e-9
 
 
 def checkerboard(w):
@@ -40,57 +39,100 @@ def inverse(x):
     return x ^ ((1 << BITS) - 1)
 
 
-def cycles():
-    """One dict a cycle: the inputs sampled at its rising edge."""
-    idle = dict(rst_n=1, pd=0, en=0, we=0, a=0, d=0)
-    cyc = []
+class Pattern:
+    """Cycle list and the windows that the deck's measurements use."""
 
-    def add(**kw):
-        c = dict(idle)
+    def __init__(self):
+        self.cyc = []
+        self.marks = {}
+
+    def add(self, mark=None, **kw):
+        c = dict(rst_n=1, pd=0, en=0, we=0, a=0, d=0, pd_high=0)
         c.update(kw)
-        cyc.append(c)
+        if mark:
+            self.marks[mark] = len(self.cyc)
+        self.cyc.append(c)
 
-    add(rst_n=0, pd=1)                      # 0: reset asserted, asleep
-    add(pd=1)                               # 1: reset released, synchronised at 1 and 2
-    add(pd=1)                               # 2: the sequencer clock's last edge
-    add(pd=1)                               # 3: standby window
-    add(pd=1)                               # 4: standby window; PD falls before 5
-    add()                                   # 5: E0
-    add()                                   # 6: E1
-    add()                                   # 7: E2
-    add(en=1, a=15)                         # 8: E3, first read after wake
-    for w in range(15):
-        add(en=1, we=1, a=w, d=inverse(checkerboard(w)))
-        add(en=1, a=2 if w == 0 else w - 1)
-    add(en=1, we=1, a=15, d=inverse(checkerboard(15)), pd=1)   # S0 with the last write
-    add(pd=1)                               # S1
-    add(pd=1)                               # S2
-    add(pd=1)                               # asleep
-    add(pd=1)                               # asleep; PD falls before the next edge
-    add()                                   # E0
-    add()                                   # E1
-    add()                                   # E2
-    add(en=1, a=14)                         # E3
-    add(en=1, a=15)
-    add(en=1, a=0)
-    add()                                   # last sample follows this idle cycle
-    return cyc
+    def write(self, w, data, **kw):
+        self.add(en=1, we=1, a=w, d=data, **kw)
+
+    def read(self, w, **kw):
+        self.add(en=1, a=w, **kw)
 
 
-# windows used by the deck's measurements (cycle indices)
-STANDBY_CYCLES = (3, 4)
-ACTIVE_CYCLES = (9, 38)        # alternating write and read
-FIRST_READ_CYCLE = 8
-PD_FALL_CYCLE = 5              # PD changes at the falling edge before this cycle
+def start(p):
+    """Reset with PD=1, standby with the clock stopped at the pin, first wake."""
+    p.add(rst_n=0, pd=1)                 # 0: reset asserted, clock passes the pin gate
+    p.add(pd=1)                          # 1: release synchronised at 1 and 2
+    p.add(pd=1)                          # 2: pin gate stops the clock at its falling edge
+    p.add(pd=1, mark="standby")          # 3: standby window, cycles 3 and 4
+    p.add(pd=1)                          # 4
+    p.add(pd=1, mark="standby_end")      # 5: PD falls at its falling edge
+    p.add(mark="e0")                     # 6: E0
+    p.add()                              # 7: E1
+    p.add()                              # 8: E2
+
+
+def sleep_and_wake(p, s0_write, last_read):
+    """S0 with a write, S1, S2, one cycle asleep with PD falling in its high phase,
+    E0..E2 and a read at E3."""
+    p.write(*s0_write, pd=1, mark="s0")  # S0: the access sampled here is performed
+    p.add(pd=1)                          # S1
+    p.add(pd=1)                          # S2: header off, the pin gate stops the clock
+    p.add(pd=1, pd_high=1)               # asleep; PD falls while CLK is high
+    p.add()                              # E0
+    p.add()                              # E1
+    p.add()                              # E2
+    p.read(last_read)                    # E3
+
+
+def ci_pattern():
+    """Every word written once, four reads: rows 0 and 15 (every address line at both
+    values), each right after a write of the opposite data, so both data values are
+    read in every column against the write's residue."""
+    p = Pattern()
+    start(p)
+    x, y = checkerboard(0), checkerboard(1)
+    p.read(15, mark="first_read")        # 9: E3, word 15 holds Y
+    p.write(15, x)                       # 10
+    p.write(0, y, mark="active")         # 11: Y written, then X read
+    p.read(15)                           # 12
+    p.write(1, x)                        # 13: X written, then Y read
+    p.read(0)                            # 14
+    for w in range(2, 14):
+        p.write(w, inverse(checkerboard(w)))
+    p.marks["active_end"] = p.marks["active"] + 4
+    sleep_and_wake(p, (14, inverse(checkerboard(14))), 15)
+    return p
+
+
+def march_pattern():
+    """Full march outside CI: the inverse, then the checkerboard, written to every word.
+    Each write is followed by a read of a word that holds the opposite data (the word
+    before it, or word 2 after word 0 and word 15 after a second write of word 0); then
+    the same sleep and wake as the CI pattern."""
+    p = Pattern()
+    start(p)
+    p.read(15, mark="first_read")
+    for phase, data in enumerate((lambda w: inverse(checkerboard(w)), checkerboard)):
+        p.write(0, data(0), mark=None if phase else "active")
+        p.read(2)
+        for w in range(1, WORDS):
+            p.write(w, data(w))
+            p.read(w - 1)
+        p.write(0, data(0))
+        p.read(15)
+    p.marks["active_end"] = p.marks["active"] + 4
+    sleep_and_wake(p, (1, checkerboard(0)), 1)
+    return p
 
 
 def initial_q():
     return checkerboard(0)
 
 
-def expected(cyc=None):
+def expected(cyc):
     """Expected (memory words, Q) at samples 1..len(cyc), one tuple a sample."""
-    cyc = cycles() if cyc is None else cyc
     mem = [checkerboard(w) for w in range(WORDS)]
     q = initial_q()
     out = []
@@ -104,43 +146,54 @@ def expected(cyc=None):
     return out
 
 
-def reads(cyc=None):
-    cyc = cycles() if cyc is None else cyc
+def reads(cyc):
     return [i for i, c in enumerate(cyc) if c["rst_n"] and c["en"] and not c["we"]]
 
 
-def writes(cyc=None):
-    cyc = cycles() if cyc is None else cyc
+def writes(cyc):
     return [i for i, c in enumerate(cyc) if c["rst_n"] and c["en"] and c["we"]]
 
 
-def pwl(values, name):
-    """PWL text for a bit that changes at the falling edge before each cycle."""
+def selected(cyc):
+    """Word line raised in each cycle (None in a cycle without an access)."""
+    return [c["a"] if c["rst_n"] and c["en"] else None for c in cyc]
+
+
+def change_time(cyc, i, key):
+    """Time at which an input takes cycle i's value."""
+    t = T0 + i * PERIOD - PERIOD / 2
+    if key == "pd" and cyc[i]["pd_high"] == 0 and i > 0 and cyc[i - 1]["pd_high"]:
+        t = T0 + (i - 1) * PERIOD + PD_HIGH_DELAY
+    return t
+
+
+def pwl(cyc, key, name, bit=None):
+    """PWL text for one input; it changes at the falling edge before each cycle."""
+    values = [c[key] if bit is None else (c[key] >> bit) & 1 for c in cyc]
     pts = [(0.0, values[0])]
     for i in range(1, len(values)):
         if values[i] != values[i - 1]:
-            t = T0 + i * PERIOD - PERIOD / 2
+            t = change_time(cyc, i, key)
             pts.append((t, values[i - 1]))
             pts.append((t + EDGE, values[i]))
     body = " ".join(f"{t * 1e9:.3f}n {{{v}*vdd}}" for t, v in pts)
     return f"V{name} {name}_src 0 pwl({body})"
 
 
-def stim_text():
-    cyc = cycles()
-    lines = ["* generated by benches/macro_pattern.py; do not edit",
+def stim_text(p, source):
+    cyc = p.cyc
+    lines = [f"* generated by {source}; do not edit",
              f"* {len(cyc)} cycles of {PERIOD * 1e9:.0f} ns, first rising edge at {T0 * 1e9:.0f} ns"]
-    t_end = len(cyc) * PERIOD + T0
-    lines.append(f".param t_stop={t_end * 1e9:.1f}n")
     lines.append(f"Vclk clk_src 0 pulse(0 {{vdd}} {(T0 - EDGE / 2) * 1e9:.3f}n {EDGE * 1e9:.3f}n "
                  f"{EDGE * 1e9:.3f}n {(PERIOD / 2 - EDGE) * 1e9:.3f}n {PERIOD * 1e9:.0f}n)")
-    for key, name in (("rst_n", "rst_n"), ("pd", "pd"), ("en", "en"), ("we", "we")):
-        lines.append(pwl([c[key] for c in cyc], name))
+    for key in ("rst_n", "pd", "en", "we"):
+        lines.append(pwl(cyc, key, key))
     for b in range(4):
-        lines.append(pwl([(c["a"] >> b) & 1 for c in cyc], f"a{b}"))
+        lines.append(pwl(cyc, "a", f"a{b}", b))
     for b in range(BITS):
-        lines.append(pwl([(c["d"] >> b) & 1 for c in cyc], f"d{b}"))
-    # initial state: checkerboard in the cells, word 0's value in the Q latches, VDDP down
+        lines.append(pwl(cyc, "d", f"d{b}", b))
+
+    # initial state: checkerboard in the cells, X in the Q latches, VDDP down
     ics = []
     for w in range(WORDS):
         for b in range(BITS):
@@ -152,45 +205,84 @@ def stim_text():
         ics.append(f"v(xs.xq{b}.qi)={{{bit}*vdd}} v(xs.xq{b}.qib)={{{1 - bit}*vdd}}")
     ics.append("v(xs.vddp)=0")
     lines += [".ic " + s for s in ics]
+
     saves = [f"v(xs.xc{b}.xb{w}.q)" for w in range(WORDS) for b in range(BITS)]
     saves += [f"v(xs.xc{b}.{n})" for b in range(BITS) for n in ("bl", "blb")]
+    saves += [f"v(xs.wl{w})" for w in range(WORDS)]
     for i in range(0, len(saves), 8):
         lines.append(".save " + " ".join(saves[i:i + 8]))
     return "\n".join(lines) + "\n"
 
 
-def cycles_text():
+def cycles_text(p, source):
     """A .control block that hands the cycle lists to the deck's measurements."""
-    cyc = cycles()
-    rd = " ".join(str(i) for i in reads(cyc))
-    wr = " ".join(str(i) for i in writes(cyc))
-    act_rd = " ".join(str(i) for i in reads(cyc) if ACTIVE_CYCLES[0] <= i <= ACTIVE_CYCLES[1])
-    act_wr = " ".join(str(i) for i in writes(cyc) if ACTIVE_CYCLES[0] <= i <= ACTIVE_CYCLES[1])
+    cyc = p.cyc
+    m = p.marks
+    rd, wr = reads(cyc), writes(cyc)
+    act_rd = [i for i in rd if m["active"] <= i < m["active_end"]]
+    act_wr = [i for i in wr if m["active"] <= i < m["active_end"]]
     return "\n".join([
-        "* generated by benches/macro_pattern.py; do not edit",
+        f"* generated by {source}; do not edit",
         ".control",
         f"let t0 = {T0:g}",
         f"let per = {PERIOD:g}",
         f"let ncyc = {len(cyc)}",
-        f"compose rdc values {rd}",
-        f"compose wrc values {wr}",
-        f"compose ardc values {act_rd}",
-        f"compose awrc values {act_wr}",
-        f"let first_read = {FIRST_READ_CYCLE}",
-        f"let pd_fall_cycle = {PD_FALL_CYCLE}",
-        f"let stb_from = {STANDBY_CYCLES[0]}",
-        f"let stb_to = {STANDBY_CYCLES[1] + 1}",
-        f"let act_from = {ACTIVE_CYCLES[0]}",
-        f"let act_to = {ACTIVE_CYCLES[1] + 1}",
+        f"let tstop = {T0 + len(cyc) * PERIOD:g}",
+        f"compose rdc values {' '.join(map(str, rd))}",
+        f"compose wrc values {' '.join(map(str, wr))}",
+        f"compose ardc values {' '.join(map(str, act_rd))}",
+        f"compose awrc values {' '.join(map(str, act_wr))}",
+        f"let first_read = {m['first_read']}",
+        f"let pd_fall_cycle = {m['e0']}",
+        f"let stb_from = {m['standby']}",
+        f"let stb_to = {m['standby_end']}",
+        f"let act_from = {m['active']}",
+        f"let act_to = {m['active_end']}",
+        f"let droop_from = {m['first_read'] + 1}",
+        f"let droop_to = {m['s0'] + 1}",
         ".endc",
     ]) + "\n"
 
 
+def deck_copy(deck_text, folder):
+    """The deck with its two includes taken from folder."""
+    out = deck_text.replace("benches/macro_stim.inc", f"{folder}/macro_stim.inc")
+    out = out.replace("benches/macro_cycles.inc", f"{folder}/macro_cycles.inc")
+    if out.count(f"{folder}/macro_") != 2:
+        raise SystemExit("macro_pattern: the deck does not include macro_stim.inc and macro_cycles.inc once each")
+    return out
+
+
 def main(argv):
+    ap = argparse.ArgumentParser(description="Types out the whole-macro bench's includes.")
+    ap.add_argument("--march", metavar="DIR", help="write the full march's deck, includes and configuration here")
+    args = ap.parse_args(argv[1:])
     here = Path(__file__).parent
-    (here / "macro_stim.inc").write_text(stim_text())
-    (here / "macro_cycles.inc").write_text(cycles_text())
-    print(f"wrote {here / 'macro_stim.inc'} and {here / 'macro_cycles.inc'}")
+    source = "benches/macro_pattern.py"
+    if args.march is None:
+        p = ci_pattern()
+        (here / "macro_stim.inc").write_text(stim_text(p, source))
+        (here / "macro_cycles.inc").write_text(cycles_text(p, source))
+        print(f"wrote {here / 'macro_stim.inc'} and {here / 'macro_cycles.inc'}")
+        return 0
+    folder = Path(args.march)
+    folder.mkdir(parents=True, exist_ok=True)
+    p = march_pattern()
+    (folder / "macro_stim.inc").write_text(stim_text(p, source + " --march"))
+    (folder / "macro_cycles.inc").write_text(cycles_text(p, source + " --march"))
+    (folder / "macro_march.sp").write_text(deck_copy((here / "macro.sp").read_text(), folder.as_posix()))
+    (folder / "march.toml").write_text("\n".join([
+        "# written by benches/macro_pattern.py --march",
+        'include = "signoff/sevnblram.toml"',
+        "",
+        "[[bench]]",
+        'name = "macro_march"',
+        f'deck = "{folder.as_posix()}/macro_march.sp"',
+        f'post = "python3 benches/macro_post.py --march"',
+        "minutes = 120",
+        'may_fail = ["tq", "tclk"]',
+        ""]))
+    print(f"wrote the full march into {folder}")
     return 0
 
 

@@ -1,36 +1,53 @@
-"""bit_errors of the whole-macro bench, from the samples that benches/macro.sp writes.
+# ----------------------------------------------------------------------------
+# macro_post.py: bit errors, standby split and word-line glitch
+# ----------------------------------------------------------------------------
+"""Figures of the whole-macro bench from the files that benches/macro.sp writes into
+its run folder ($SIGNOFF_DIR):
 
-The deck writes macro_samples.txt into its run folder ($SIGNOFF_DIR): one row a sample
-at every cycle end (ngspice `linearize` onto the 10 ns grid), one column a vector, with
-a header of vector names. Every storage node (xs.xcB.xbW.q: bit B of word W) and
-every Q pin is compared with benches/macro_pattern.py's expected contents at every
-sample, against half the supply read at the same sample. bit_errors counts each wrong
-node or pin at each sample; a missing, short or garbled file is an error, never a zero.
+- macro_samples.txt, every vector at every cycle end: bit_errors counts each storage
+  node (xs.xcB.xbW.q, bit B of word W) and each Q pin that differs from
+  macro_pattern's expected contents, against half the supply at that sample.
+- macro_waves.txt, a few vectors at the simulator's own time points:
+  i_standby_ua is the mean VDD current over the standby window (whole clock periods
+  with the clock stopped at the pin, ending before PD falls), split into its leakage
+  part (the mean over the quiet stretch of each half period, from 2 ns after a CLK
+  edge to the next edge) and its clock part (the rest); wl_glitch_mv is the highest
+  voltage of any word line in a cycle that does not select it.
+
+A missing, short or garbled file is an error, never a zero.
 """
+import argparse
 import os
 import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
 import macro_pattern as mp  # noqa: E402
 
 NODE = re.compile(r"^(?:v\()?xs\.xc(\d+)\.xb(\d+)\.q\)?$")
 QPIN = re.compile(r"^(?:v\()?q(\d+)\)?$")
+WLINE = re.compile(r"^(?:v\()?xs\.wl(\d+)\)?$")
+
+# quiet stretch of each half period: from this long after a CLK edge to the next edge
+QUIET_AFTER_EDGE = 2e-9
 
 
 class SampleError(Exception):
     pass
 
 
-def read_samples(path):
+def read_table(path):
+    """Header of vector names and the rows of numbers under it."""
     path = Path(path)
     if not path.is_file():
-        raise SampleError(f"{path}: no sample file")
+        raise SampleError(f"{path}: no such file")
     lines = [ln for ln in path.read_text().splitlines() if ln.strip()]
     if len(lines) < 2:
         raise SampleError(f"{path}: no samples")
-    names = lines[0].split()
+    names = [n.lower() for n in lines[0].split()]
     rows = []
     for n, ln in enumerate(lines[1:], start=2):
         parts = ln.split()
@@ -43,11 +60,22 @@ def read_samples(path):
     return names, rows
 
 
+read_samples = read_table
+
+
+def column(names, *aliases):
+    for a in aliases:
+        if a in names:
+            return names.index(a)
+    raise SampleError(f"no column {aliases[0]}")
+
+
+# ---- bit errors ----
+
 def columns(names):
     """Map (bit, word) -> column of the storage nodes, bit -> column of the Q pins."""
-    low = [n.lower() for n in names]
     nodes, qpins = {}, {}
-    for i, n in enumerate(low):
+    for i, n in enumerate(names):
         m = NODE.match(n)
         if m:
             nodes[(int(m.group(1)), int(m.group(2)))] = i
@@ -60,19 +88,13 @@ def columns(names):
         raise SampleError(f"storage nodes: {len(want - set(nodes))} missing")
     if set(qpins) != set(range(mp.BITS)):
         raise SampleError(f"Q pins: {sorted(set(range(mp.BITS)) - set(qpins))} missing")
-    if "time" not in low:
-        raise SampleError("no column time")
-    sup = [i for i, n in enumerate(low) if n in ("vsup", "v(vsup)")]
-    if not sup:
-        raise SampleError("no column vsup")
-    return nodes, qpins, low.index("time"), sup[0]
+    return nodes, qpins, column(names, "time"), column(names, "vsup", "v(vsup)")
 
 
-def count_errors(names, rows, cyc=None, period=mp.PERIOD):
+def count_errors(names, rows, cyc, period=mp.PERIOD):
     """Wrong storage nodes and Q bits summed over every sample (k = 1 .. number of cycles)."""
-    cyc = mp.cycles() if cyc is None else cyc
     exp = mp.expected(cyc)
-    nodes, qpins, tcol, vcol = columns(names)
+    nodes, qpins, tcol, vcol = columns([n.lower() for n in names])
     by_k = {}
     for r in rows:
         k = round(r[tcol] / period)
@@ -97,17 +119,108 @@ def count_errors(names, rows, cyc=None, period=mp.PERIOD):
     return errors
 
 
+# ---- waves ----
+
+def waves(names, rows):
+    """Arrays by lower-case vector name without v(...), time first and increasing."""
+    a = np.array(rows, dtype=float)
+    out = {}
+    for i, n in enumerate(names):
+        key = n[2:-1] if n.startswith("v(") and n.endswith(")") else n
+        out[key] = a[:, i]
+    if "time" not in out:
+        raise SampleError("no column time")
+    t = out["time"]
+    if len(t) < 2 or np.any(np.diff(t) < 0):
+        raise SampleError("time is not increasing")
+    return out
+
+
+def average(t, y, t0, t1):
+    """Mean of y over [t0, t1], trapezoidal on the simulator's points."""
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise SampleError(f"window {t0:.4g} .. {t1:.4g} s outside the run {t[0]:.4g} .. {t[-1]:.4g} s")
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inside], [t1]))
+    yy = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
+    return float(np.sum((yy[1:] + yy[:-1]) * np.diff(tt)) / 2 / (t1 - t0))
+
+
+def standby_split(t, i_supply, t_from, t_to, period=mp.PERIOD, t0=mp.T0):
+    """(total, clock part, leakage part) of the mean supply current over [t_from, t_to],
+    in A, positive when the macro draws current. The window must hold whole periods
+    and start at a CLK edge; the clock's edges are at t0 + k * period / 2."""
+    half = period / 2
+    n = (t_to - t_from) / period
+    if n < 1 - 1e-6 or abs(n - round(n)) > 1e-6 or abs(((t_from - t0) / half) - round((t_from - t0) / half)) > 1e-6:
+        raise SampleError("standby window is not whole clock periods from a CLK edge")
+    draw = -np.asarray(i_supply)
+    total = average(t, draw, t_from, t_to)
+    quiet = []
+    edge = t_from
+    while edge < t_to - half / 2:
+        quiet.append(average(t, draw, edge + QUIET_AFTER_EDGE, edge + half))
+        edge += half
+    leak = float(np.mean(quiet))
+    return total, total - leak, leak
+
+
+def wl_glitch(t, wl, cyc, period=mp.PERIOD, t0=mp.T0):
+    """(highest voltage, word line, cycle) over every word line in every cycle that does
+    not select it. Cycle c runs from its rising edge t0 + c * period to the next."""
+    if set(wl) != set(range(mp.WORDS)):
+        raise SampleError(f"word lines {sorted(set(range(mp.WORDS)) - set(wl))} missing")
+    sel = mp.selected(cyc)
+    worst = (-np.inf, None, None)
+    for c in range(len(cyc)):
+        a, b = t0 + c * period, min(t0 + (c + 1) * period, t[-1])
+        inside = (t >= a) & (t < b)
+        if not inside.any():
+            raise SampleError(f"no time point in cycle {c}")
+        for w in range(mp.WORDS):
+            if w == sel[c]:
+                continue
+            v = float(np.max(wl[w][inside]))
+            if v > worst[0]:
+                worst = (v, w, c)
+    return worst
+
+
+def wave_figures(w, cyc, marks):
+    for key in ("vsup", "i(vsup)"):
+        if key not in w:
+            raise SampleError(f"no column {key}")
+    t = w["time"]
+    wl = {int(WLINE.match(k).group(1)): v for k, v in w.items() if WLINE.match(k)}
+    stb = standby_split(t, w["i(vsup)"], mp.T0 + marks["standby"] * mp.PERIOD,
+                        mp.T0 + marks["standby_end"] * mp.PERIOD)
+    glitch = wl_glitch(t, wl, cyc)
+    return stb, glitch
+
+
 def main(argv):
-    folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    ap.add_argument("--march", action="store_true", help="the full march's pattern")
+    args = ap.parse_args(argv[1:])
+    p = mp.march_pattern() if args.march else mp.ci_pattern()
+    folder = Path(args.folder)
     try:
-        names, rows = read_samples(folder / "macro_samples.txt")
-        errors = count_errors(names, rows)
+        names, rows = read_table(folder / "macro_samples.txt")
+        errors = count_errors(names, rows, p.cyc)
+        wnames, wrows = read_table(folder / "macro_waves.txt")
+        (total, clock, leak), (vmax, line, cyc_no) = wave_figures(waves(wnames, wrows), p.cyc, p.marks)
     except SampleError as exc:
         print(f"macro_post: {exc}", file=sys.stderr)
         return 1
     for k, what in errors[:20]:
         print(f"macro_post: sample {k} (cycle {k - 1}): {what} wrong")
     print(f"bit_errors = {len(errors)}")
+    print(f"i_standby_ua = {total * 1e6:.4f}")
+    print(f"i_standby_clock_ua = {clock * 1e6:.4f}")
+    print(f"i_standby_leak_ua = {leak * 1e6:.4f}")
+    print(f"macro_post: highest unselected word line: WL{line} in cycle {cyc_no}")
+    print(f"wl_glitch_mv = {vmax * 1e3:.2f}")
     return 0
 
 

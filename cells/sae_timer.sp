@@ -1,8 +1,6 @@
-* sae_timer: sense-enable timing, on VDDP. Ports WLEN RD SAE VDDP VSS.
-* An inverter-chain replica of the word-line rise (the decoder's NAND-INV path onto a
-* word-line load) and of the bit-line split time (fan-out-loaded inverters), from
-* WLEN. SAE = WLEN and RD and the delayed WLEN, so it rises after the replica delay
-* and falls with WLEN at once.
+* ----------------------------------------------------------------------------
+* sae_timer.sp: sense-enable replica timer, VDDP domain
+* ----------------------------------------------------------------------------
 .subckt sae_timer WLEN RD SAE VDDP VSS
 * word-line rise replica: same gates as the decoder path (NAND3-INV predecode,
 * NAND2, WL driver) onto a row's 32 pass-gate loads (bitcell size) plus the 5 fF wire
@@ -44,22 +42,17 @@ XL29 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.
 XL30 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
 XL31 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
 CWL  RWL VSS 5f
-* split replica: the time for the read current to open 120 mV on 10 fF (about 0.1 ns at
-* slow for a nominal cell), as two fan-out-of-4 stages (FO4 about 45 ps at typ, 75 ps at
-* slow; sizing/size_sae_timer.py); the word-line replica above carries most of the delay
-XS1 S1 RWL VDDP VSS sg13g2_inv_1
-XS2 S2 S1  VDDP VSS sg13g2_inv_1
-XF1 FA1 S1 VDDP VSS sg13g2_inv_1
-XF2 FA2 S1 VDDP VSS sg13g2_inv_1
-XF3 FA3 S1 VDDP VSS sg13g2_inv_1
-XF4 FB1 S2 VDDP VSS sg13g2_inv_1
-XF5 FB2 S2 VDDP VSS sg13g2_inv_1
-XF6 FB3 S2 VDDP VSS sg13g2_inv_1
-* enable: SAE = RD and WLEN and the replica. RD and WLEN are combined ahead of the
-* replica edge, so only a NAND2 and the final inverter are in the timed path; the
-* inverter drives 16 SA tails (2 um gates) and isolation PMOS (1 um pairs) plus the
-* wire, about 100 fF
-XRW RW RD WLEN VDDP VSS sg13g2_and2_1
-XG  SAEB S2 RW VDDP VSS sg13g2_nand2_2
-XO  SAE  SAEB VDDP VSS sg13g2_inv_8
+* ---- split and enable ----
+* SAE = RD and WLEN and the replica word line seen up. RD and WLEN are combined
+* ahead of the timed edge, so the timed path is the replica's detector, one NOR2 and
+* two inverters tapering up to the 16 SA tails and isolation gates plus the wire
+* (about 100 fF): a 20 to 60 ps edge. The detector's fan-out loads set the split
+* at SAE (sense_margin row).
+XRW  RWB RD WLEN VDDP VSS sg13g2_nand2_1
+XS1  S1  RWL VDDP VSS sg13g2_inv_1
+XF1  FA1 S1  VDDP VSS sg13g2_inv_1
+XF2  FA2 S1  VDDP VSS sg13g2_inv_1
+XG   SAP S1  RWB VDDP VSS sg13g2_nor2_2
+XB1  SAN SAP VDDP VSS sg13g2_inv_4
+XO   SAE SAN VDDP VSS sg13g2_inv_16
 .ends sae_timer

@@ -1,7 +1,7 @@
 # sevnblram: 16 x 16 6T SRAM macro on IHP SG13G2.
 # make test     builds everything from source, runs the unit tests, runs `signoff run`
 #               on each configuration in signoff/ and prints signoff/pending (what CI runs)
-# make macro    the whole-macro bench at one corner (CORNER=typ by default)
+# make macro    the whole-macro bench's full march at one corner (CORNER=typ by default)
 # make mc       read SNM and write margin under kit mismatch, with and without assist
 # make tables   the sg13_lv gm/ID, current and gate-delay tables the sizing scripts read
 
@@ -40,8 +40,11 @@ sizing:
 	@fail=0; for s in sizing/size_*.py; do echo "== $$s"; $(PYTHON) $$s || fail=1; done; exit $$fail
 
 # ---- benches through the sign-off tool, one bench at one corner ----
+# the full march (checkerboard and inverse written to and read from every word), outside CI;
+# its deck, includes and configuration are written into build/march
 macro: ctrl stim
-	signoff sim signoff/sevnblram.toml macro --corner $(CORNER)
+	$(PYTHON) benches/macro_pattern.py --march build/march
+	signoff sim build/march/march.toml macro_march --corner $(CORNER) --out build/signoff/macro_march
 
 mc:
 	signoff sim signoff/sevnblram.toml snm --corner fast,fs --samples $(SAMPLES) -j 2

@@ -46,11 +46,11 @@ XCTL clk rst_n pd en we a0 a1 a2 a3
 + d d d d d d d d d d d d d d d d
 + aq0 aq1 aq2 aq3
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
-+ rd wr clkg hdr1_n hdr2_n clamp pch_force iso ready vddm 0 sevnblram_ctrl
++ rd wr acc clkg hdr1_n hdr2_n clamp pch_force iso ready vddm 0 sevnblram_ctrl
 XHDR hdr1_n hdr2_n vddm vddp header
 * the periphery rail's decap, as in the top (cells/sevnblram.sp)
 XCDP vddp 0 cap_cmim w=30u l=30u
-XRD aq3 aq2 aq1 aq0 clkg rd wr clamp pch_force
+XRD aq3 aq2 aq1 aq0 clkg acc clamp pch_force
 + wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
 + wlen wloff pch_n vddp vddm 0 rowdec
 * the control outputs' other loads in the macro: each D_q bit drives one write driver

@@ -1,24 +1,17 @@
-* rowdec: word-line timing, 2+2 predecode and 16 NAND2-INV word-line drivers on
-* VDDP, with per-word-line clamps gated from the always-on rail.
+* ----------------------------------------------------------------------------
+* rowdec.sp: word-line timing, predecode and row drivers
+* ----------------------------------------------------------------------------
 * The 16 driver rows and the 32 replica loads are regular; they were typed out by a shell
 * loop when this file was first written and are kept by hand since.
-* Ports A3 A2 A1 A0 CLKG RD WR CLAMP PCH_FORCE WL15 .. WL0 WLEN WLOFF PCH_N VDDP VDD VSS.
-* Timing (architecture, "Cycle and modes"; design review R8, R9):
-*  - ET, an early tap of CLKG, turns precharge off (PCH_N high) before any word line rises.
-*  - WLEN = CLKG delayed past the register-to-predecode path, and (RD or WR). Only the
-*    low predecode group is gated by WLEN, so no other row can glitch while A settles.
-*    RD and WR are cleared at once by reset in the control logic, so WLEN falls at once.
-*  - WLOFF = 1 once a replica driver and replica far word line have come down; PCH_N
-*    falls only after that, two gates later than the write driver's footer.
-*  - PCH_FORCE = 1 holds precharge on.
-.subckt rowdec A3 A2 A1 A0 CLKG RD WR CLAMP PCH_FORCE
+.subckt rowdec A3 A2 A1 A0 CLKG ACC CLAMP PCH_FORCE
 + WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0
 + WLEN WLOFF PCH_N VDDP VDD VSS
 * ---- timing ----
 XET  ET   CLKG VDDP VSS sg13g2_buf_2
-* WLEN delay: four fan-out-of-3 inverters after the early tap, about 0.2 ns at typ,
-* covering the control registers' clock-to-output (about 0.25 ns after CLKG) and the high
-* predecode (two gates) (sizing/size_rowdec.py)
+* WLEN delay: four fan-out-of-3 inverters after the early tap. WLEN = D4 and ACC, so D4
+* must rise after ACC has fallen in an idle cycle after an access, and the AND after the
+* address has reached the low predecode: at slow D4 rises 0.5 ns after CLKG, ACC falls
+* at 0.3 ns and the address settles at 0.45 ns (design review R17)
 XD1  D1 ET VDDP VSS sg13g2_inv_1
 XD2  D2 D1 VDDP VSS sg13g2_inv_1
 XD3  D3 D2 VDDP VSS sg13g2_inv_1
@@ -29,7 +22,6 @@ XDL3 DL3 D2 VDDP VSS sg13g2_inv_1
 XDL4 DL4 D2 VDDP VSS sg13g2_inv_1
 XDL5 DL5 D3 VDDP VSS sg13g2_inv_1
 XDL6 DL6 D3 VDDP VSS sg13g2_inv_1
-XACC ACC RD WR VDDP VSS sg13g2_or2_1
 XWEN WLENI D4 ACC VDDP VSS sg13g2_and2_2
 * WLEN to the write drivers and timers (about 16 x 2 gates plus wire)
 XWBF WLEN WLENI VDDP VSS sg13g2_buf_4

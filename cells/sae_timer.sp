@@ -2,11 +2,11 @@
 * sae_timer.sp: sense-enable replica timer, VDDP domain
 * ----------------------------------------------------------------------------
 .subckt sae_timer WLEN RD SAE VDDP VSS
-* word-line rise replica: same gates as the decoder path (NAND3-INV predecode,
-* NAND2, WL driver) onto a row's 32 pass-gate loads (bitcell size) plus the 5 fF wire
-XR1 R1 WLEN VDDP VDDP VDDP VSS sg13g2_nand3_1
-XR2 R2 R1 VDDP VSS sg13g2_inv_2
-XR3 R3 R2 VDDP VDDP VSS sg13g2_nand2_2
+* ---- word-line replica ----
+* The replica row's NAND2 takes RD with WLEN, so it rises in reads only; the driver is
+* a row driver (2.0/1.0) onto a row's 32 pass-gate loads (bitcell size) and 5 fF of
+* wire, so RWL rises with the real word line at every corner.
+XR3 R3 WLEN RD VDDP VSS sg13g2_nand2_2
 XRP RWL R3 VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
 XRN RWL R3 VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
 XL0 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
@@ -42,17 +42,11 @@ XL29 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.
 XL30 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
 XL31 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
 CWL  RWL VSS 5f
-* ---- split and enable ----
-* SAE = RD and WLEN and the replica word line seen up. RD and WLEN are combined
-* ahead of the timed edge, so the timed path is the replica's detector, one NOR2 and
-* two inverters tapering up to the 16 SA tails and isolation gates plus the wire
-* (about 100 fF): a 20 to 60 ps edge. The detector's fan-out loads set the split
-* at SAE (sense_margin row).
-XRW  RWB RD WLEN VDDP VSS sg13g2_nand2_1
-XS1  S1  RWL VDDP VSS sg13g2_inv_1
-XF1  FA1 S1  VDDP VSS sg13g2_inv_1
-XF2  FA2 S1  VDDP VSS sg13g2_inv_1
-XG   SAP S1  RWB VDDP VSS sg13g2_nor2_2
-XB1  SAN SAP VDDP VSS sg13g2_inv_4
-XO   SAE SAN VDDP VSS sg13g2_inv_16
+* ---- enable ----
+* Two inverters tapering up to the 16 SA tails, isolation and detector-foot gates and
+* the output NANDs plus the wire (about 230 fF): SAE rises in about 40 ps at slow. The
+* inv_4 input on RWL (11 fF) is the split delay: SAE comes about 0.1 ns after the
+* real word line, with about 200 mV on the bit-lines at slow (sense_margin row).
+XB1 SAN RWL VDDP VSS sg13g2_inv_4
+XO  SAE SAN VDDP VSS sg13g2_inv_16
 .ends sae_timer

@@ -13,14 +13,14 @@ XCTL CLK RST_N PD EN WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + AQ0 AQ1 AQ2 AQ3
 + DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
-+ RD WR CLKG HDR1_N HDR2_N CLAMP PCH_FORCE ISO READY VDD VSS sevnblram_ctrl
++ RD WR ACC CLKG HDR1_N HDR2_N CLAMP PCH_FORCE ISO READY VDD VSS sevnblram_ctrl
 XHDR HDR1_N HDR2_N VDD VDDP header
 * VDDP decap, kit MIM 30 x 30 um (1.4 pF), the header's (see cells/header.sp), for the
 * bit-line restore of an access. No MIM decap sits on VDD: the kit's cap_cmim carries a
 * 55 mohm series resistor, and that femtosecond node on the pin-driven VDD rail stopped
 * the macro bench with "timestep too small" (doc/design-notes.md)
 XCDP VDDP VSS cap_cmim w=30u l=30u
-XRD AQ3 AQ2 AQ1 AQ0 CLKG RD WR CLAMP PCH_FORCE
+XRD AQ3 AQ2 AQ1 AQ0 CLKG ACC CLAMP PCH_FORCE
 + WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0
 + WLEN WLOFF PCH_N VDDP VDD VSS rowdec
 XNT WLEN WR KICK VDDP VSS nbl_timer

@@ -21,6 +21,7 @@ module sevnblram_ctrl (
     output logic [15:0] D_q,
     output logic        RD,         // level for the whole accepted read cycle
     output logic        WR,         // level for the whole accepted write cycle
+    output logic        ACC,        // RD or WR, from a flop of its own (decoder gate)
     output logic        CLKG,       // clock of the input registers, awake only
     output logic        HDR1_N,     // weak header stage, active low
     output logic        HDR2_N,     // main header stage, active low
@@ -200,13 +201,18 @@ module sevnblram_ctrl (
 
     // Access decode: an access is accepted when READY was 1 in the cycle
     // before the edge.
+    // ACC gates WLEN in the decoder. It comes from a flop of its own with a light
+    // load: RD or WR through the decoder's OR fell after WLEN's delay chain had
+    // risen in an idle cycle after a write at slow, and opened a word line.
     always_ff @(posedge CLKG or negedge RST_N) begin
         if (!RST_N) begin
-            RD <= 1'b0;
-            WR <= 1'b0;
+            RD  <= 1'b0;
+            WR  <= 1'b0;
+            ACC <= 1'b0;
         end else begin
-            RD <= EN && !WE && READY;
-            WR <= EN &&  WE && READY;
+            RD  <= EN && !WE && READY;
+            WR  <= EN &&  WE && READY;
+            ACC <= EN && READY;
         end
     end
 

@@ -24,7 +24,7 @@ SUPPLIES = ("VDD", "VSS")
 
 # Port order of the control block's subcircuit, as the macro decks instantiate it
 # (buses LSB first). Other tops take their order from --ports.
-CTRL_PORTS = ["CLK", "RST_N", "PD", "EN", "WE", "A", "D", "A_q", "D_q", "RD", "WR",
+CTRL_PORTS = ["CLK", "RST_N", "PD", "EN", "WE", "A", "D", "A_q", "D_q", "RD", "WR", "ACC",
               "CLKG", "HDR1_N", "HDR2_N", "CLAMP", "PCH_FORCE", "ISO", "READY"]
 
 

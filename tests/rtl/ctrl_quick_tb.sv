@@ -17,7 +17,7 @@ module ctrl_quick_tb;
     logic [15:0] D = '0;
     logic [3:0]  A_q;
     logic [15:0] D_q;
-    logic        RD, WR, CLKG, HDR1_N, HDR2_N, CLAMP, PCH_FORCE, ISO, READY;
+    logic        RD, WR, ACC, CLKG, HDR1_N, HDR2_N, CLAMP, PCH_FORCE, ISO, READY;
 
     sevnblram_ctrl dut (.*);
 

@@ -34,6 +34,9 @@ if cat $OUT/quick_rtl.txt $OUT/quick_gate.txt | grep -E '^ *[0-9]' | grep -v '\$
         | sed 's/|[^|]*$//' | grep -q -E '[xXzZ?]'; then
     echo "run_quick: unknown value (x/z) or state in a table" >&2; status=1
 fi
+if grep -q RUNT $OUT/quick_rtl.txt $OUT/quick_gate.txt; then
+    echo "run_quick: runt pulse on the pin-gated clock" >&2; status=1
+fi
 if diff $OUT/quick_rtl.txt $OUT/quick_gate.txt > $OUT/quick_diff.txt; then
     echo "== gate level ($OUT/sevnblram_ctrl.v): same table, line for line =="
 else

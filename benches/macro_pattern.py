@@ -31,6 +31,14 @@ BITS = 16
 PD_HIGH_DELAY = 2.5e-9
 
 
+def cell_node(b, w, side="q"):
+    """Storage node of bit b in word w, named as in the extracted column.
+
+    The column comes flat from its layout (x1/n becomes x1_n), and signoff renames probes
+    only on instances in the deck itself, not inside the top that the deck includes."""
+    return f"xs.xc{b}.xb{w}_{side}"
+
+
 def checkerboard(w):
     return sum(((w + b) % 2) << b for b in range(BITS))
 
@@ -198,7 +206,7 @@ def stim_text(p, source):
     for w in range(WORDS):
         for b in range(BITS):
             bit = (checkerboard(w) >> b) & 1
-            ics.append(f"v(xs.xc{b}.xb{w}.q)={{{bit}*vdd}} v(xs.xc{b}.xb{w}.qb)={{{1 - bit}*vdd}}")
+            ics.append(f"v({cell_node(b, w)})={{{bit}*vdd}} v({cell_node(b, w, 'qb')})={{{1 - bit}*vdd}}")
     q0 = initial_q()
     for b in range(BITS):
         bit = (q0 >> b) & 1
@@ -206,7 +214,7 @@ def stim_text(p, source):
     ics.append("v(xs.vddp)=0")
     lines += [".ic " + s for s in ics]
 
-    saves = [f"v(xs.xc{b}.xb{w}.q)" for w in range(WORDS) for b in range(BITS)]
+    saves = [f"v({cell_node(b, w)})" for w in range(WORDS) for b in range(BITS)]
     saves += [f"v(xs.xc{b}.{n})" for b in range(BITS) for n in ("bl", "blb")]
     saves += [f"v(xs.wl{w})" for w in range(WORDS)]
     for i in range(0, len(saves), 8):

@@ -5,7 +5,7 @@
 its run folder ($SIGNOFF_DIR):
 
 - macro_samples.txt, every vector at every cycle end: bit_errors counts each storage
-  node (xs.xcB.xbW.q, bit B of word W) and each Q pin that differs from
+  node (xs.xcB.xbW_q, bit B of word W) and each Q pin that differs from
   macro_pattern's expected contents, against half the supply at that sample.
 - macro_waves.txt, a few vectors at the simulator's own time points:
   i_standby_ua is the mean VDD current over the standby window (whole clock periods
@@ -27,7 +27,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).parent))
 import macro_pattern as mp  # noqa: E402
 
-NODE = re.compile(r"^(?:v\()?xs\.xc(\d+)\.xb(\d+)\.q\)?$")
+NODE = re.compile(r"^(?:v\()?xs\.xc(\d+)\.xb(\d+)_q\)?$")
 QPIN = re.compile(r"^(?:v\()?q(\d+)\)?$")
 WLINE = re.compile(r"^(?:v\()?xs\.wl(\d+)\)?$")
 

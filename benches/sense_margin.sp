@@ -2,7 +2,6 @@ sevnblram sense margin: bit-line split at SAE against the sense amplifier offset
 * ----------------------------------------------------------------------
 *  sense_margin.sp    far-row read split and SA offset, same sample
 * ----------------------------------------------------------------------
-.include cells/column.sp
 
 * ---- supplies ----
 Vsup  vsup 0 {vdd}
@@ -13,8 +12,9 @@ XHDR  0 0 vdd vddp header
 XCDP  vddp 0 cap_cmim w=30u l=30u
 
 * ---- control inputs through kit buffers ----
-* CLKG rises at 0.5 ns; row 15 is addressed and RD is set from the start, because the word
-* line and SAE both wait for WLEN, whose delay covers the registers
+* CLKG rises at 0.5 ns; row 15 is addressed and RD (also the decoder's ACC) is set from
+* the start, because the word line and SAE both wait for WLEN, whose delay covers the
+* registers
 Vclk  clk_src 0 pwl(0 0 0.5n 0 0.55n {vdd})
 Vrd   rd_src  0 {vdd}
 Vadr  a_src   0 {vdd}
@@ -28,7 +28,7 @@ Xbcl  clamp 0       vio 0 sg13g2_buf_2
 Xbpf  pchf  0       vio 0 sg13g2_buf_2
 
 * ---- row decoder, timer and the column under test ----
-XRD aq aq aq aq clkg rd wr clamp pchf
+XRD aq aq aq aq clkg rd clamp pchf
 + wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
 + wlen wloff pch_n vddp vdd 0 rowdec
 XST wlen rd sae vddp 0 sae_timer
@@ -48,12 +48,13 @@ XLEN  0    wlen  0    0    sg13_lv_nmos w=11.1u l=0.13u ng=1 ad=3.3p  as=3.3p  p
 XLOP  vddp wloff vddp vddp sg13_lv_pmos w=33.6u l=0.13u ng=1 ad=10.1p as=10.1p pd=67.8u  ps=67.8u
 XLON  0    wloff 0    0    sg13_lv_nmos w=22.2u l=0.13u ng=1 ad=6.7p  as=6.7p  pd=45.0u  ps=45.0u
 
-* estimated wires of the top (word line across 16 columns, column-wide control lines)
-CWL15 wl15  0 5f
-CWPCH pch_n 0 12f
-CWWLE wlen  0 12f
-CWWLO wloff 0 12f
-CWSAE sae   0 12f
+* wires of the other 15 slices (extracted: WL15 2.07, PCH_N 0.99, WLEN 1.45, WLOFF 1.72,
+* SAE 8.38 fF a slice), plus the top's 1.5 fF run from the timers to column 0
+CWL15 wl15  0 31.1f
+CWPCH pch_n 0 16.4f
+CWWLE wlen  0 23.3f
+CWWLO wloff 0 27.3f
+CWSAE sae   0 127.2f
 
 * ---- offset forcing: open (1 Tohm) during the real reads ----
 VFBL  fbl  0 {vdd}

@@ -124,7 +124,7 @@ def main(argv):
     te = mp.T0 + wr * mp.PERIOD
     window(t, w, te + 4e-9, te + 7e-9,
            [("clk", "CLK"), ("xs.wl0", "WL0"), ("xs.wloff", "WLOFF"), ("xs.pch_n", "PCH_N"),
-            ("xs.xc0.xwd.nbl", "NBL col 0"), ("xs.xc0.bl", "BL col 0"), ("xs.xc0.blb", "BLB col 0")],
+            ("xs.xc0.xwd_nbl", "NBL col 0"), ("xs.xc0.bl", "BL col 0"), ("xs.xc0.blb", "BLB col 0")],
            f"{args.name}: end of the write of word 0", HERE / f"{args.name}_write_end.png")
     return 0
 

@@ -23,7 +23,7 @@ def sample_file(path, cyc=CI.cyc, vdd=1.2, mem_of=None, q_of=None, high=None, lo
     exp = mp.expected(cyc)
     high = vdd - 0.01 if high is None else high
     names = ["time", "vsup"] + [f"q{b}" for b in range(mp.BITS)] + \
-        [f"xs.xc{b}.xb{w}.q" for w in range(mp.WORDS) for b in range(mp.BITS)]
+        [mp.cell_node(b, w) for w in range(mp.WORDS) for b in range(mp.BITS)]
     rows = []
     for k in range(0, len(cyc) + 1):
         mem, q = exp[k - 1] if k else ([mp.checkerboard(w) for w in range(mp.WORDS)], mp.initial_q())

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ("bitcell", "precharge", "wdrv", "senseamp", "rowdec", "sae_timer", "header")
+CELLS = ("column", "bitcell", "precharge", "wdrv", "senseamp", "rowdec", "sae_timer", "header")
 ISOLATION = re.compile(r"^(XISL\s+S\s+SAE\s+)BL\b", re.M)
 
 
@@ -43,8 +43,6 @@ def deck(offset_v=None, read_enable=True, redraw=False):
                                 f"VOFF BL BLI {offset_v}")
         cells += text + "\n"
     body = read("benches/sense_margin.sp").split("\n", 1)[1]
-    body = body.replace(".include cells/column.sp",
-                        f".include {os.path.join(ROOT, 'cells', 'column.sp')}")
     if not read_enable:
         body = body.replace("Vrd   rd_src  0 {vdd}", "Vrd   rd_src  0 0")
         assert "Vrd   rd_src  0 0" in body

@@ -1,7 +1,7 @@
 * nbl_timer: fires KICK when a written bit-line has reached its floor, on VDDP.
 * Ports WLEN WR KICK VDDP VSS.
 * A replica bit-line with the same load as a real one (15 bitcells' pass-gate
-* junctions, the estimated wire and the periphery drains) is discharged by a replica
+* junctions, the extracted wire and the periphery drains) is discharged by a replica
 * of the write path (pull-down plus footer) while a replica cell pull-up fights it,
 * as the selected cell does on the real line (design review R7). A low-threshold
 * detector fires KICK when the replica has come down; KICK falls when WLEN falls and
@@ -36,8 +36,8 @@ XC11 RBL VDDP VSS VDDP VSS bitcell
 XC12 RBL VDDP VSS VDDP VSS bitcell
 XC13 RBL VDDP VSS VDDP VSS bitcell
 XC14 RBL VDDP VSS VDDP VSS bitcell
-* estimated bit-line wire, as on the real column (M2, about 42 um)
-CWR  RBL VSS 5f
+* bit-line wire of the extracted column (BL 8.70 fF)
+CWR  RBL VSS 8.7f
 * detector: weak PMOS, strong NMOS, trips near 0.3 VDDP, so KICK waits for the floor
 XDP  DET RBL VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
 XDN  DET RBL VSS  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3.0u ps=3.0u

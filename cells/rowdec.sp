@@ -158,8 +158,8 @@ XRG28 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1
 XRG29 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
 XRG30 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
 XRG31 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-* estimated far word-line wire (M1/M2 across 16 columns, about 5 fF)
-CRW  RWL VSS 5f
+* far word line's wire across 16 slices (2.13 fF a slice, extracted)
+CRW  RWL VSS 34f
 * "word line down" detector: weak PMOS, strong NMOS (trip near 0.3 VDDP), so its output
 * WDN rises only once the replica word line is well down
 XOP  WDN RWL VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u

@@ -2,7 +2,8 @@
 * Ports CLK RST_N PD EN WE A3 A2 A1 A0 D15 .. D0 Q15 .. Q0 READY VDD VSS.
 * ctrl (synthesised from rtl/sevnblram_ctrl.sv onto kit cells) and the qlatches sit on
 * VDD; header, row decoder, columns and timers on VDDP behind the header.
-* Needs cells/column.sp and the generated build/ctrl/sevnblram_ctrl.sp.
+* Needs the column (extracted from its layout by signoff) and the generated
+* build/ctrl/sevnblram_ctrl.sp.
 * The 16 column and qlatch lines are regular; they were typed out by a shell loop when
 * this file was first written and are kept by hand since.
 .subckt sevnblram CLK RST_N PD EN WE A3 A2 A1 A0
@@ -25,30 +26,16 @@ XRD AQ3 AQ2 AQ1 AQ0 CLKG ACC CLAMP PCH_FORCE
 + WLEN WLOFF PCH_N VDDP VDD VSS rowdec
 XNT WLEN WR KICK VDDP VSS nbl_timer
 XST WLEN RD SAE VDDP VSS sae_timer
-* estimated wire loads: each word line across 16 columns (about 70 um, 5 fF), and the
-* column-wide control lines (about 80 um each, 12 fF)
-CWL0 WL0 VSS 5f
-CWL1 WL1 VSS 5f
-CWL2 WL2 VSS 5f
-CWL3 WL3 VSS 5f
-CWL4 WL4 VSS 5f
-CWL5 WL5 VSS 5f
-CWL6 WL6 VSS 5f
-CWL7 WL7 VSS 5f
-CWL8 WL8 VSS 5f
-CWL9 WL9 VSS 5f
-CWL10 WL10 VSS 5f
-CWL11 WL11 VSS 5f
-CWL12 WL12 VSS 5f
-CWL13 WL13 VSS 5f
-CWL14 WL14 VSS 5f
-CWL15 WL15 VSS 5f
-CWPCH PCH_N VSS 12f
-CWWLE WLEN  VSS 12f
-CWWLO WLOFF VSS 12f
-CWWR  WR    VSS 12f
-CWK   KICK  VSS 12f
-CWSAE SAE   VSS 12f
+* Control-line runs from the timers beside the row decoder to column 0, one slice
+* width (4.8 um) at the slice's own figure (WLEN 1.45, KICK 1.50 fF extracted). Word
+* lines get none, because the row drivers abut column 0 and every slice carries its
+* own segment.
+CWPCH PCH_N VSS 1.5f
+CWWLE WLEN  VSS 1.5f
+CWWLO WLOFF VSS 1.5f
+CWWR  WR    VSS 1.5f
+CWK   KICK  VSS 1.5f
+CWSAE SAE   VSS 1.5f
 XC0 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ0 WLEN WLOFF WR KICK SAE SO0 SON0 VDDP VDD VSS column
 XC1 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ1 WLEN WLOFF WR KICK SAE SO1 SON1 VDDP VDD VSS column
 XC2 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ2 WLEN WLOFF WR KICK SAE SO2 SON2 VDDP VDD VSS column

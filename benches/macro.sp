@@ -93,7 +93,11 @@ Cqr  ready 0 10f
 .save v(xs.wlen) v(xs.wloff) v(xs.pch_n) v(xs.sae) v(xs.kick) v(xs.clkg) v(xs.pch_force)
 .save v(xs.xc0.xwd.nbl)
 
-.option klu itl4=100 rshunt=1e12
+* At the default reltol the step grew to 60 to 100 ps over the kick and stepped over the
+* negative bit-line's 50 ps spike. The writes of cycles 10, 11 and 13 at typ gave -112,
+* -188 and -170 mV against -168, -174 and -173 at reltol=1e-4, and 2e-4 gives -168.1,
+* -168.3 and -168.5 with 26 % fewer points than 1e-4.
+.option klu itl4=100 rshunt=1e12 reltol=2e-4
 
 .include benches/macro_cycles.inc
 

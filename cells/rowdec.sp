@@ -35,10 +35,10 @@ XL0N L0N A0B A1B WLENI VDDP VSS sg13g2_nand3_1
 XL1N L1N A0  A1B WLENI VDDP VSS sg13g2_nand3_1
 XL2N L2N A0B A1  WLENI VDDP VSS sg13g2_nand3_1
 XL3N L3N A0  A1  WLENI VDDP VSS sg13g2_nand3_1
-XL0  LO0 L0N VDDP VSS sg13g2_inv_2
-XL1  LO1 L1N VDDP VSS sg13g2_inv_2
-XL2  LO2 L2N VDDP VSS sg13g2_inv_2
-XL3  LO3 L3N VDDP VSS sg13g2_inv_2
+XL0  LO0 L0N VDDP VSS sg13g2_inv_4
+XL1  LO1 L1N VDDP VSS sg13g2_inv_4
+XL2  LO2 L2N VDDP VSS sg13g2_inv_4
+XL3  LO3 L3N VDDP VSS sg13g2_inv_4
 * high group: A3 A2, not gated
 XH0N H0N A2B A3B VDDP VSS sg13g2_nand2_1
 XH1N H1N A2  A3B VDDP VSS sg13g2_nand2_1

@@ -3,9 +3,10 @@
 * ----------------------------------------------------------------------------
 .subckt sae_timer WLEN RD SAE VDDP VSS
 * ---- word-line replica ----
-* The replica row's NAND2 takes RD with WLEN, so it rises in reads only; the driver is
-* a row driver (2.0/1.0) onto a row's 32 pass-gate loads (bitcell size) and 5 fF of
-* wire, so RWL rises with the real word line at every corner.
+* The replica row's NAND2 takes RD with WLEN, so it rises in reads only. Its driver is
+* a row driver (2.0/1.0) onto half a row's pass-gate loads (16 at bitcell size) and the
+* 5 fF of wire. The load count is the trim: with 32, as on a real row, SAE came with
+* 340 mV on the bit-lines at slow, where the sense margin needs about 150 to 200 mV.
 XR3 R3 WLEN RD VDDP VSS sg13g2_nand2_2
 XRP RWL R3 VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
 XRN RWL R3 VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
@@ -25,28 +26,15 @@ XL12 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.
 XL13 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
 XL14 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
 XL15 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-XL16 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-XL17 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-XL18 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-XL19 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-XL20 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-XL21 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-XL22 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-XL23 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-XL24 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-XL25 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-XL26 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-XL27 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-XL28 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-XL29 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-XL30 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-XL31 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
 CWL  RWL VSS 5f
 * ---- enable ----
-* Two inverters tapering up to the 16 SA tails, isolation and detector-foot gates and
-* the output NANDs plus the wire (about 230 fF): SAE rises in about 40 ps at slow. The
-* inv_4 input on RWL (11 fF) is the split delay: SAE comes about 0.1 ns after the
-* real word line, with about 200 mV on the bit-lines at slow (sense_margin row).
-XB1 SAN RWL VDDP VSS sg13g2_inv_4
-XO  SAE SAN VDDP VSS sg13g2_inv_16
+* SAN trips low, near 0.35 VDDP on the rising replica word line, so SAE starts before
+* the replica is half up; its 4.0 um NMOS pulls the two inv_16 inputs (87 fF) down
+* sharply. The two inv_16 drive the 16 SA tails, isolation and detector-foot gates and
+* output NANDs plus the wire (about 350 fF). A four-stage taper from an inv_1 had sharper
+* edges but came 0.1 ns later.
+XSP SAN RWL VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
+XSN SAN RWL VSS  VSS  sg13_lv_nmos w=4.0u l=0.13u ng=4 ad=0.60p as=0.90p pd=5.2u ps=7.8u
+XO1 SAE SAN VDDP VSS sg13g2_inv_16
+XO2 SAE SAN VDDP VSS sg13g2_inv_16
 .ends sae_timer

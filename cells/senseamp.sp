@@ -17,15 +17,16 @@ XPL S  SB VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u p
 XPR SB S  VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 * tail: 2.0/0.13, resolves 120 mV in about 0.1 ns at typ on the sense-node load
 XNT T SAE VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
-* low-threshold detectors (weak PMOS, strong NMOS, trip near 0.35 VDDP): they flip only
-* when a sense node has really fallen, not on the common-mode dip at SAE. Their NMOS
+* low-threshold detectors (PMOS 0.5, NMOS 0.8 footed, trip near 0.4 VDDP): they flip only
+* when a sense node has really fallen, not on the common-mode dip at SAE (to about 0.7
+* VDDP at slow). The first cut's 0.3 um PMOS gave SX a 0.22 ns edge at slow. Their NMOS
 * are footed by SAE: while SAE is low a sense node follows its bit-line down to |Vtp|
 * (a whole write's high phase on the 0 side), which would hold an unfooted detector at
 * its trip point and burn crowbar current in all 16 columns (doc/design-notes.md)
-XDPL SX  S  VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
+XDPL SX  S  VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 XDNL SX  S  DFL  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u
 XDFL DFL SAE VSS VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
-XDPR SXB SB VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
+XDPR SXB SB VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 XDNR SXB SB DFR  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u
 XDFR DFR SAE VSS VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
 * output gates: SO = NAND(SAE, SX), SO_N = NAND(SAE, SXB); kit cells drive the qlatch input

@@ -9,8 +9,8 @@ RUN_FOLDER is a `signoff sim ... macro --corner C` run folder (it holds macro_wa
 written by benches/macro.sp at the simulator's time points). Prints, for the read of
 row 15 after the first writes, the CLKG edge (10-90 %) and the times from the CLK pin's
 rising edge to CLKG, precharge off (PCH_N at half VDDP), a 120 mV split on column 0,
-SAE and Q0 at half supply, with the split at SAE. Writes doc/NAME_read.png (CLKG,
-WLEN, column 0's bit-lines and SAE in that read), doc/NAME_e3.png (E2's forced
+SAE and Q0 at half supply, with the split at SAE. Writes doc/read_timing_NAME.png
+(CLKG, WLEN, column 0's bit-lines and SAE in that read), doc/NAME_e3.png (E2's forced
 precharge and the first read after wake) and doc/NAME_write_end.png (end of the write
 of word 0). Needs matplotlib for the plots.
 """
@@ -114,7 +114,7 @@ def main(argv):
     window(t, w, te - 0.5e-9, te + 4e-9,
            [("clk", "CLK"), ("xs.clkg", "CLKG"), ("xs.wlen", "WLEN"), ("xs.xc0.bl", "BL col 0"),
             ("xs.xc0.blb", "BLB col 0"), ("xs.sae", "SAE"), ("q0", "Q0")],
-           f"{args.name}: read of row {cyc[read]['a']}, column 0", HERE / f"{args.name}_read.png")
+           f"{args.name}: read of row {cyc[read]['a']}, column 0", HERE / f"read_timing_{args.name}.png")
     e3 = mp.T0 + p.marks["first_read"] * mp.PERIOD
     window(t, w, e3 - 12e-9, e3 + 4e-9,
            [("clk", "CLK"), ("xs.pch_force", "PCH_FORCE"), ("xs.pch_n", "PCH_N"), ("xs.wl15", "WL15"),

@@ -172,15 +172,22 @@ module sevnblram_ctrl (
     // DOWN0 and READY was 0, so RD and WR go back to 0. No pulse in SLEEP or
     // during the wake, where RD and WR are already 0. A wake cut short by PD
     // passes DOWN0 too: one pulse that captures RD=WR=0 (READY was 0).
-    logic clkg_en, clkg_raw;
+    logic clkg_en, clkg_en_q, clkg_raw;
     assign clkg_en = (state == RUN) || (state == DOWN0);
 
-    sg13g2_lgcp_1 u_acc_cg (.GCLK(clkg_raw), .CLK(pclk), .GATE(clkg_en));
+    // Clock gate: an AND whose enable comes from a falling-edge flop, so the
+    // enable moves only while the pin-gated clock is low.
+    always_ff @(negedge pclk or negedge RST_N) begin
+        if (!RST_N) clkg_en_q <= 1'b0;
+        else        clkg_en_q <= clkg_en;
+    end
 
-    // CLKG tree: one buf_8 for the 22 register clocks and the decoder's tap.
-    // The clock gate alone gave a 0.81 ns edge at slow, which the whole read
-    // path waited for.
-    (* keep *) sg13g2_buf_8 u_clkg_buf (.X(CLKG), .A(clkg_raw));
+    (* keep *) sg13g2_and2_2 u_acc_cg (.X(clkg_raw), .A(pclk), .B(clkg_en_q));
+
+    // CLKG tree: one buf_16 for the 22 register clocks and the decoder's tap
+    // (about 65 fF): a 0.07 ns edge at slow. The first cut's lgcp_1 alone gave
+    // 0.81 ns, and a buf_8 after it 0.25 ns.
+    (* keep *) sg13g2_buf_16 u_clkg_buf (.X(CLKG), .A(clkg_raw));
 
     // Delayed reset for A_q and D_q: RD and WR clear at once and take the word
     // line down; the address must not move before that line is down, or a

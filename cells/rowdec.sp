@@ -1,24 +1,17 @@
-* rowdec: word-line timing, 2+2 predecode and 16 NAND2-INV word-line drivers on
-* VDDP, with per-word-line clamps gated from the always-on rail.
+* ----------------------------------------------------------------------------
+* rowdec.sp: word-line timing, predecode and row drivers
+* ----------------------------------------------------------------------------
 * The 16 driver rows and the 32 replica loads are regular; they were typed out by a shell
 * loop when this file was first written and are kept by hand since.
-* Ports A3 A2 A1 A0 CLKG RD WR CLAMP PCH_FORCE WL15 .. WL0 WLEN WLOFF PCH_N VDDP VDD VSS.
-* Timing (architecture, "Cycle and modes"; design review R8, R9):
-*  - ET, an early tap of CLKG, turns precharge off (PCH_N high) before any word line rises.
-*  - WLEN = CLKG delayed past the register-to-predecode path, and (RD or WR). Only the
-*    low predecode group is gated by WLEN, so no other row can glitch while A settles.
-*    RD and WR are cleared at once by reset in the control logic, so WLEN falls at once.
-*  - WLOFF = 1 once a replica driver and replica far word line have come down; PCH_N
-*    falls only after that, two gates later than the write driver's footer.
-*  - PCH_FORCE = 1 holds precharge on.
-.subckt rowdec A3 A2 A1 A0 CLKG RD WR CLAMP PCH_FORCE
+.subckt rowdec A3 A2 A1 A0 CLKG ACC CLAMP PCH_FORCE
 + WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0
 + WLEN WLOFF PCH_N VDDP VDD VSS
 * ---- timing ----
 XET  ET   CLKG VDDP VSS sg13g2_buf_2
-* WLEN delay: four fan-out-of-3 inverters after the early tap, about 0.2 ns at typ,
-* covering the control registers' clock-to-output (about 0.25 ns after CLKG) and the high
-* predecode (two gates) (sizing/size_rowdec.py)
+* WLEN delay: four fan-out-of-3 inverters after the early tap. WLEN = D4 and ACC, so D4
+* must rise after ACC has fallen in an idle cycle after an access, and the AND after the
+* address has reached the low predecode: at slow D4 rises 0.5 ns after CLKG, ACC falls
+* at 0.3 ns and the address settles at 0.45 ns (design review R17)
 XD1  D1 ET VDDP VSS sg13g2_inv_1
 XD2  D2 D1 VDDP VSS sg13g2_inv_1
 XD3  D3 D2 VDDP VSS sg13g2_inv_1
@@ -29,7 +22,6 @@ XDL3 DL3 D2 VDDP VSS sg13g2_inv_1
 XDL4 DL4 D2 VDDP VSS sg13g2_inv_1
 XDL5 DL5 D3 VDDP VSS sg13g2_inv_1
 XDL6 DL6 D3 VDDP VSS sg13g2_inv_1
-XACC ACC RD WR VDDP VSS sg13g2_or2_1
 XWEN WLENI D4 ACC VDDP VSS sg13g2_and2_2
 * WLEN to the write drivers and timers (about 16 x 2 gates plus wire)
 XWBF WLEN WLENI VDDP VSS sg13g2_buf_4
@@ -43,10 +35,10 @@ XL0N L0N A0B A1B WLENI VDDP VSS sg13g2_nand3_1
 XL1N L1N A0  A1B WLENI VDDP VSS sg13g2_nand3_1
 XL2N L2N A0B A1  WLENI VDDP VSS sg13g2_nand3_1
 XL3N L3N A0  A1  WLENI VDDP VSS sg13g2_nand3_1
-XL0  LO0 L0N VDDP VSS sg13g2_inv_2
-XL1  LO1 L1N VDDP VSS sg13g2_inv_2
-XL2  LO2 L2N VDDP VSS sg13g2_inv_2
-XL3  LO3 L3N VDDP VSS sg13g2_inv_2
+XL0  LO0 L0N VDDP VSS sg13g2_inv_4
+XL1  LO1 L1N VDDP VSS sg13g2_inv_4
+XL2  LO2 L2N VDDP VSS sg13g2_inv_4
+XL3  LO3 L3N VDDP VSS sg13g2_inv_4
 * high group: A3 A2, not gated
 XH0N H0N A2B A3B VDDP VSS sg13g2_nand2_1
 XH1N H1N A2  A3B VDDP VSS sg13g2_nand2_1
@@ -166,8 +158,8 @@ XRG28 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1
 XRG29 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
 XRG30 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
 XRG31 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-* estimated far word-line wire (M1/M2 across 16 columns, about 5 fF)
-CRW  RWL VSS 5f
+* far word line's wire across 16 slices (2.13 fF a slice, extracted)
+CRW  RWL VSS 34f
 * "word line down" detector: weak PMOS, strong NMOS (trip near 0.3 VDDP), so its output
 * WDN rises only once the replica word line is well down
 XOP  WDN RWL VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u

@@ -17,18 +17,23 @@ XPL S  SB VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u p
 XPR SB S  VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 * tail: 2.0/0.13, resolves 120 mV in about 0.1 ns at typ on the sense-node load
 XNT T SAE VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
-* low-threshold detectors (PMOS 0.5, NMOS 0.8 footed, trip near 0.4 VDDP): they flip only
-* when a sense node has really fallen, not on the common-mode dip at SAE (to about 0.7
-* VDDP at slow). The first cut's 0.3 um PMOS gave SX a 0.22 ns edge at slow. Their NMOS
-* are footed by SAE: while SAE is low a sense node follows its bit-line down to |Vtp|
-* (a whole write's high phase on the 0 side), which would hold an unfooted detector at
-* its trip point and burn crowbar current in all 16 columns (doc/design-notes.md)
-XDPL SX  S  VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XDNL SX  S  DFL  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u
-XDFL DFL SAE VSS VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
-XDPR SXB SB VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XDNR SXB SB DFR  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u
-XDFR DFR SAE VSS VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
+* ---- detectors ----
+* SX = NOR(S, SAEB): a series PMOS pair against a single NMOS trips near 0.4 VDDP, so it
+* flips only when a sense node has really fallen, not on the common-mode dip at SAE (to
+* about 0.7 VDDP at slow). While SAE is low the SAEB NMOS holds SX at 0 and the SAEB PMOS
+* cuts the pull-up, so a sense node that follows its bit-line down in a write burns no
+* crowbar current. The first cut footed only the NMOS by SAE, and SX then floated high
+* after a write on its side, so the next read of the other data reset Q before setting
+* it (0.5 ns late at slow).
+XSEB SAEB SAE VDDP VSS sg13g2_inv_1
+XDHL DHL SAEB VDDP VDDP sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
+XDPL SX  S    DHL  VDDP sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u
+XDNL SX  S    VSS  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u
+XDRL SX  SAEB VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XDHR DHR SAEB VDDP VDDP sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
+XDPR SXB SB   DHR  VDDP sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u
+XDNR SXB SB   VSS  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.24p as=0.24p pd=2.2u ps=2.2u
+XDRR SXB SAEB VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 * output gates: SO = NAND(SAE, SX), SO_N = NAND(SAE, SXB); kit cells drive the qlatch input
 XGO  SO   SAE SX  VDDP VSS sg13g2_nand2_1
 XGON SO_N SAE SXB VDDP VSS sg13g2_nand2_1

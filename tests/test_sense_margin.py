@@ -41,6 +41,10 @@ def deck(offset_v=None, read_enable=True, redraw=False):
             text = text.replace(".subckt senseamp BL BLB SAE SO SO_N VDDP VSS",
                                 ".subckt senseamp BL BLB SAE SO SO_N VDDP VSS\n"
                                 f"VOFF BL BLI {offset_v}")
+        if name == "column":
+            # the bit-line wire that the extracted column carries (BL 8.70, BLB 8.53 fF)
+            assert text.count(".ends column") == 1
+            text = text.replace(".ends column", "CWBL BL VSS 8.7f\nCWBLB BLB VSS 8.5f\n.ends column")
         cells += text + "\n"
     body = read("benches/sense_margin.sp").split("\n", 1)[1]
     if not read_enable:

@@ -65,6 +65,7 @@ Xwe_n wen   we       vddm 0 sg13g2_inv_1
 Xrrd  rri   en wen   vddm 0 sg13g2_and2_1
 Xfrd  rd    clkg rri rst_n vddm 0 sg13g2_dfrbpq_1
 Xfwr  wr    clkg rwi rst_n vddm 0 sg13g2_dfrbpq_1
+Xfacc acc   clkg en  rst_n vddm 0 sg13g2_dfrbpq_1
 Xfa0  aq0   clkg a0  rst_n vddm 0 sg13g2_dfrbpq_1
 Xfa1  aq1   clkg a1  rst_n vddm 0 sg13g2_dfrbpq_1
 Xfa2  aq2   clkg a2  rst_n vddm 0 sg13g2_dfrbpq_1
@@ -74,7 +75,7 @@ Xfd   din   clkg d   rst_n vddm 0 sg13g2_dfrbpq_1
 * ----------------------------------------------------------------------
 *  Row decoder, timers, column and output latch
 * ----------------------------------------------------------------------
-XRD   aq3 aq2 aq1 aq0 clkg rd wr 0 0
+XRD   aq3 aq2 aq1 aq0 clkg acc 0 0
 +     wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
 +     wlen wloff pch_n vddp vddm 0 rowdec
 XNT   wlen wr kick vddp 0 nbl_timer
@@ -91,12 +92,13 @@ Cq    q 0 10f
 *  The other 15 columns of the macro
 * ----------------------------------------------------------------------
 * Their gate loads are lumped, one device per polarity and line, with the summed width of
-* the inputs that each column hangs on the line. Wire estimates are those of the top.
+* the inputs that each column hangs on the line. Their wires are the extracted slice's
+* (scripts/net_caps.py) times 15, plus the 1.5 fF run from the timers to column 0.
 * word lines 0 and 15: 30 pass gates of 0.20/0.16
 XLW0   0 wl0  0 0 sg13_lv_nmos w=6.0u l=0.16u ng=30
 XLW15  0 wl15 0 0 sg13_lv_nmos w=6.0u l=0.16u ng=30
-CWL0   wl0  0 5f
-CWL15  wl15 0 5f
+CWL0   wl0  0 31.1f
+CWL15  wl15 0 31.1f
 * PCH_N: two pull-ups of 1.0 and an equalizer of 0.5 a column
 XLPC   vddp pch_n vddp vddp sg13_lv_pmos w=37.5u l=0.13u ng=15
 * WLEN: wdrv's inv_1
@@ -122,12 +124,12 @@ XLXP   sxl  0    sae  vddp sg13_lv_pmos w=4.5u l=0.13u ng=15
 XLXN   sxl  saen 0    0    sg13_lv_nmos w=12u l=0.13u ng=15
 XLXI   saen sae  vddp 0    sg13g2_inv_1
 CLX    sxl  0    89f
-CWPCH  pch_n 0 12f
-CWWLE  wlen  0 12f
-CWWLO  wloff 0 12f
-CWWR   wr    0 12f
-CWK    kick  0 12f
-CWSAE  sae   0 12f
+CWPCH  pch_n 0 16.4f
+CWWLE  wlen  0 23.3f
+CWWLO  wloff 0 27.3f
+CWWR   wr    0 54.9f
+CWK    kick  0 24.0f
+CWSAE  sae   0 134.0f
 
 * ----------------------------------------------------------------------
 *  Initial state

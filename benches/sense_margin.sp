@@ -37,11 +37,17 @@ XCOL wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
 
 * ---- the other 15 columns' loads on the shared lines, lumped ----
 * Gate areas of 15 columns in one device each (kit gate inputs as an inverter's pair):
-* word line 30 pass gates; SAE 30 isolation PMOS, 15 tails, 30 detector feet and 30
-* NAND inputs; PCH_N 15 precharges; WLEN 15 inverter inputs; WLOFF 30 gate inputs.
+* word line 30 pass gates; SAE 30 isolation PMOS, 15 tails and 30 NAND inputs; PCH_N 15
+* precharges; WLEN 15 inverter inputs; WLOFF 30 gate inputs.
 XLWL  0    wl15  0    0    sg13_lv_nmos w=6.0u  l=0.16u ng=1 ad=1.8p  as=1.8p  pd=12.6u  ps=12.6u
 XLSP  vddp sae   vddp vddp sg13_lv_pmos w=63.6u l=0.13u ng=1 ad=19.1p as=19.1p pd=127.8u ps=127.8u
-XLSN  0    sae   0    0    sg13_lv_nmos w=82.2u l=0.13u ng=1 ad=24.7p as=24.7p pd=165.0u ps=165.0u
+XLSN  0    sae   0    0    sg13_lv_nmos w=52.2u l=0.13u ng=1 ad=15.7p as=15.7p pd=105.0u ps=105.0u
+* SAE also supplies the detector pull-ups: each column's losing side charges its SX (5.9 fF
+* extracted) from SAE, lumped as in the column_rw bench
+XLXP  sxl  0    sae  vddp sg13_lv_pmos w=4.5u l=0.13u ng=15
+XLXN  sxl  saen 0    0    sg13_lv_nmos w=12u l=0.13u ng=15
+XLXI  saen sae  vddp 0    sg13g2_inv_1
+CLX   sxl  0    89f
 XLPC  vddp pch_n vddp vddp sg13_lv_pmos w=37.5u l=0.13u ng=1 ad=11.3p as=11.3p pd=75.6u  ps=75.6u
 XLEP  vddp wlen  vddp vddp sg13_lv_pmos w=16.8u l=0.13u ng=1 ad=5.0p  as=5.0p  pd=34.2u  ps=34.2u
 XLEN  0    wlen  0    0    sg13_lv_nmos w=11.1u l=0.13u ng=1 ad=3.3p  as=3.3p  pd=22.8u  ps=22.8u
@@ -49,12 +55,12 @@ XLOP  vddp wloff vddp vddp sg13_lv_pmos w=33.6u l=0.13u ng=1 ad=10.1p as=10.1p p
 XLON  0    wloff 0    0    sg13_lv_nmos w=22.2u l=0.13u ng=1 ad=6.7p  as=6.7p  pd=45.0u  ps=45.0u
 
 * wires of the other 15 slices (extracted: WL15 2.07, PCH_N 0.99, WLEN 1.45, WLOFF 1.72,
-* SAE 8.38 fF a slice), plus the top's 1.5 fF run from the timers to column 0
+* SAE 8.83 fF a slice), plus the top's 1.5 fF run from the timers to column 0
 CWL15 wl15  0 31.1f
 CWPCH pch_n 0 16.4f
 CWWLE wlen  0 23.3f
 CWWLO wloff 0 27.3f
-CWSAE sae   0 127.2f
+CWSAE sae   0 134.0f
 
 * ---- offset forcing: open (1 Tohm) during the real reads ----
 VFBL  fbl  0 {vdd}

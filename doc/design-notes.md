@@ -148,6 +148,28 @@ driven by kit buffers), which are not kept.
     while KICK is high: 8.7 to 27.9 mV in the design, 1126 to 1247 mV with the slip, and
     the fault targets the kick_timing row (at most 100 mV).
 
+32. **The slow macro run stopped at the first wake on the extracted column** (default
+    reltol): at 66 ns, while VDDP rose through 0.63 V, "timestep too small" at the VDD
+    pin. An ideal 1.4 pF in place of the VDDP MIM let the 0 to 80 ns excerpt pass (a
+    diagnosis, never kept); a MOS decap of equal capacitance passed the excerpt but
+    stopped whole runs at 143 ns (typ) and 58 ns (slow); abstol=1e-10 stopped at the same
+    place; reltol=2e-4 runs through at all five corners and is the deck's setting. At
+    the default tolerance the typ run also stepped over the kick (shallowest write
+    -94 mV against -117.8 to -126.5 mV at 2e-4). The underlying cause is not found.
+33. **Probes inside the included top were not renamed.** signoff writes a drawn cell's
+    inner nets as x.y_n only where the deck places the cell itself; the macro's storage
+    nodes sit inside the top, so the first extracted run stopped on an .ic line. Fix:
+    benches/macro_pattern.py writes the extracted names. A --schematic run of the macro
+    now fails at those lines.
+34. **A replica copying the whole row fired SAE late on the extracted column**: 32 pass
+    gates plus 34 fF gave 322 mV of split at typ and 274 mV at slow. The replica now
+    carries 16 pass gates on the 34 fF wire: 146 mV at slow (sense_margin mean).
+35. **The drawn sense amplifier has a systematic offset**: 12.8 mV at typ and 17.2 mV at
+    slow with no mismatch, against 2.2 mV on the schematic. The drawn sense nodes are
+    unequal (S 4.50 fF, SB 4.21 fF; to SAE 1.05 against 0.86 fF; to VSS 0.67 against
+    0.42 fF). It shows as the offset's mean in the sense-margin runs; the row is met, and
+    a mirrored sense-node wiring is the fix still to draw.
+
 ## Layout
 
 20. Periphery layout: the kit's cap_cmim PCell at 1.4 um drew a TopMetal1 plate

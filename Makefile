@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------
+#  Makefile        Build, benches and tests of sevnblram
+# ----------------------------------------------------------------------
 # sevnblram: 16 x 16 6T SRAM macro on IHP SG13G2.
 # make test     builds everything from source, runs the unit tests, runs `signoff run`
 #               on each configuration in signoff/ and prints signoff/pending (what CI runs)

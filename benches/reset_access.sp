@@ -1,4 +1,7 @@
 sevnblram reset during an access: no second word line, address cleared after the word line is down
+* ----------------------------------------------------------------------
+*  reset_access.sp Reset during an access, row and address order
+* ----------------------------------------------------------------------
 * Second review of the plan, case 2. The control logic and the row decoder (with the
 * header, on VDDP) are simulated; every word line carries the pass-gate gates of its
 * 16 columns and the estimated wire, as in the macro. Inputs come through kit buffers.

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------
+#  reset_access_loads.pyGenerates the reset bench word-line loads
+# ----------------------------------------------------------------------
 """Types out benches/reset_access_loads.inc: the word-line loads of benches/reset_access.sp
 (the 32 pass-gate gates of a row, bitcell size, and 5 fF of estimated wire on each word line)."""
 from pathlib import Path

@@ -1,5 +1,7 @@
-* sevnblram bitcell: write trip point and write margin, one mismatch sample a run
-*
+sevnblram bitcell write trip point and write margin, one mismatch sample a run
+* ----------------------------------------------------------------------
+*  write_margin.sp Write trip point and assisted write margin
+* ----------------------------------------------------------------------
 * Part 1, write trip point (WTP; P. Royer, "SRAM design beyond 22 nm under
 * variability, low power and radiation", doctoral thesis, Madrid 2015, section 2.2.1):
 * one instance X1 of the real bitcell, storing Q = 1 (BL side high, set by .ic on the
@@ -54,9 +56,9 @@ XB12 bl blb 0 vdd 0 bitcell
 XB13 bl blb 0 vdd 0 bitcell
 XB14 bl blb 0 vdd 0 bitcell
 XB15 bl blb 0 vdd 0 bitcell
-* estimated bit-line wire, as in cells/column.sp
-CWBL  bl  0 5f
-CWBLB blb 0 5f
+* bit-line wire of the drawn column, as extracted (scripts/net_caps.py)
+CWBL  bl  0 8.7f
+CWBLB blb 0 8.5f
 XPC bl blb pch_n vddp precharge
 XWD bl blb din wlen wloff wr kick vddp 0 wdrv
 XSA bl blb 0 so so_n vddp 0 senseamp

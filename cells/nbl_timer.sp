@@ -1,5 +1,6 @@
-* nbl_timer: fires KICK when a written bit-line has reached its floor, on VDDP.
-* Ports WLEN WR KICK VDDP VSS.
+* ----------------------------------------------------------------------
+*  nbl_timer.sp    Negative bit-line kick timer, on VDDP
+* ----------------------------------------------------------------------
 * A replica bit-line with the same load as a real one (15 bitcells' pass-gate
 * junctions, the extracted wire and the periphery drains) is discharged by a replica
 * of the write path (pull-down plus footer) while a replica cell pull-up fights it,

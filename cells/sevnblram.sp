@@ -1,5 +1,6 @@
-* sevnblram: 16-word x 16-bit 6T SRAM macro, top level.
-* Ports CLK RST_N PD EN WE A3 A2 A1 A0 D15 .. D0 Q15 .. Q0 READY VDD VSS.
+* ----------------------------------------------------------------------
+*  sevnblram.sp    Macro top level, 16 words x 16 bits
+* ----------------------------------------------------------------------
 * ctrl (synthesised from rtl/sevnblram_ctrl.sv onto kit cells) and the qlatches sit on
 * VDD; header, row decoder, columns and timers on VDDP behind the header.
 * Needs the column (extracted from its layout by signoff) and the generated

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------
+#  netlist2spice.py    Yosys JSON netlist to a SPICE subcircuit
+# ----------------------------------------------------------------------
 """Write a Yosys JSON netlist of kit standard cells as one SPICE subcircuit.
 
     python3 scripts/netlist2spice.py build/ctrl/sevnblram_ctrl.json -o build/ctrl/sevnblram_ctrl.sp

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------
+#  test_netlist2spice.pyNetlist writer on hand-written cases
+# ----------------------------------------------------------------------
 """Tests of scripts/netlist2spice.py on hand-written netlists in tests/cases/."""
 
 import json

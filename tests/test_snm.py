@@ -148,7 +148,7 @@ def run_wtp(tmp_path, vtrip, pol=1):
     if NGSPICE is None:
         pytest.fail("ngspice is not installed: the write-trip extraction cannot be checked")
     with open(os.path.join(ROOT, "benches", "write_margin.sp")) as f:
-        body = f.read()
+        body = f.read().split("\n", 1)[1]      # the bench's title line gives way to ours
     if "PDK_ROOT" not in os.environ:
         pytest.fail("PDK_ROOT is not set: the write-trip extraction cannot be checked")
     kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")

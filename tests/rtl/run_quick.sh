@@ -1,4 +1,7 @@
 #!/bin/sh
+# ----------------------------------------------------------------------
+#  run_quick.sh    Quick Icarus run, RTL against gates
+# ----------------------------------------------------------------------
 # Quick run of the control logic in Icarus, on the RTL and on the synthesised
 # netlist (kit Verilog models, zero delay), printing one table line per edge.
 # The two tables must be the same; any X or Z in them fails the run.

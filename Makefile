@@ -61,9 +61,10 @@ mc:
 
 # the short benches once at each crossing corner of benches/crossings.toml
 CROSSINGS := slow_cold,slow_hot,fast_hot_low,fast_cold_high,pass_wcs_fast,pass_bcs_slow
-crossings: ctrl
+crossings: ctrl column-gds
 	@set -e; for b in snm write_margin sense_margin reset_access; do \
 	  signoff sim benches/crossings.toml $$b --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/$$b; done
+	signoff sim benches/crossings_column.toml column_rw --corner $(CROSSINGS) -j 2 --out build/crossings/column_rw
 
 # ---- column slice: layout, then DRC, LVS, extraction and its bench ----
 column-gds:

@@ -170,6 +170,26 @@ driven by kit buffers), which are not kept.
     0.42 fF). It shows as the offset's mean in the sense-margin runs; the row is met, and
     a mirrored sense-node wiring is the fix still to draw.
 
+36. **The stale detector also failed the macro at sf**: 320 wrong bits, and 3.01 ns access
+    at slow (read of row 0 in cycle 14), on the schematic before note 28's fix. A write
+    on one side left that detector's output high, so the next read of the other data
+    fired a reset before the set.
+37. **The kick's negative spike is about 50 ps wide at its lowest point**, and the
+    default reltol took 60 to 100 ps steps across it (macro excerpt at typ, first 152 ns:
+    NBL -112.5 mV in one write against -168 mV at reltol=1e-4). reltol=2e-4 kept all
+    three writes within 5.3 mV of the tight run (1842 points against 2474); it was
+    compared on that excerpt at typ only.
+38. **A buf_2 on the sequencer's clock stopped the slow macro excerpt** at 57.63 ns,
+    0.5 ns after PD fell ("timestep too small" at the VDD pin): the steps grew from 50 to
+    160 ps while the stop flop cleared and PD, CLK and the wake request rang from point
+    to point by 10 to 50 mV (trapezoidal ringing). KLU off, gmin=1e-10 and vntol=1e-4
+    each stopped at the same time; gear and xmu=0.3 only moved the stop. The buffer was
+    removed.
+39. **Tried and reverted on the read path**: a four-stage SAE taper (inv_1, inv_4,
+    inv_16, two inv_16) gave sharp edges but fired 0.1 ns later (550 mV of split at typ),
+    and an output latch of two o21ai_1 gates was no faster at slow (Q0 at 2.787 against
+    2.776 ns).
+
 ## Layout
 
 20. Periphery layout: the kit's cap_cmim PCell at 1.4 um drew a TopMetal1 plate

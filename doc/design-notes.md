@@ -37,7 +37,7 @@ driven by kit buffers), which are not kept.
    (a) first macro run: 0.546 mW. One cause found: while SAE is low the sense nodes
    follow the bit-lines through the isolation PMOS down to |Vtp|, so in every write the
    0-side detector of all 16 sense amplifiers sat at its trip point for the whole high
-   phase. Fix: the detectors' NMOS were footed by SAE: 0.538 mW (since note 28 the
+   phase. Fix: the detectors' NMOS were footed by SAE: 0.538 mW (since note 22 the
    detectors take their supply from SAE instead).
    (b) with the final header, decap and bench settings (run M): 0.529 mW.
    (c) on a copy, the periphery's devices cut to what the sizing rules ask for with
@@ -88,15 +88,15 @@ driven by kit buffers), which are not kept.
     now saves v(vsup) and names its level `lowlvl`.
 14. **Sample names.** ngspice's wrdata writes node names without v(...); the post script
     first looked for v(...) and found no storage node. It now takes both forms.
-15. From the bitcell helper: the SNM deck could not read `.param vdd` in .control (fix:
+15. Bitcell benches: the SNM deck could not read `.param vdd` in .control (fix:
     `@VDD[dc]`); the SNM post first claimed a lost lobe gives a negative SNM, its test
     showed zero (fix: docstring and test say zero); the first-cut cell was oversized for
     read (pull-down 0.50 um gave mean - 6 sigma 164 mV against 90): resized to 0.36.
-16. From the logic helper: Icarus would not compile an enum ternary (fix: if/else); the
+16. Control logic: Icarus would not compile an enum ternary (fix: if/else); the
     first RTL and gate tables differed at edge 1 because RST_N started low with no edge
     (fix: the quick bench asserts RST_N as an edge at 1 ns); one smoke run used a stale
     netlist (fix: rebuilt, hash checked).
-17. From the sizing helper: the header's droop rule asks for about 620 um of stage 2 at
+17. Sizing: the header's droop rule asks for about 620 um of stage 2 at
     slow, and at that width switching stage 2 on with VDDP empty would draw 73 to 85 mA;
     in the macro stage 1 has charged VDDP before E1, so the wide stage 2 is used.
 18. **The sense-margin bench's draw guard.** The bench reads the split, searches the
@@ -111,17 +111,17 @@ driven by kit buffers), which are not kept.
     side loads the bit-line through the isolation devices), so the test allows 8 mV of
     the 40 mV between the sources.
 
-26. **"Timestep too small" about 0.3 ns after reset in the column bench** (fs extracted,
+20. **"Timestep too small" about 0.3 ns after reset in the column bench** (fs extracted,
     fast schematic). The nbl_timer's 15 replica cells start at their metastable point
     after the operating point and resolve together. Fix: column_rw sets them with .ic,
     with the column's cells as a checkerboard.
-27. **The extracted write depth is 50 to 70 mV shallower than the schematic's** (column_rw:
+21. **The extracted write depth is 50 to 70 mV shallower than the schematic's** (column_rw:
     -131 to -159 mV extracted against -186 to -226 mV on the schematic column, which has
     no bit-line wire). nbl_depth is judged on the extracted column and met at every
     corner, with 31 mV left at sf; the depth budget of -150 to -190 mV is missed at
     four corners of five.
 
-28. **Sense amplifier outputs dipped at SAE's rise** (extracted column_rw). The footed
+22. **Sense amplifier outputs dipped at SAE's rise** (extracted column_rw). The footed
     detectors floated while SAE was low and kept their last value, so a stale high SX
     pulled the winning side's NAND down, and after a write both outputs dipped: at sf the
     wrong output fell to 0.47 V while the right one fell too, a set-reset race in the
@@ -130,16 +130,16 @@ driven by kit buffers), which are not kept.
     current in a write. The wrong output now stays at or above 0.997 VDDP at every
     corner. The kit or2_1 was tried on paper and swept: its trip point is 0.46 to 0.53
     VDDP, above the 0.45 ceiling.
-29. **The fast read after a write was an artefact.** SAE to SO of 91 ps at typ came from
+23. **The fast read after a write was an artefact.** SAE to SO of 91 ps at typ came from
     the stale SX pointing the right way; the real detector path was the read after a
     read (234 ps). A CMOS detector's DC trip point is set by its NMOS threshold: 0.40 to
     0.49 VDDP for PMOS 0.15 to 0.3 um and NMOS 0.8 to 1.0 um, not the 0.35 VDDP the
     first comment claimed.
-30. **Detectors supplied from SAE load SAE.** With an inv_8 driver SAE sagged to about
+24. **Detectors supplied from SAE load SAE.** With an inv_8 driver SAE sagged to about
     0.97 V at slow while the 16 outputs charged, adding 54 to 107 ps to a read. A
     stiffer SAE driver removes it.
 
-31. **A planted kick slip that the column bench first missed.** With the nbl_timer's
+25. **A planted kick slip that the column bench first missed.** With the nbl_timer's
     KICK driver inverted (tests/faults/kick_polarity.patch), column_rw still wrote and
     read every bit at all five corners with nbl_mv of -128 to -152 mV, so a fault aimed
     at its bit_errors row was not caught (signoff run --only faults, 888 CPU-s). The
@@ -148,7 +148,7 @@ driven by kit buffers), which are not kept.
     while KICK is high: 8.7 to 27.9 mV in the design, 1126 to 1247 mV with the slip, and
     the fault targets the kick_timing row (at most 100 mV).
 
-32. **The slow macro run stopped at the first wake on the extracted column** (default
+26. **The slow macro run stopped at the first wake on the extracted column** (default
     reltol): at 66 ns, while VDDP rose through 0.63 V, "timestep too small" at the VDD
     pin. An ideal 1.4 pF in place of the VDDP MIM let the 0 to 80 ns excerpt pass (a
     diagnosis, never kept); a MOS decap of equal capacitance passed the excerpt but
@@ -156,69 +156,69 @@ driven by kit buffers), which are not kept.
     place; reltol=2e-4 runs through at all five corners and is the deck's setting. At
     the default tolerance the typ run also stepped over the kick (shallowest write
     -94 mV against -117.8 to -126.5 mV at 2e-4). The underlying cause is not found.
-33. **Probes inside the included top were not renamed.** signoff writes a drawn cell's
+27. **Probes inside the included top were not renamed.** signoff writes a drawn cell's
     inner nets as x.y_n only where the deck places the cell itself; the macro's storage
     nodes sit inside the top, so the first extracted run stopped on an .ic line. Fix:
     benches/macro_pattern.py writes the extracted names. A --schematic run of the macro
     now fails at those lines.
-34. **A replica copying the whole row fired SAE late on the extracted column**: 32 pass
+28. **A replica copying the whole row fired SAE late on the extracted column**: 32 pass
     gates plus 34 fF gave 322 mV of split at typ and 274 mV at slow. The replica now
     carries 16 pass gates on the 34 fF wire: 146 mV at slow (sense_margin mean).
-35. **The drawn sense amplifier has a systematic offset**: 12.8 mV at typ and 17.2 mV at
+29. **The drawn sense amplifier has a systematic offset**: 12.8 mV at typ and 17.2 mV at
     slow with no mismatch, against 2.2 mV on the schematic. The drawn sense nodes are
     unequal (S 4.50 fF, SB 4.21 fF; to SAE 1.05 against 0.86 fF; to VSS 0.67 against
     0.42 fF). It shows as the offset's mean in the sense-margin runs; the row is met, and
     a mirrored sense-node wiring is the fix still to draw.
 
-36. **The stale detector also failed the macro at sf**: 320 wrong bits, and 3.01 ns access
-    at slow (read of row 0 in cycle 14), on the schematic before note 28's fix. A write
+30. **The stale detector also failed the macro at sf**: 320 wrong bits, and 3.01 ns access
+    at slow (read of row 0 in cycle 14), on the schematic before note 22's fix. A write
     on one side left that detector's output high, so the next read of the other data
     fired a reset before the set.
-37. **The kick's negative spike is about 50 ps wide at its lowest point**, and the
+31. **The kick's negative spike is about 50 ps wide at its lowest point**, and the
     default reltol took 60 to 100 ps steps across it (macro excerpt at typ, first 152 ns:
     NBL -112.5 mV in one write against -168 mV at reltol=1e-4). reltol=2e-4 kept all
     three writes within 5.3 mV of the tight run (1842 points against 2474); it was
     compared on that excerpt at typ only.
-38. **A buf_2 on the sequencer's clock stopped the slow macro excerpt** at 57.63 ns,
+32. **A buf_2 on the sequencer's clock stopped the slow macro excerpt** at 57.63 ns,
     0.5 ns after PD fell ("timestep too small" at the VDD pin): the steps grew from 50 to
     160 ps while the stop flop cleared and PD, CLK and the wake request rang from point
     to point by 10 to 50 mV (trapezoidal ringing). KLU off, gmin=1e-10 and vntol=1e-4
     each stopped at the same time; gear and xmu=0.3 only moved the stop. The buffer was
     removed.
-39. **Tried and reverted on the read path**: a four-stage SAE taper (inv_1, inv_4,
+33. **Tried and reverted on the read path**: a four-stage SAE taper (inv_1, inv_4,
     inv_16, two inv_16) gave sharp edges but fired 0.1 ns later (550 mV of split at typ),
     and an output latch of two o21ai_1 gates was no faster at slow (Q0 at 2.787 against
     2.776 ns).
 
 ## Layout
 
-20. Periphery layout: the kit's cap_cmim PCell at 1.4 um drew a TopMetal1 plate
+34. Periphery layout: the kit's cap_cmim PCell at 1.4 um drew a TopMetal1 plate
     under TM1.a's minimum width (fix: the plate widened in the drawing); an Activ width
     step broke Act.c (fix: one width per strip); pSD.i and pSD.j spacing at the
     precharge's tap (fix: the implant merged); Metal1 area and spacing at pin stubs;
     the sense node S came out as two nets in LVS (fix: a Metal2 column joins the
     latch's halves).
-21. **The column's supplies were several nets.** The first whole-column LVS found 97
+35. **The column's supplies were several nets.** The first whole-column LVS found 97
     nets against 94: the kit cells' VDDP rails, and the NWells under them, were separate
     pieces, and the VSS pieces met only through the substrate. Fix: Metal5 straps join
     the periphery's VSS and VDDP rail pieces, so each supply is one net on metal.
-22. **The first straps failed DRC**: Metal2 minimum area (M2.d) on pads with no jog, Via4
+36. **The first straps failed DRC**: Metal2 minimum area (M2.d) on pads with no jog, Via4
     end enclosure (M5.c1) at the top of the VSS line, and a Metal5 notch (M5.b) where a
     pad met a corner. Fix: 0.72 um bar or 0.40 um square Metal2 pads, a Metal5 pad at the
     top of the VSS line, and horizontal runs as tall as the pads.
-23. **Shorted dummies carry the sense nodes' diffusion in Magic's extraction.** One dummy
+37. **Shorted dummies carry the sense nodes' diffusion in Magic's extraction.** One dummy
     of each interdigitated pair gets the whole node's diffusion (S 2.90 pm2 and 28.2 um,
     SB 2.69 pm2 and 25.2 um), about 2.5 fF more on each sense node at typ than is drawn.
     The error only slows the extracted amplifier and is within 0.17 fF between the two
     sides, so it adds little offset. Tying the dummies to a rail would need both pair
     rows redrawn (no free Metal1 or Metal2 track at their outer diffusions), so the
     drawing keeps them shorted.
-24. Two floating GatPoly pieces in the kit's sg13g2_fill_2 cells appear as Rfloat
+38. Two floating GatPoly pieces in the kit's sg13g2_fill_2 cells appear as Rfloat
     resistors in the extracted netlist; they carry no current.
 
 ## Sizes
 
-25. **Bitcell.** Sized by the butterfly read SNM (1.32 V, ff and fs, 85 C) and the write
+39. **Bitcell.** Sized by the butterfly read SNM (1.32 V, ff and fs, 85 C) and the write
     trip point with the word line at VDD (1.08 V, ss and sf, -40 C), on the schematic
     with the kit's mismatch. Targets: read SNM mean - 6 sigma at least 90 mV at fast and
     fs, write trip point mean - 6 sigma at least -100 mV at slow and sf (the negative

@@ -27,7 +27,51 @@ Its nine findings are all serious.
      - Fix in the design
      - Test or run
      - Result now
-@@R1_R9@@
+   * - R1
+     - EN=1 and PD=1 sampled at the same edge S0: CLAMP rises before the word line and fights the driver, so a write lands partly and a read never reaches Q
+     - the access sampled at S0 is still performed; CLAMP and ISO at S1, header off at S2; RST_N clears RD and WR at once (rtl/sevnblram_ctrl.sv)
+     - quick Icarus run (S0 with a write); macro bench, whose last write before sleep is sampled with PD=1 and read back after the wake
+     - @@R1@@
+   * - R2
+     - ISO never released on wake, or released while SO = SO_N = 0, so Q keeps or loses the held word
+     - ISO released at E2 with CLAMP, once VDDP is up and SO and SO_N are high
+     - macro bench compares every Q pin at every cycle end, through both sleeps and wakes
+     - @@R2@@
+   * - R3
+     - sequencer flops clocked in sleep at fast draw 12 to 32 uA against 10 uA
+     - the sequencer's clock is stopped in SLEEP; since R11 the clock stops at the pin gate
+     - macro bench i_standby_ua at fast, with its clock and leakage parts
+     - @@R3@@
+   * - R4
+     - 62 cycles at 500 to 1000 points a cycle: 40 to 85 minutes a corner
+     - CI pattern with every storage node compared at every cycle end; KLU; saved nodes only; the full march is ``make macro``
+     - macro bench at typ alone, CPU time and accepted points a cycle (README)
+     - @@R4@@
+   * - R5
+     - the model's access equation leaves out the replica timer that sets the access
+     - T = t_WL + t_SAE (fitted from the sae_timer run) + t_SA + t_out
+     - model_access row
+     - not yet shown: the model is a later part (signoff/pending)
+   * - R6
+     - a dead read passes, because Q can start at the value of the first read
+     - Q latches preset to differ from the first read; every read of the pattern changes Q
+     - one run outside CI on a copy patched by tests/faults/dead_read.patch (SAE never fires)
+     - shown for the first cut: bit_errors = 304, no t_access_ns or wake_ns, at typ. The patch still applies to the present sae_timer and was checked only on a 112 ns typ excerpt with an equivalent edit (SAE stays at 0.01 V and Q0 does not change); a whole macro run on a patched copy has not been made
+   * - R7
+     - the negative bit-line fades before a marginal cell flips, and a static margin hides it
+     - margin = write trip point with the word line at its driven level plus the depth held 0.3 ns after the kick's peak with the sample's cell fighting
+     - write_margin row at slow (50 samples); slow and sf with 300 samples outside CI
+     - @@R7@@
+   * - R8
+     - the first access after a wake loses its precharge-off lead at slow and sf
+     - PCH_FORCE only in E2's high phase
+     - macro bench first read after wake at slow and sf; doc/slow_e3.png
+     - the first read after each wake is correct at slow and sf (run C, bit_errors 0); doc/slow_e3.png still shows the first cut's waves and has not been redrawn
+   * - R9
+     - end of cycle keyed to WLEN, so precharge starts while the far word line is still up
+     - WLEN falls; WLOFF sees the replica far word line down; footer on, plate up, pull-downs off; then precharge
+     - macro bench p_active_mw and VDDP droop; end-of-write wave on the extracted column
+     - @@R9@@
 
 2. Second review of the plan
 ----------------------------
@@ -44,7 +88,26 @@ simulated. Cases 1, 2 and 4 are serious, case 3 is a rule for the later flow.
      - Fix in the design
      - Test or run
      - Result now
-@@CASES@@
+   * - 1
+     - a predecode slip opening two rows at once is invisible to a checkerboard compared only at the end
+     - benches/macro_post.py compares all 256 storage nodes and 16 Q pins at the end of every cycle
+     - tests/test_macro_post.py on sample files with a known answer (the aliasing case written into the expected contents)
+     - shown for the measurement: the aliasing case is counted at the sample after word 0's write. A transistor run with a patched predecoder has not been made
+   * - 2
+     - a reset during an access can open another row
+     - RST_N clears RD and WR at once, so WLEN falls; the address and data registers clear through three kit delay cells, after the row is shut
+     - benches/reset_access.sp with the project's rows reset_access_other_wl (at most 100 mV) and reset_access_order (above 0) at every corner
+     - @@C2@@
+   * - 3
+     - the decks simulate the control logic without the flow's clock tree
+     - not built yet: the decks' control netlist will come from the routed netlist with its buffers and wire loads, and the skew from CLKG to the registers will be constrained
+     - the sequencer's flow (a later part)
+     - not yet shown: on signoff/pending under ``flow``
+   * - 4
+     - every read after a write expected the data just written, so write residue on the bit-lines helped every read
+     - after writing word w the pattern reads word w - 1, which holds the opposite data
+     - tests/test_macro_post.py checks both properties of the pattern
+     - shown: tests/test_macro_post.py passes (run C); the CI pattern keeps the rule for every read that follows a write
 
 3. Review of the first cut
 --------------------------
@@ -62,4 +125,43 @@ serious, R15 is minor.
      - Fix in the design
      - Test or run
      - Result now
-@@R10_R17@@
+   * - R10
+     - CI took 213 core-minutes (268 on a busier machine): on 2 cores about 110 of the 120 minutes before the drawn column
+     - the cause of the "timestep too small" stops was hunted on the shortest excerpt that stops (doc/design-notes.md, notes 26, 31 and 32): no setting removed it at every corner, so the macro bench runs at reltol=2e-4 (not 1e-4), which keeps the kick's 50 ps spike; CI pattern of 35 cycles; kit gate loads on Q and READY; faults aimed at the column bench
+     - /usr/bin/time on .ci/run from a clean clone; the macro bench alone at typ, CPU-minutes and accepted points a cycle
+     - @@R10@@
+   * - R11
+     - asleep at fast, two latch clock gates saw the running clock (9.37 uA against 10); a reset released with PD=1 kept the clock running
+     - pin gate: CLK through one kit AND whose enable changes only while CLK is low, cleared by a falling-edge flop on the gated clock in SLEEP with PD=1 and no release pending, set by the wake request through one gate that takes CLK; no latch on the running clock
+     - macro bench i_standby_ua at fast with its clock and leakage parts; one wake with PD falling while CLK is high; the quick Icarus run in both phases
+     - @@R11@@
+   * - R12
+     - the read under mismatch was not shown, and the SA offset estimate left out the pair's square root of two
+     - benches/sense_margin.sp: split at SAE from a far-row read and the SA offset by bisection on the same sample; the run fails when the split moves across the search (a new draw); the SA comment corrected from the bench
+     - sense_margin row at slow, 50 samples, mean - 3 sigma at least 30 mV; slow and sf with 300 samples outside CI; tests/test_sense_margin.py (known offsets of both signs, a planted new draw, no SAE)
+     - @@R12@@
+   * - R13
+     - benches/snm.sp and write_margin.sp loaded the kit's OSDI from a fixed path
+     - the kit from $PDK_ROOT or from what signoff loads, in every committed file
+     - tests/test_paths.py searches the committed files for machine paths
+     - shown: the test passes in the unit tests; no committed file names a path of this machine
+   * - R14
+     - the drawn column's wires would be counted twice with the estimates of cells/sevnblram.sp, and the replicas sized on the estimates
+     - the estimates are removed; the models configuration gives the column its layout key so that the benches get the extracted column; replica loads sized from the extracted capacitances
+     - column_rw and macro benches on the extracted column; the end-of-write wave again
+     - @@R14@@
+   * - R15
+     - two review tables in two document folders (minor)
+     - this table is the one table; docs/ merged into doc/
+     - the table itself
+     - shown: this file
+   * - R16
+     - at slow CLKG rose in 0.81 ns and SAE fired at 2.48 ns with the bit-line fully discharged; Q at 3.17 ns
+     - CLKG from a kit AND enabled by a falling-edge flop and a buf_16 (10 to 90 % in 64 ps at slow); SAE from a skewed first stage and two inv_16 on a replica of 16 pass gates and the extracted 34 fF word-line wire; sense amplifier detectors supplied from SAE, so the outputs cannot glitch (notes 22 to 24)
+     - macro bench t_access_ns at five corners on the extracted column; the sense_margin row guards the earlier SAE; wave of CLKG, WLEN, bit-lines and SAE at slow
+     - @@R16@@
+   * - R17
+     - nothing measured unselected word lines during accesses
+     - all 16 word lines saved; the macro bench prints wl_glitch_mv, the highest voltage of a word line in a cycle that does not select it
+     - the project's row wl_glitch at most 100 mV at every corner, on the extracted column
+     - @@R17@@

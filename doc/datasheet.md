@@ -1,10 +1,11 @@
-# sevnblram datasheet (first cut, schematic figures)
+# sevnblram datasheet
 
 16 words x 16 bits, single port, synchronous, 6T bitcell, IHP SG13G2 sg13_lv devices.
 One supply, VDD = 1.08 to 1.32 V, -40 to 85 C, 100 MHz. Array, control logic and output
 latches on VDD; periphery on VDDP, an internal rail behind a staged PMOS header. Write
-assist: capacitively coupled negative bit-line. Nothing is drawn yet: every figure is
-from the schematic with estimated wire loads, and names the run that made it.
+assist: capacitively coupled negative bit-line. The column slice is drawn and its
+extracted netlist is simulated in the macro; the other blocks are simulated from their
+schematics. Every figure names the run that made it (README, section 2).
 
 ## Ports
 
@@ -30,8 +31,10 @@ Subcircuit (cells/sevnblram.sp): `sevnblram CLK RST_N PD EN WE A3 A2 A1 A0 D15 .
 - Wake: PD = 0 sampled at E0: header stage 1 on; E1: stage 2 on; E2: clamps and
   isolation off, one forced precharge in E2's high phase, READY = 1; the first access is
   sampled at E3. PD = 1 during a wake returns to sleep by the same S0..S2 order.
-- Clocks: the input registers' clock runs only while awake; the sequencer's own clock
-  stops in sleep, so only two clock-gate latches see the CLK pin then.
+- Clocks: CLK enters one kit AND gate whose enable changes only while CLK is low. The
+  enable is cleared by a falling-edge flop in SLEEP with PD = 1 and no reset release
+  pending, and set by the wake request, so in sleep no internal node toggles with the
+  clock. PD falling at either phase of CLK restarts the clock without a runt pulse.
 
 ## Characteristics
 

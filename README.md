@@ -43,11 +43,13 @@ typ = tt 1.2 V 27 C, slow = ss 1.08 V -40 C with worst-case passives, fast = ff 
 85 C with best-case passives, sf and fs = the skews at the slow and fast supply and
 temperature.
 
-- **C**: `.ci/run` on a clean clone at commit "Datasheet: drawn column and pin clock gate; review table filled where the runs are in" (2026-12-25), which runs
-  `signoff run` on signoff/column.toml and signoff/sevnblram.toml. The macro, column and
+- **C**: `.ci/run` on a clean clone at the commit "Datasheet: drawn column and pin clock
+  gate; review table filled where the runs are in" (2026-12-25), which runs `signoff
+  run` on signoff/column.toml and signoff/sevnblram.toml. The macro, column and
   sense-margin benches simulate the extracted column.
-- **MC**: `make mc SAMPLES=300` (seeds 1 to 300 a corner), schematic bitcell benches and
-  the sense-margin bench on the extracted column.
+- **MC**: the `signoff sim` commands of `make mc SAMPLES=300`, run one at a time (seeds 1
+  to 300 a corner): the schematic bitcell benches and the sense-margin bench on the
+  extracted column.
 - **X**: `make crossings`, one nominal run of each short bench at each crossing corner.
 - **m3**: `signoff sim signoff/sevnblram.toml macro --corner typ,slow` on the extracted
   column, before the sense amplifier's last change; it gave the end-of-write wave.

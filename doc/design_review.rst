@@ -139,7 +139,7 @@ serious, R15 is minor.
      - the read under mismatch was not shown, and the SA offset estimate left out the pair's square root of two
      - benches/sense_margin.sp: split at SAE from a far-row read and the SA offset by bisection on the same sample; the run fails when the split moves across the search (a new draw); the SA comment corrected from the bench
      - sense_margin row at slow, 50 samples, mean - 3 sigma at least 30 mV; slow and sf with 300 samples outside CI; tests/test_sense_margin.py (known offsets of both signs, a planted new draw, no SAE)
-     - shown: margin mean - 3 sigma 58.8 mV and mean - 4.5 sigma 25.2 mV at slow (run C, 50 samples); 56.2 and 20.3 mV over 207 samples at slow (run MC, stopped early, sf not run: on signoff/pending); every sample's split is the same before and after its search; the SA comment now gives 12.3 mV for the pair and the bench's sigma
+     - shown: margin mean - 3 sigma 58.8 mV and mean - 4.5 sigma 25.2 mV at slow (run C, 50 samples); 55.90 and 19.65 mV at slow, 25.85 and -7.16 mV at sf, with 300 samples (run MC); every sample's split is the same before and after its search; the SA comment now gives 12.3 mV for the pair and the bench's sigma
    * - R13
      - benches/snm.sp and write_margin.sp loaded the kit's OSDI from a fixed path
      - the kit from $PDK_ROOT or from what signoff loads, in every committed file

@@ -106,19 +106,18 @@ The mismatch rows run with 50 samples in CI (run C) and with 300 samples outside
 | write trip point, without assist | - | slow | MC | 300 | 302.77 | 20.44 | 241.44 | 210.77 | 180.11 |
 | write trip point, without assist | - | sf | MC | 300 | 294.07 | 20.12 | 233.71 | 203.53 | 173.34 |
 | sense margin | mean - 3 sigma >= 30 at slow (project row) | slow | C | 50 | 125.89 | 22.38 | **58.75** | 25.18 | |
-| sense margin | | slow | MC | 207 | 128.07 | 23.95 | 56.22 | 20.30 | -15.63 |
-| split at SAE | - | slow | MC | 207 | 138.34 | 20.40 | 77.13 | 46.52 | 15.91 |
-| sense amplifier offset | - | slow | MC | 207 | 10.27 | 14.47 | | | |
+| sense margin | | slow | MC | 300 | 128.40 | 24.17 | 55.90 | 19.65 | -16.60 |
+| sense margin | | sf | MC | 299 | 91.88 | 22.01 | 25.85 | -7.16 | -40.17 |
+| split at SAE | | slow | MC | 300 | 137.87 | 20.32 | 76.92 | 46.44 | 15.96 |
+| split at SAE | | sf | MC | 299 | 105.11 | 17.71 | 51.97 | 25.40 | -1.17 |
+| sense amplifier offset | | slow | MC | 300 | 9.47 | 14.57 |  |  |  |
+| sense amplifier offset | | sf | MC | 299 | 13.24 | 14.29 |  |  |  |
 
 The 300-sample write-margin runs (seeds 1 to 300) were made before the bench took the
 extracted bit-line wire (8.7 fF in place of the 5 fF estimate) and before the nbl_timer's
 replica was sized from the extracted column; the write trip point is read with the
 bit-line forced and depends on neither, and the held depth adds only -6 to -19 mV on
-average. The 300-sample sense-margin run was stopped after 207 samples at slow (seeds
-1 to 207), and sf was not run, because the first clean-clone CI run shared the machine
-with it and with the full march and its macro runs passed signoff's 30-minute limit; it
-stays on signoff/pending. Its mean - 4.5 sigma at slow is 20.3 mV, above the design
-target of 0. The sense amplifier's mean offset of 10 mV is the drawn amplifier's own
+average. The 300-sample sense-margin run gives mean - 4.5 sigma of 19.65 mV at slow and -7.16 mV at sf, against the design target of 0, and mean - 3 sigma of 25.85 mV at sf, under the 30 mV of the slow row: the split at SAE at sf is too small (signoff/pending). At sf, sample 27 stopped with "timestep too small" at the VDD node in the offset search, so sf has 299 samples. The sense amplifier's mean offset of 10 mV is the drawn amplifier's own
 (the sense nodes are not wired alike, design notes, note 29).
 
 ## 4. Crossings
@@ -247,8 +246,9 @@ is on signoff/pending.
   the -100 to -250 mV row but short of the -150 to -190 mV budget at most corners,
   because the drawn bit-line carries 8.7 fF of wire.
 - Split at SAE at sf is 121 mV in the column bench, under the budget's 156 mV (30 %
-  over 120 mV); the sense-margin row is judged at slow, and the 300-sample run at sf was
-  not made (signoff/pending).
+  over 120 mV), and the sense margin at sf is 25.85 mV mean - 3 sigma over 299 samples,
+  under the 30 mV that the row asks at slow (signoff/pending). The SAE replica must be
+  tuned for sf as well.
 - Bench costs in CI against architecture.md "CI time": write_margin about 16 CPU-minutes
   for 50 samples against 15, sense_margin about 17 against 10.
 - The write margin's held NBL depth is about -19 mV at slow, because the written cell

@@ -114,11 +114,15 @@ The mismatch rows run with 50 samples in CI (run C) and with 300 samples outside
 | sense amplifier offset | | sf | MC | 299 | 13.24 | 14.29 |  |  |  |
 
 The 300-sample write-margin runs (seeds 1 to 300) were made before the bench took the
-extracted bit-line wire (8.7 fF in place of the 5 fF estimate) and before the nbl_timer's
-replica was sized from the extracted column; the write trip point is read with the
-bit-line forced and depends on neither, and the held depth adds only -6 to -19 mV on
-average. The 300-sample sense-margin run gives mean - 4.5 sigma of 19.65 mV at slow and -7.16 mV at sf, against the design target of 0, and mean - 3 sigma of 25.85 mV at sf, under the 30 mV of the slow row: the split at SAE at sf is too small (signoff/pending). At sf, sample 27 stopped with "timestep too small" at the VDD node in the offset search, so sf has 299 samples. The sense amplifier's mean offset of 10 mV is the drawn amplifier's own
-(the sense nodes are not wired alike, design notes, note 29).
+extracted bit-line wire (8.7 fF in place of the 5 fF estimate) and before the
+nbl_timer's replica was sized from the extracted column; the write trip point is read
+with the bit-line forced and depends on neither, and the held depth adds only -6 to -19
+mV on average. The 300-sample sense-margin run gives mean - 4.5 sigma of 19.65 mV at
+slow and -7.16 mV at sf, against the design target of 0, and mean - 3 sigma of 25.85 mV
+at sf, under the 30 mV of the slow row: the split at SAE at sf is too small
+(signoff/pending). At sf, sample 27 stopped with "timestep too small" at the VDD node in
+the offset search, so sf has 299 samples. The sense amplifier's mean offset of 10 mV is
+the drawn amplifier's own (the sense nodes are not wired alike, design notes, note 29).
 
 ## 4. Crossings
 

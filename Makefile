@@ -6,7 +6,7 @@
 #               on each configuration in signoff/ and prints signoff/pending (what CI runs)
 # make macro    the whole-macro bench's full march at one corner (CORNER=typ by default)
 # make column   the column slice's GDS into build/column/, then its sign-off run
-# make mc       read SNM and write margin under kit mismatch, with and without assist
+# make mc       read SNM, write margin (with and without assist) and sense margin under mismatch
 # make tables   the sg13_lv gm/ID, current and gate-delay tables the sizing scripts read
 
 PYTHON  ?= python3

@@ -148,7 +148,7 @@ def figures(waves):
         reads.append((cycle, row, expected, data, q_data, t_clkg, t_sae, t_out, split))
 
     result = {"bit_errors": errors, "nbl_mv": [1e3 * min(depths), 1e3 * max(depths)], "reads": reads}
-    kicks = kick_levels(waves)
+    kicks = kick_levels(waves, half)
     result["kicks"] = kicks
     if None not in kicks:
         result["kick_bl_mv"] = 1e3 * max(kicks)
@@ -158,10 +158,9 @@ def figures(waves):
     return result
 
 
-def kick_levels(waves):
+def kick_levels(waves, half):
     """Highest 0-side bit-line voltage while KICK is high, in each write's high phase."""
     time = waves["time"]
-    half = float(np.median(waves["vio"])) / 2
     levels = []
     for cycle, _, data in WRITES:
         edge = FIRST_EDGE + cycle * PERIOD

@@ -8,8 +8,8 @@
 XISL S  SAE BL  VDDP sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.19p as=0.34p pd=1.38u ps=2.68u
 XISR SB SAE BLB VDDP sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.19p as=0.34p pd=1.38u ps=2.68u
 * cross-coupled NMOS: 1.0 x 0.2 um sets the offset. The pair's sigma is sqrt(2) x 3.9 mV um
-* / sqrt(0.2 um2) = 12.3 mV; the sense_margin bench measures 15.8 mV at slow with both pairs
-* and the isolation devices (50 samples), so 6 sigma = 95 mV under the 120 mV split budget
+* / sqrt(0.2 um2) = 12.3 mV; the sense_margin bench measures 14.6 mV at slow with both pairs
+* and the isolation devices (300 samples, extracted), so 6 sigma = 87 mV under 120 mV
 * Both pairs are drawn as two fingers a device, interdigitated ABBA with a dummy at each
 * end; the dummies have gate, drain and source on the end net, so LVS drops them and
 * they stay out of this netlist.

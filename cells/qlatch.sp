@@ -2,14 +2,27 @@
 *  qlatch.sp     Output latch with isolation, on VDD
 * ----------------------------------------------------------------------
 * SO low = read data 0, SO_N low = read data 1; both sit high while SAE is low.
-* ISO = 1 holds Q through sleep while SO and SO_N collapse with VDDP.
 .subckt qlatch SO SO_N ISO Q VDD VSS
-* isolation: OR gates on VDD; with ISO = 1 their outputs sit high whatever SO/SO_N do
-XOR_R R_N SO   ISO VDD VSS sg13g2_or2_1
-XOR_S S_N SO_N ISO VDD VSS sg13g2_or2_1
-* NAND set-reset latch: S_N low sets QI (data 1), R_N low resets it (data 0)
-XNS QI  S_N QIB VDD VSS sg13g2_nand2_1
-XNR QIB R_N QI  VDD VSS sg13g2_nand2_1
-* output stage: inverter from QIB drives the Q pin, so the pin load never touches the latch
-XOUT Q QIB VDD VSS sg13g2_inv_2
+* The read drives the storage node QIB directly, up through SO and down through SO_N's
+* inverse, so Q follows SO in two stages and SO_N in three. A gate-level SR latch took
+* four and five.
+XIS  S    SO_N VDD VSS sg13g2_inv_1
+XIN  ISON ISO  VDD VSS sg13g2_inv_1
+
+* set QIB (data 0): 2.0 um against the keeper's 0.15/1.0, also at fs
+XPI  NU   ISO  VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
+XPS  QIB  SO   NU  VDD sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
+
+* clear QIB (data 1)
+XNS  QIB  S    ND  VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
+XNI  ND   ISON VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
+
+* keeper: holds QIB between reads and through sleep, when ISO cuts both stacks off
+* while SO and SO_N collapse with VDDP
+XKI  QI   QIB  VDD VSS sg13g2_inv_1
+XKP  QIB  QI   VDD VDD sg13_lv_pmos w=0.15u l=1.0u ng=1 ad=0.05p as=0.05p pd=0.96u ps=0.96u
+XKN  QIB  QI   VSS VSS sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.05p as=0.05p pd=0.96u ps=0.96u
+
+* output stage: the pin load never touches the storage node
+XOUT Q    QIB  VDD VSS sg13g2_inv_2
 .ends qlatch

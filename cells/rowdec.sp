@@ -9,9 +9,9 @@
 * ---- timing ----
 XET  ET   CLKG VDDP VSS sg13g2_buf_2
 * WLEN delay: four fan-out-of-3 inverters after the early tap. WLEN = D4 and ACC, so D4
-* must rise after ACC has fallen in an idle cycle after an access, and the AND after the
-* address has reached the low predecode: at slow D4 rises 0.5 ns after CLKG, ACC falls
-* at 0.3 ns and the address settles at 0.45 ns (design review R17)
+* must rise after ACC has fallen in an idle cycle after an access, and WLEN after the
+* address has reached the low predecode: at slow D4 rises 0.38 ns after CLKG, ACC falls
+* at 0.25 ns, A0B settles at 0.35 ns and WLEN rises at 0.53 ns (design review R17)
 XD1  D1 ET VDDP VSS sg13g2_inv_1
 XD2  D2 D1 VDDP VSS sg13g2_inv_1
 XD3  D3 D2 VDDP VSS sg13g2_inv_1
@@ -22,7 +22,10 @@ XDL3 DL3 D2 VDDP VSS sg13g2_inv_1
 XDL4 DL4 D2 VDDP VSS sg13g2_inv_1
 XDL5 DL5 D3 VDDP VSS sg13g2_inv_1
 XDL6 DL6 D3 VDDP VSS sg13g2_inv_1
-XWEN WLENI D4 ACC VDDP VSS sg13g2_and2_2
+* NAND2 and inv_4 in place of an and2_2, which took 0.18 ns at slow into the five NAND3
+* enables and the WLEN buffer
+XWEN WLENN D4 ACC VDDP VSS sg13g2_nand2_2
+XWEI WLENI WLENN VDDP VSS sg13g2_inv_4
 * WLEN to the write drivers and timers (about 16 x 2 gates plus wire)
 XWBF WLEN WLENI VDDP VSS sg13g2_buf_4
 * ---- address inversion and predecode ----
@@ -31,10 +34,10 @@ XIA1 A1B A1 VDDP VSS sg13g2_inv_1
 XIA2 A2B A2 VDDP VSS sg13g2_inv_1
 XIA3 A3B A3 VDDP VSS sg13g2_inv_1
 * low group: A1 A0 with WLEN (each line drives 4 NAND2 plus the wire)
-XL0N L0N A0B A1B WLENI VDDP VSS sg13g2_nand3_1
-XL1N L1N A0  A1B WLENI VDDP VSS sg13g2_nand3_1
-XL2N L2N A0B A1  WLENI VDDP VSS sg13g2_nand3_1
-XL3N L3N A0  A1  WLENI VDDP VSS sg13g2_nand3_1
+XL0N L0N WLENI A0B A1B VDDP VSS pdec3
+XL1N L1N WLENI A0  A1B VDDP VSS pdec3
+XL2N L2N WLENI A0B A1  VDDP VSS pdec3
+XL3N L3N WLENI A0  A1  VDDP VSS pdec3
 XL0  LO0 L0N VDDP VSS sg13g2_inv_4
 XL1  LO1 L1N VDDP VSS sg13g2_inv_4
 XL2  LO2 L2N VDDP VSS sg13g2_inv_4
@@ -120,7 +123,7 @@ XW15C WL15 CLMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.
 * ---- WLOFF: replica of one row's path (low-group NAND3-INV, NAND2, driver) onto a
 * replica far word line with the same load as a real one (the 32 pass gates of a row,
 * bitcell size 0.20/0.16, plus wire) ----
-XRLN RLN WLENI VDDP VDDP VDDP VSS sg13g2_nand3_1
+XRLN RLN WLENI VDDP VDDP VDDP VSS pdec3
 XRL  RLO RLN VDDP VSS sg13g2_inv_2
 XRWN RWN RLO VDDP VDDP VSS sg13g2_nand2_2
 XRWP RWL RWN VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
@@ -176,3 +179,16 @@ XPN2 PCHI PX PCH_FORCE VDDP VSS sg13g2_nor2_1
 * PCH_N drives 16 x 2.5 um of PMOS gates plus the wire, about 70 fF
 XPBF PCH_N PCHI VDDP VSS sg13g2_buf_8
 .ends rowdec
+
+* ---- low predecode NAND3 ----
+* WLEN arrives last, so it takes the device next to the output, where the stack below
+* is already discharged. NMOS 3 x 2.2 um (the kit nand3_1 has 0.74) pull the inv_4
+* input down in about half the time at slow.
+.subckt pdec3 Y EN A B VDDP VSS
+XPE Y  EN VDDP VDDP sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.38p as=0.38p pd=2.92u ps=2.92u
+XPA Y  A  VDDP VDDP sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.38p as=0.38p pd=2.92u ps=2.92u
+XPB Y  B  VDDP VDDP sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.38p as=0.38p pd=2.92u ps=2.92u
+XNE Y  EN N1   VSS  sg13_lv_nmos w=2.2u  l=0.13u ng=2 ad=0.42p as=0.75p pd=2.98u ps=5.96u
+XNA N1 A  N2   VSS  sg13_lv_nmos w=2.2u  l=0.13u ng=2 ad=0.42p as=0.42p pd=2.98u ps=2.98u
+XNB N2 B  VSS  VSS  sg13_lv_nmos w=2.2u  l=0.13u ng=2 ad=0.42p as=0.75p pd=2.98u ps=5.96u
+.ends pdec3

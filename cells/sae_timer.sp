@@ -4,9 +4,11 @@
 .subckt sae_timer WLEN RD SAE VDDP VSS
 * ---- word-line replica ----
 * The replica row's NAND2 takes RD with WLEN, so it rises in reads only. Its driver is
-* a row driver (2.0/1.0) onto half a row's pass-gate loads (16 at bitcell size) and a
-* word line's wire. The load count is the trim: with 32, as on a real row, SAE came with
-* 340 mV on the bit-lines at slow, where the sense margin needs about 150 to 200 mV.
+* a row driver (2.0/1.0) onto 8 pass gates at bitcell size and 10 fF of wire, a quarter
+* of a row. The load is the trim: with the whole row's 32 gates and 34 fF, SAE came with
+* 340 mV on the bit-lines at slow, where the sense margin needs about 150 to 250 mV.
+* Since the low predecode took WLEN at the top of a wide NAND3 the real word line rises
+* about 0.13 ns sooner, and this trim keeps SAE about 0.26 ns after it at slow.
 XR3 R3 WLEN RD VDDP VSS sg13g2_nand2_2
 XRP RWL R3 VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
 XRN RWL R3 VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u
@@ -18,16 +20,8 @@ XL4 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.0
 XL5 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
 XL6 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
 XL7 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-XL8 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-XL9 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-XL10 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-XL11 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-XL12 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-XL13 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-XL14 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-XL15 VSS RWL VSS VSS sg13_lv_nmos w=0.20u l=0.16u ng=1 ad=0.060p as=0.060p pd=1.00u ps=1.00u
-* wire of a word line across 16 slices (2.13 fF a slice, extracted)
-CWL  RWL VSS 34f
+* wire: a quarter of a word line (2.13 fF a slice, extracted)
+CWL  RWL VSS 10f
 * ---- enable ----
 * SAN trips low, near 0.35 VDDP on the rising replica word line, so SAE starts before
 * the replica is half up; its 4.0 um NMOS pulls the two inv_16 inputs (87 fF) down

@@ -7,8 +7,7 @@
 * a row driver (2.0/1.0) onto 8 pass gates at bitcell size and 10 fF of wire, a quarter
 * of a row. The load is the trim: with the whole row's 32 gates and 34 fF, SAE came with
 * 340 mV on the bit-lines at slow, where the sense margin needs about 150 to 250 mV.
-* Since the low predecode took WLEN at the top of a wide NAND3 the real word line rises
-* about 0.13 ns sooner, and this trim keeps SAE about 0.26 ns after it at slow.
+* This trim fires SAE about 0.26 ns after the real word line at slow.
 XR3 R3 WLEN RD VDDP VSS sg13g2_nand2_2
 XRP RWL R3 VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.30p as=0.60p pd=2.6u ps=5.2u
 XRN RWL R3 VSS  VSS  sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.30p as=0.30p pd=2.6u ps=2.6u

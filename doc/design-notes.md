@@ -236,3 +236,24 @@ driven by kit buffers), which are not kept.
     50 samples a corner (mean / sigma, mean - 6 sigma): read SNM fast 183.3 / 10.3 mV
     (121.6), fs 190.5 / 10.2 mV (129.6); write trip point slow 311.7 / 18.8 mV (198.9),
     sf 302.1 / 18.4 mV (191.5). The 300-sample runs are in the README.
+
+## Read timing
+
+40. **Read access 2.91 ns at slow on the extracted column** (run C), against the 2.6 ns
+    target of design review R16. column_rw at slow, from CLKG: precharge off at 0.48 ns,
+    WLEN 0.78, word line 1.08, SAE 1.30, SO 1.80, Q 2.13 to 2.20. Three links were slow:
+    the output latch took 0.33 ns from SO and 0.43 ns from SO_N (OR isolation in two
+    stages, a NAND latch, five stages for data 1); the low predecode's kit nand3_1
+    (three 0.74 um NMOS in series, WLEN at the bottom) into an inv_4 took 0.33 ns; the
+    and2_2 WLEN gate into the five NAND3 enables took 0.18 ns. Fix: the output latch
+    drives its storage node up from SO and down from SO_N's inverse, with ISO in series
+    and a weak keeper (cells/qlatch.sp); a NAND3 of 2.2 um NMOS with WLEN next to the
+    output; a NAND2 and an inv_4 for the WLEN gate. The word line then rose 0.16 ns
+    sooner, and the SAE replica was trimmed from 16 pass gates on 34 fF to 8 on 10 fF,
+    which keeps SAE 0.26 ns after the word line at slow. column_rw at slow: Q at 1.85 ns
+    from CLKG, split at SAE 210 to 258 mV (157 to 212 before); at sf 196 to 238 mV (121 to
+    157 before). Macro at slow (dev run, extracted column): t_access_ns 2.49.
+41. **Lighter WLEN delay loads were tried and dropped.** Without the four load inverters
+    on D2 and D3, WLEN came 0.05 ns sooner at slow, but D4 then rose 0.28 ns after CLKG,
+    while ACC was still falling (0.25 ns) in an idle cycle after an access, so WLEN
+    could pulse. The loads stay.

@@ -300,6 +300,7 @@ Y5 = RAILS[6]                                  # VSS over the sense amplifier's 
 YM = Y5 + 2.30                                 # VSS between write driver and sense amplifier
 SA0 = YM + 0.08                                # datum of the sense amplifier's strips
 YP = SA0 + 6.94                                # VDDP under the precharge
+MATCH_Y0, MATCH_Y1 = SA0 + 1.34, SA0 + 3.62    # SAE dummy plate over the SB column
 BL_JOIN = SA0 + 5.58                           # bit-line contact of the isolation devices
 PERIPHERY_HEIGHT = round(YP + 1.94, 3)         # top of the precharge's gate landings
 
@@ -707,17 +708,24 @@ def draw_senseamp(library, cell):
     # ---- detector pull-downs either side of the tail ----
     det_l = Strip(cell, "n", 0.72, SA0 + 0.40, ["SX", "VSS"], [("S", 0.8, 0.13, "top")])
     tail = Strip(cell, "n", 1.74, SA0 + 0.40, ["VSS", "T", "VSS"],
-                 [("SAE", 1.0, 0.13, "top"), ("SAE", 1.0, 0.13, "top")])
+                 [("SAE", 1.0, 0.13, None), ("SAE", 1.0, 0.13, None)])
     det_r = Strip(cell, "n", 3.27, SA0 + 0.40, ["VSS", "SXB"], [("SB", 0.8, 0.13, "top")])
     for strip, i in ((det_l, 1), (tail, 0), (tail, 2), (det_r, 0)):
         strip.tie(i, YM)
-    sae_y = tail.bar(0, 1, tail.gx[0] - 0.13 - (TRACK["SAE"] - 0.175))
-    via(cell, 1, TRACK["SAE"], sae_y, (0.29, 0.21))
+    pull_y = det_l.pad_y[0]
+    # Tail gates joined in poly, with one contact under the SAE track. A Metal1 bar here
+    # coupled SAE into the S bar just above it, which offset the amplifier.
+    sae_y = pull_y + 0.20
+    centred(cell, GATPOLY, TRACK["SAE"], sae_y, 0.30, 0.30)
+    box(cell, GATPOLY, TRACK["SAE"], sae_y - 0.15, tail.gx[1] + 0.065, sae_y + 0.15)
+    for x in tail.gx:
+        box(cell, GATPOLY, x - 0.065, tail.y1, x + 0.065, sae_y)
+    contact(cell, TRACK["SAE"], sae_y)
+    via(cell, 1, TRACK["SAE"], sae_y, (0.43, 0.21))
     wire(cell, 2, [(TRACK["SAE"], sae_y), (TRACK["SAE"], YM)])
     via(cell, 2, TRACK["SAE"], YM)
     for strip, i in ((det_l, 0), (det_r, 1)):
         stack(cell, strip.dx[i], SA0 + 0.55, 1, 4)
-    pull_y = det_l.pad_y[0]
 
     # ---- n-channel pair: S at the ends and on the inner gates, SB in the middle ----
     pair_n = Strip(cell, "n", 0.51, SA0 + 2.50,
@@ -787,6 +795,14 @@ def draw_senseamp(library, cell):
     for y in (pull_y, psb_y, low_y):
         via(cell, 1, sb_x, y, (0.29, 0.21))
     wire(cell, 2, [(sb_x, pull_y), (sb_x, low_y)])
+
+    # SAE dummy plate over the SB column. S carries about 0.08 fF more wire load than
+    # SB, which slows its fall; the plate gives SB about 0.04 fF more coupling to SAE
+    # than S, which cancels it. Its length was set on the extracted column with no
+    # mismatch.
+    box(cell, METAL3, sb_x - 0.15, MATCH_Y0, 4.55, MATCH_Y1)
+    for y in (MATCH_Y0 + 0.20, MATCH_Y1 - 0.20):
+        via(cell, 2, 4.45, y, False, False)
 
     # detector outputs on Metal4 down to the output gates
     det_y = bottom + 0.15

@@ -78,3 +78,33 @@ def test_capacitor_from_the_kit(drawn):
     assert len(mim) == 1
     (x0, y0), (x1, y1) = mim[0].bounding_box()
     assert (x1 - x0, y1 - y0) == (pytest.approx(1.4), pytest.approx(1.4))
+
+
+# ----------------------------------------------------------------------
+#  Sense-node balance
+# ----------------------------------------------------------------------
+
+def shapes(library, layer, name="periph_senseamp"):
+    cell = [c for c in library.cells if c.name == name][0]
+    return [p.bounding_box() for p in cell.get_polygons(layer=layer[0], datatype=layer[1])]
+
+
+def covers(boxes, x, y):
+    return any(x0 <= x <= x1 and y0 <= y <= y1 for (x0, y0), (x1, y1) in boxes)
+
+
+def test_no_metal1_across_the_tail_gates(drawn):
+    library, _, _ = drawn
+    metal1 = shapes(library, periphery.METAL1)
+    y = periphery.SA0 + 1.71
+    assert covers(metal1, periphery.TRACK["SAE"], y)
+    for x in (2.15, 2.40, 2.65):
+        assert not covers(metal1, x, y)
+
+
+def test_sae_plate_over_the_sb_column_only(drawn):
+    library, _, _ = drawn
+    metal3 = shapes(library, periphery.METAL3)
+    middle = (periphery.MATCH_Y0 + periphery.MATCH_Y1) / 2
+    assert covers(metal3, 4.00, middle)
+    assert not covers(metal3, 0.80, middle)

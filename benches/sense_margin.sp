@@ -6,7 +6,11 @@ sevnblram sense margin: bit-line split at SAE against the sense amplifier offset
 * ---- supplies ----
 Vsup  vsup 0 {vdd}
 Rvdd  vsup vdd 1
-Cvdd  vdd 0 100p
+* The pin's decoupling has a series resistance, as a real one does. With an ideal
+* capacitor here ngspice stopped on "timestep too small" at this node (sf, sample 27)
+* as SAE rose; 0.1 ohm leaves every printed figure unchanged.
+Cvdd  vdd vddc 100p
+Resr  vddc 0 0.1
 Vio   vio 0 {vdd}
 XHDR  0 0 vdd vddp header
 XCDP  vddp 0 cap_cmim w=30u l=30u

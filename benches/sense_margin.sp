@@ -86,7 +86,11 @@ RFBLB fblb xcol.blb 1e12
 
 .save v(clkg) v(wl15) v(wlen) v(sae) v(so) v(so_n) v(vddp) v(xcol.bl) v(xcol.blb)
 .save v(xcol.xsa.s) v(xcol.xsa.sb)
-.option klu
+* reltol=1e-4: at the default the split came out 5 to 10 mV high, with SAE's crossing
+* about 13 ps late at sf, and 1e-4 is within 1.4 mV of 2e-5. KLU is left out because
+* with it the operating point of an offset-search run failed at this tolerance (slow,
+* sample 13).
+.option reltol=1e-4
 
 .control
 set num_threads=1

@@ -6,7 +6,11 @@ sevnblram sense margin: bit-line split at SAE against the sense amplifier offset
 * ---- supplies ----
 Vsup  vsup 0 {vdd}
 Rvdd  vsup vdd 1
-Cvdd  vdd 0 100p
+* The pin's decoupling has a series resistance, as a real one does. With an ideal
+* capacitor here ngspice stopped on "timestep too small" at this node (sf, sample 27)
+* as SAE rose; 0.1 ohm leaves every printed figure unchanged.
+Cvdd  vdd vddc 100p
+Resr  vddc 0 0.1
 Vio   vio 0 {vdd}
 XHDR  0 0 vdd vddp header
 XCDP  vddp 0 cap_cmim w=30u l=30u
@@ -82,7 +86,11 @@ RFBLB fblb xcol.blb 1e12
 
 .save v(clkg) v(wl15) v(wlen) v(sae) v(so) v(so_n) v(vddp) v(xcol.bl) v(xcol.blb)
 .save v(xcol.xsa.s) v(xcol.xsa.sb)
-.option klu
+* reltol=1e-4: at the default the split came out 5 to 10 mV high, with SAE's crossing
+* about 13 ps late at sf, and 1e-4 is within 1.4 mV of 2e-5. KLU is left out because
+* with it the operating point of an offset-search run failed at this tolerance (slow,
+* sample 13).
+.option reltol=1e-4
 
 .control
 set num_threads=1

@@ -164,11 +164,16 @@ driven by kit buffers), which are not kept.
 28. **A replica copying the whole row fired SAE late on the extracted column**: 32 pass
     gates plus 34 fF gave 322 mV of split at typ and 274 mV at slow. The replica now
     carries 16 pass gates on the 34 fF wire: 146 mV at slow (sense_margin mean).
-29. **The drawn sense amplifier has a systematic offset**: 12.8 mV at typ and 17.2 mV at
-    slow with no mismatch, against 2.2 mV on the schematic. The drawn sense nodes are
-    unequal (S 4.50 fF, SB 4.21 fF; to SAE 1.05 against 0.86 fF; to VSS 0.67 against
-    0.42 fF). It shows as the offset's mean in the sense-margin runs; the row is met, and
-    a mirrored sense-node wiring is the fix still to draw.
+29. **The drawn sense amplifier had a systematic offset** of 11.3 mV at typ and 9.4 mV at
+    slow with no mismatch, against 2.2 mV on the schematic. The tail's Metal1 gate bar ran
+    0.27 um under the n-pair's S bar, so S saw 0.949 fF to SAE against 0.859 fF on SB and
+    carried 0.17 fF more load; injected capacitors gave about 8 mV per 0.1 fF of SAE
+    imbalance and 3 mV per 0.1 fF of load. Fix: the tail gates are joined in poly, and a
+    Metal3 plate tied to SAE over SB's Metal2 column gives SB the same coupling
+    (layout/periphery.py): 0.40 mV at typ and 0.03 mV at slow (sense_margin, no
+    mismatch). Tried and dropped: wiring the S detector like the SB one (S to SAE rose to
+    1.06 fF), and a plate over the SB join between the pairs (0.026 fF, and it failed
+    M3.e).
 
 30. **The stale detector also failed the macro at sf**: 320 wrong bits, and 3.01 ns access
     at slow (read of row 0 in cycle 14), on the schematic before note 22's fix. A write
@@ -213,6 +218,8 @@ driven by kit buffers), which are not kept.
     sides, so it adds little offset. Tying the dummies to a rail would need both pair
     rows redrawn (no free Metal1 or Metal2 track at their outer diffusions), so the
     drawing keeps them shorted.
+    With the dummies' drawn junction areas the offset left would be 5.2 mV at typ and
+    3.2 mV at slow, and the split 10 to 14 mV larger.
 38. Two floating GatPoly pieces in the kit's sg13g2_fill_2 cells appear as Rfloat
     resistors in the extracted netlist; they carry no current.
 
@@ -257,3 +264,13 @@ driven by kit buffers), which are not kept.
     on D2 and D3, WLEN came 0.05 ns sooner at slow, but D4 then rose 0.28 ns after CLKG,
     while ACC was still falling (0.25 ns) in an idle cycle after an access, so WLEN
     could pulse. The loads stay.
+42. **One sf sense-margin sample stopped at the VDD node** (sample 27 of 300, "timestep
+    too small" 10 ps after SAE, while the latch regenerated). The bench's 100 pF pin
+    decoupling had no series resistance. Fix: 0.1 ohm in series, a real capacitor's
+    value (0.055 to 1 ohm all remove the stop, 20 mohm does not); every figure of the
+    sample is the same to 1 uV with it.
+43. **The sense-margin bench's default tolerance read the split 5 to 10 mV high** (sf
+    sample 1: 101.2 mV, against 90.9 at reltol=1e-4 and 92.3 at 2e-5), because SAE's
+    crossing was found about 13 ps late. The bench runs at reltol=1e-4 without KLU, with
+    which one offset search's operating point failed (slow sample 13).
+

@@ -128,6 +128,9 @@ wrdata sense_margin_read.txt v(clkg) v(wl15) v(wlen) v(sae) v(xcol.bl) v(xcol.bl
 * nodes 0.7 ns after SAE, because near the threshold the detectors behind them take longer.
 alter rfbl resistance = 100
 alter rfblb resistance = 100
+* The forced inputs are static, so the search runs at the default tolerance; both reads
+* keep 1e-4.
+option reltol=1e-3
 set lo = -0.1
 set hi = 0.1
 * seven halvings of 200 mV leave the threshold within 1.6 mV
@@ -183,6 +186,7 @@ alter rfbl resistance = 1e12
 alter rfblb resistance = 1e12
 alter vfbl dc = $vddp_str
 alter vfblb dc = $vddp_str
+option reltol=1e-4
 tran 50p 5n
 let tsae = -1
 meas tran tsae when v(sae)=$vh_str rise=1

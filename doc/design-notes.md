@@ -272,5 +272,8 @@ driven by kit buffers), which are not kept.
 43. **The sense-margin bench's default tolerance read the split 5 to 10 mV high** (sf
     sample 1: 101.2 mV, against 90.9 at reltol=1e-4 and 92.3 at 2e-5), because SAE's
     crossing was found about 13 ps late. The bench runs at reltol=1e-4 without KLU, with
-    which one offset search's operating point failed (slow sample 13).
+    which one offset search's operating point failed (slow sample 13). The offset search
+    forces static inputs, so it runs at the default tolerance: on samples 1 to 10 at slow
+    every offset stayed within one search step (1.6 mV) of the tight search, the splits
+    were equal, and a sample took 22 CPU-seconds against 31.
 

@@ -277,3 +277,23 @@ driven by kit buffers), which are not kept.
     every offset stayed within one search step (1.6 mV) of the tight search, the splits
     were equal, and a sample took 22 CPU-seconds against 31.
 
+44. **"Timestep too small" at vddm was never about vddm** (macro excerpts, typ and
+    slow). vddm is the first node that no ideal source sets, and the convergence test
+    stops at the first failing node. At the default tolerance the error control on the
+    kit's MOS charges hardly bounds the step: a ring of five kit inv_1 with no wire load
+    switched in about 75 ps steps (35 ps with gear, 12 ps at reltol=1e-4), and in the
+    macro an unloaded gate swung rail to rail in one 70 to 150 ps step (WLEN at 93.29 ns
+    at typ), after which no step converged. The step sequence depends only on trtol x
+    reltol. Ideal MIMs, no rshunt and the default itl4 left the stop where it was; gear
+    and xmu=0.4 moved it. trtol=2.8 at the default reltol bounds the step as reltol=4e-4
+    would and removed the stop at all five corners; trtol=3.5 stopped at slow.
+45. **The NBL depth depends on the steps before the kick, not only at its spike.** A
+    7 ps step limit keyed to the NBL node resolved the 50 ps spike, but the writes still
+    scattered by up to 41 mV from a reltol=1e-4 run (fs), because the footer and plate
+    edges before the kick were taken in long steps. Keying the limit to those edges as
+    well brought the depth within 1.6 mV of the tight run at typ and 7 mV at slow on a
+    152 ns excerpt, for 34 and 55 % more points there.
+46. **Run C's NBL figures (reltol=2e-4) read 15 to 20 mV shallower than a reltol=1e-4
+    run** at typ and slow (tight: -149 mV at typ, -137 mV at slow on the 152 ns
+    excerpt), so they erred towards the -100 mV limit. The earlier "within 5.3 mV" of
+    note 31 came from one excerpt at typ only.

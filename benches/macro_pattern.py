@@ -176,14 +176,17 @@ def change_time(cyc, i, key):
 
 
 def pwl(cyc, key, name, bit=None):
-    """PWL text for one input; it changes at the falling edge before each cycle."""
+    """PWL text for one input; it changes at the falling edge before each cycle.
+
+    Each edge spans exactly the clock's falling edge, so the simulator meets one pair of
+    breakpoints there instead of two interleaved pairs."""
     values = [c[key] if bit is None else (c[key] >> bit) & 1 for c in cyc]
     pts = [(0.0, values[0])]
     for i in range(1, len(values)):
         if values[i] != values[i - 1]:
             t = change_time(cyc, i, key)
-            pts.append((t, values[i - 1]))
-            pts.append((t + EDGE, values[i]))
+            pts.append((t - EDGE / 2, values[i - 1]))
+            pts.append((t + EDGE / 2, values[i]))
     body = " ".join(f"{t * 1e9:.3f}n {{{v}*vdd}}" for t, v in pts)
     return f"V{name} {name}_src 0 pwl({body})"
 

@@ -92,11 +92,20 @@ Cqr  ready 0 10f
 .save v(xs.wlen) v(xs.wloff) v(xs.pch_n) v(xs.sae) v(xs.kick) v(xs.clkg) v(xs.pch_force)
 .save v(xs.xc0.xwd_nbl)
 
-* At the default reltol the step grew to 60 to 100 ps over the kick and stepped over the
-* negative bit-line's 50 ps spike. The writes of cycles 10, 11 and 13 at typ gave -112,
-* -188 and -170 mV against -168, -174 and -173 at reltol=1e-4, and 2e-4 gives -168.1,
-* -168.3 and -168.5 with 26 % fewer points than 1e-4.
-.option klu itl4=100 rshunt=1e12 reltol=2e-4
+* ---- step control ----
+* At the default tolerance the kit's MOS charges hardly bound the step: kit gates with no
+* wire load swung rail to rail in one 70 to 150 ps step, and the next point then never
+* converged ("timestep too small"; vddm is named only because the convergence test reads
+* it first). The step is set by trtol x reltol alone, so trtol=2.8 bounds it as
+* reltol=4e-4 would, while Newton keeps the default reltol. trtol=3.5 stopped at slow.
+.option klu itl4=100 rshunt=1e12 trtol=2.8
+
+* The negative bit-line's lowest point is about 50 ps wide, and steps of 60 ps stepped
+* over it. This source is seen by no node of the circuit: NBL's own depth below -35 mV
+* switches its sine on, so the simulator takes steps of about 7 ps across every kick
+* and keeps its own step everywhere else.
+Bkick kick_step 0 v = min(max((-v(xs.xc0.xwd_nbl) - 0.035) / 0.02, 0), 1) * sin(7e10 * time)
+Ckick kick_step 0 1p
 
 .include benches/macro_cycles.inc
 

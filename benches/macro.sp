@@ -101,10 +101,14 @@ Cqr  ready 0 10f
 .option klu itl4=100 rshunt=1e12 trtol=2.8
 
 * The negative bit-line's lowest point is about 50 ps wide, and steps of 60 ps stepped
-* over it. This source is seen by no node of the circuit: NBL's own depth below -35 mV
-* switches its sine on, so the simulator takes steps of about 7 ps across every kick
-* and keeps its own step everywhere else.
-Bkick kick_step 0 v = min(max((-v(xs.xc0.xwd_nbl) - 0.035) / 0.02, 0), 1) * sin(7e10 * time)
+* over it; long steps across the footer and plate edges before the kick moved the depth
+* by up to 41 mV too. This source is seen by no node of the circuit: column 0's NBL
+* below -35 mV, or its footer gate or plate between the rails, switches its sine on, so
+* the simulator takes steps of about 7 ps across every kick and keeps its own step
+* everywhere else.
+.func ramp(x, a, b) {min(max((x - a) / (b - a), 0), 1)}
+.func edge(n) {ramp(min(n, v(xs.vddp) - n), 0.02, 0.07)}
+Bkick kick_step 0 v = max(ramp(-v(xs.xc0.xwd_nbl), 0.035, 0.055), max(edge(v(xs.xc0.xwd_fg)), edge(v(xs.xc0.xwd_pl)))) * sin(7e10 * time)
 Ckick kick_step 0 1p
 
 .include benches/macro_cycles.inc

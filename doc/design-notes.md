@@ -297,3 +297,9 @@ driven by kit buffers), which are not kept.
     run** at typ and slow (tight: -149 mV at typ, -137 mV at slow on the 152 ns
     excerpt), so they erred towards the -100 mV limit. The earlier "within 5.3 mV" of
     note 31 came from one excerpt at typ only.
+47. **The reset bench's word lines still carried the 5 fF wire estimate**, after the
+    drawn slice gave 2.07 fF a slice (33.1 fF across 16). They now carry the extracted
+    wire, and each row's 32 pass-gate gates are one 32-finger device (512 devices
+    became 16). On the old wire the lumped loads moved the typ figures by 0.13 mV and
+    5 ps. With the extracted wire the address is cleared 0.89 ns after the word line is
+    down at fast, against 0.94 ns.

@@ -22,7 +22,7 @@ header, output latches and control logic are simulated from their schematics.
  [ctrl, VDD: pin clock gate, input registers, wake-up sequencer]    |
    | A_q D_q ACC WR CLKG (kit buffers) | HDR1_N HDR2_N CLAMP PCH_FORCE ISO
    v                                                                |
- [header] VDD -> VDDP (+ VDDP decap)           [qlatch x16, VDD: isolated SR latch]
+ [header] VDD -> VDDP (+ VDDP decap)           [qlatch x16, VDD: isolated latch]
  [rowdec: WL timing, predecode, NAND-INV drivers | WL clamps]       ^ SO SO_N
    | WL[15:0]  WLEN  PCH_N  WLOFF                                   |
  [column x16 (drawn): 16 bitcell | precharge | wdrv + NBL cap | senseamp]
@@ -43,91 +43,108 @@ typ = tt 1.2 V 27 C, slow = ss 1.08 V -40 C with worst-case passives, fast = ff 
 85 C with best-case passives, sf and fs = the skews at the slow and fast supply and
 temperature.
 
-- **C**: `.ci/run` on a clean clone at the commit "Datasheet: drawn column and pin clock
-  gate; review table filled where the runs are in" (2026-12-25), which runs `signoff
-  run` on signoff/column.toml and signoff/sevnblram.toml. The macro, column and
-  sense-margin benches simulate the extracted column.
+- **E**: `.ci/run` on a clean clone at the commit "Pending: active power and CI cost
+  rows with run D's figures" (2026-12-25), the last change to a circuit, bench, layout or
+  script; later commits change documents and the reasons on signoff/pending only. It
+  runs `signoff run` on signoff/column.toml and signoff/sevnblram.toml. The macro,
+  column and sense-margin benches simulate the extracted column. (Run D, the clean-clone
+  run before it, gave the same figures except for the reset bench, whose word-line
+  wire changed in between.)
+- **M2**: `make macro`, the full march (86 cycles: the checkerboard and its inverse
+  written to and read from every word, with both sleeps and wakes) at typ on the
+  extracted column, at the commit "Design notes 40 and 41: read timing". It has the final
+  read path but predates the sense amplifier's rewiring and the bench's step control.
+- **SM**: `signoff sim signoff/sevnblram.toml sense_margin --corner slow,sf --samples 50`
+  on the final read path and drawn amplifier, with the offset search still at
+  reltol=1e-4.
 - **MC**: the `signoff sim` commands of `make mc SAMPLES=300`, run one at a time (seeds 1
   to 300 a corner): the schematic bitcell benches and the sense-margin bench on the
-  extracted column.
-- **X**: `make crossings`, one nominal run of each short bench at each crossing corner.
+  extracted column. The sense-margin runs of MC predate the read-path retiming and the
+  amplifier's rewiring and were not run again.
+- **X**: `make crossings` before the read-path retiming: its snm and write_margin runs,
+  whose blocks have not changed since.
+- **X2**: the reset_access, sense_margin and column_rw runs of `make crossings` on the
+  final read path and drawn amplifier.
 - **m3**: `signoff sim signoff/sevnblram.toml macro --corner typ,slow` on the extracted
   column, before the sense amplifier's last change; it gave the end-of-write wave.
 
-`make macro` (the full march at typ on the extracted column) was started but stopped
-unfinished so that run C had the machine; it is on signoff/pending.
-
 The specification's rows and the project's own rows are given in the next table at
-every corner that they are judged at (run C).
+every corner that they are judged at (run E).
 
 | Row | Limit | typ | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|
 | bit_errors, every storage node and Q pin at every cycle end (macro, extracted column) | 0 | 0 | 0 | 0 | 0 | 0 |
-| read access, CLK to the last Q bit (ns, extracted column) | <= 4.0 (stretch 3.0) | 1.80 | **2.91** | 1.27 | 2.29 | 1.56 |
-| NBL depth in the macro, deepest / shallowest write (mV, extracted) | -250 .. -100 | -142.6 / -126.9 | -123.0 / **-116.0** | -147.1 / -129.1 | -136.6 / -122.7 | -146.1 / -136.3 |
-| wake, PD edge to the first valid read (ns) | <= 50 at slow | 36.7 | **37.8** | 36.2 | 37.2 | 36.5 |
-| standby current, asleep, clock running (uA): total (clock / leakage) | <= 10 at fast | 0.081 | 0.035 | **2.09 (0.043 / 2.045)** | 0.047 | 0.398 |
-| active power, write and read alternating at 100 MHz (mW) | <= 0.5 at typ | **0.609 (missed)** | 0.478 | 0.787 | 0.489 | 0.751 |
-| energy a read / a write cycle (pJ) | - | 5.76 / 6.41 | 4.54 / 5.01 | 7.45 / 8.27 | 4.64 / 5.14 | 7.11 / 7.91 |
-| VDDP droop in the active window (%) | budget 3 | 5.5 | 4.7 | 5.9 | 4.7 | 6.0 |
-| highest unselected word line over the pattern (mV, project row) | <= 100 | 28.3 | 24.4 | **36.3** | 27.8 | 31.1 |
-| reset into an access: highest other word line (mV, project row) | <= 100 | 5.0 | 3.8 | **6.9** | 4.8 | 5.6 |
-| reset into an access: address cleared after the word line is down (ns, project row) | > 0 | 1.06 | 1.37 | **0.92** | 1.18 | 1.01 |
-| column: NBL depth, deepest / shallowest (mV, extracted) | -250 .. -100 | -145.5 / -142.9 | -138.9 / -134.4 | -148.6 / -144.0 | -135.5 / **-130.1** | -159.8 / -155.3 |
+| read access, CLK to the last Q bit (ns, extracted column) | <= 4.0 (stretch 3.0) | 1.56 | **2.52** | 1.12 | 1.98 | 1.36 |
+| NBL depth in the macro, deepest / shallowest write (mV, extracted) | -250 .. -100 | -149.5 / -145.6 | -139.3 / -133.7 | -147.3 / -139.9 | -135.8 / **-132.9** | -161.5 / -157.0 |
+| wake, PD edge to the first valid read (ns) | <= 50 at slow | 36.5 | **37.5** | 36.1 | 37.0 | 36.3 |
+| standby current, asleep, clock running (uA): total (clock / leakage) | <= 10 at fast | 0.085 | 0.046 | **2.03 (0.041 / 1.986)** | 0.053 | 0.406 |
+| active power, write and read alternating at 100 MHz (mW) | <= 0.5 at typ | **0.605 (missed)** | 0.475 | 0.782 | 0.485 | 0.750 |
+| energy a read / a write cycle (pJ) | - | 5.52 / 6.58 | 4.35 / 5.14 | 7.15 / 8.49 | 4.43 / 5.25 | 6.84 / 8.13 |
+| VDDP droop in the active window (%) | budget 3 | 5.5 | 4.8 | 6.0 | 4.8 | 6.0 |
+| highest unselected word line over the pattern (mV, project row) | <= 100 | 28.4 | 27.7 | **36.9** | 27.4 | 31.4 |
+| reset into an access: highest other word line (mV, project row) | <= 100 | 3.9 | 3.1 | **5.0** | 3.7 | 4.2 |
+| reset into an access: address cleared after the word line is down (ns, project row) | > 0 | 1.03 | 1.33 | **0.89** | 1.14 | 0.99 |
+| column: NBL depth, deepest / shallowest (mV, extracted) | -250 .. -100 | -148.5 / -142.1 | -140.0 / -134.3 | -146.8 / -143.5 | -134.8 / **-130.1** | -162.1 / -155.4 |
 | column: bit errors in four reads (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
-| column: written bit-line while KICK is high (mV, project row) | <= 100 | 11.4 | 5.4 | **19.6** | 19.1 | 16.1 |
-| column: CLKG to SO (ns) / split at SAE (mV) | - | 1.10 / 205 | 1.80 / 158 | 0.77 / 202 | 1.40 / 121 | 0.95 / 258 |
+| column: written bit-line while KICK is high (mV, project row) | <= 100 | 10.9 | 6.1 | **25.3** | 13.7 | 19.9 |
+| column: CLKG to SO (ns) / split at SAE (mV) | - | 1.01 / 249 | 1.66 / 212 | 0.71 / 263 | 1.28 / 197 | 0.88 / 288 |
 
 Bold figures are the worst corner of each row. The macro rows simulate all 16 columns
 extracted from the drawn slice, with the row decoder, timers, header, output latches and
 synthesised control logic from their netlists; signoff's own table calls them "met on
 the schematic" because those blocks have no layout yet. The column rows come from
 signoff/column.toml (kind analog), which passes DRC, LVS and its rows: SIGNOFF PASS in
-run C. The macro configuration ends SIGNOFF OPEN: active power is missed (0.609 mW at
+run E. The macro configuration ends SIGNOFF OPEN: active power is missed (0.605 mW at
 typ, three attempts in doc/design-notes.md, note 7) and the model and sequencer rows
-are not built yet, all on signoff/pending. The read access meets the 4.0 ns row and
-the 3.0 ns stretch at every corner; at slow it is 2.91 ns against the 2.6 ns target of
-the design review (section 9).
+are not built yet, all on signoff/pending. The read access meets the 4.0 ns row, the
+3.0 ns stretch and the design review's 2.6 ns target at slow (2.52 ns). The full march
+(run M2) read every word back with 0 wrong bits at typ, with a read access of 1.55 ns.
 
 ## 3. Mismatch
 
-The mismatch rows run with 50 samples in CI (run C) and with 300 samples outside it
+The mismatch rows run with 50 samples in CI (run E) and with 300 samples outside it
 (run MC). Figures are mean - k sigma with the sample sigma.
 
 | Figure (mV) | Row | Corner | Run | n | mean | sigma | mean - 3 sigma | mean - 4.5 sigma | mean - 6 sigma |
 |---|---|---|---|---|---|---|---|---|---|
-| read SNM | mean - 3 sigma >= 60 at fast | fast | C | 50 | 183.33 | 10.28 | **152.49** | | |
+| read SNM | mean - 3 sigma >= 60 at fast | fast | E | 50 | 183.33 | 10.28 | **152.49** | | |
 | read SNM | | fast | MC | 300 | 182.45 | 10.11 | 152.12 | 136.96 | 121.80 |
 | read SNM | | fs | MC | 300 | 189.68 | 10.02 | 159.63 | 144.60 | 129.58 |
 | hold SNM | - | fast | MC | 300 | 449.80 | 8.81 | 423.37 | 410.16 | 396.95 |
-| write margin, with assist | mean - 3 sigma >= 50 at slow | slow | C | 50 | 326.35 | 21.36 | **262.28** | | |
+| write margin, with assist | mean - 3 sigma >= 50 at slow | slow | E | 50 | 326.35 | 21.36 | **262.28** | | |
 | write margin, with assist | | slow | MC | 300 | 321.35 | 19.48 | 262.92 | 233.70 | 204.49 |
 | write margin, with assist | | sf | MC | 300 | 300.18 | 19.41 | 241.94 | 212.82 | 183.70 |
 | write trip point, without assist | - | slow | MC | 300 | 302.77 | 20.44 | 241.44 | 210.77 | 180.11 |
 | write trip point, without assist | - | sf | MC | 300 | 294.07 | 20.12 | 233.71 | 203.53 | 173.34 |
-| sense margin | mean - 3 sigma >= 30 at slow (project row) | slow | C | 50 | 125.89 | 22.38 | **58.75** | 25.18 | |
-| sense margin | | slow | MC | 300 | 128.40 | 24.17 | 55.90 | 19.65 | -16.60 |
-| sense margin | | sf | MC | 299 | 91.88 | 22.01 | 25.85 | -7.16 | -40.17 |
-| split at SAE | | slow | MC | 300 | 137.87 | 20.32 | 76.92 | 46.44 | 15.96 |
-| split at SAE | | sf | MC | 299 | 105.11 | 17.71 | 51.97 | 25.40 | -1.17 |
-| sense amplifier offset | | slow | MC | 300 | 9.47 | 14.57 |  |  |  |
-| sense amplifier offset | | sf | MC | 299 | 13.24 | 14.29 |  |  |  |
+| sense margin | mean - 3 sigma >= 30 at slow (project row) | slow | E | 50 | 215.05 | 29.36 | **126.97** | 82.93 | 38.89 |
+| sense margin | | slow | SM | 50 | 214.98 | 29.59 | 126.20 | 81.82 | 37.43 |
+| sense margin | | sf | SM | 50 | 198.70 | 27.47 | 116.28 | 75.07 | 33.87 |
+| split at SAE | | slow | SM | 50 | 214.07 | 23.42 | 143.81 | 108.67 | 73.54 |
+| split at SAE | | sf | SM | 50 | 201.37 | 21.18 | 137.84 | 106.08 | 74.31 |
+| sense amplifier offset | | slow | SM | 50 | -0.90 | 12.85 | | | |
+| sense amplifier offset | | sf | SM | 50 | 2.67 | 12.86 | | | |
+| sense margin, earlier design | | slow | MC | 300 | 128.40 | 24.17 | 55.90 | 19.65 | -16.60 |
+| sense margin, earlier design | | sf | MC | 299 | 91.88 | 22.01 | 25.85 | -7.16 | -40.17 |
 
 The 300-sample write-margin runs (seeds 1 to 300) were made before the bench took the
 extracted bit-line wire (8.7 fF in place of the 5 fF estimate) and before the
 nbl_timer's replica was sized from the extracted column; the write trip point is read
 with the bit-line forced and depends on neither, and the held depth adds only -6 to -19
-mV on average. The 300-sample sense-margin run gives mean - 4.5 sigma of 19.65 mV at
-slow and -7.16 mV at sf, against the design target of 0, and mean - 3 sigma of 25.85 mV
-at sf, under the 30 mV of the slow row: the split at SAE at sf is too small
-(signoff/pending). At sf, sample 27 stopped with "timestep too small" at the VDD node in
-the offset search, so sf has 299 samples. The sense amplifier's mean offset of 10 mV is
-the drawn amplifier's own (the sense nodes are not wired alike, design notes, note 29).
+mV on average.
+
+The sense margin is the split at SAE less the amplifier's offset on the same sample.
+With the final read path (design notes, note 40) and the rewired amplifier (note 29) it
+is 116 mV or more at mean - 3 sigma at slow and sf, and mean - 6 sigma is above 30 mV at
+both (run SM, 50 samples). The 300-sample sense-margin runs (run MC) were made on the
+earlier design, whose split at sf was about 100 mV smaller and whose amplifier had 9 to
+13 mV of drawn offset; they were not run again on the final design, so no 300-sample
+figure of the sense margin stands for it.
 
 ## 4. Crossings
 
 Each block's shortest bench was run once at the crossing corners that the
-specification's ranges allow (run X, no mismatch). Every row is met at every crossing.
+specification's ranges allow (runs X and X2, no mismatch). Every row is met at every
+crossing.
 
 The crossing corners are: slow and cold (ss, 1.08 V, -40 C), slow and hot (ss, 1.08 V,
 85 C), fast and hot at low supply (ff, 1.08 V, 85 C), fast and cold at high supply (ff,
@@ -137,32 +154,32 @@ passives.
 
 | Figure | Limit | ss cold | ss hot | ff hot 1.08 V | ff cold 1.32 V | wcs passives, ff | bcs passives, ss |
 |---|---|---|---|---|---|---|---|
-| read SNM, nominal (mV) | mean - 3 sigma >= 60 | 249.8 | 224.5 | 173.1 | 239.0 | 193.3 | 249.8 |
-| write margin, nominal (mV) | mean - 3 sigma >= 50 | 326.6 | 383.6 | 441.2 | 512.4 | 557.8 | 324.6 |
-| write trip point without assist (mV) | - | 303.6 | 355.3 | 431.3 | 512.4 | 557.8 | 303.6 |
-| sense margin: split / offset (mV) | margin mean - 3 sigma >= 30 | 139.9 / 9.4 | 142.8 / 9.3 | 155.7 / 9.2 | 222.6 / 11.1 | 200.4 / 10.0 | 139.9 / 9.4 |
-| reset into an access: other word line (mV) | <= 100 | 3.8 | 4.1 | 5.3 | 6.2 | 6.9 | 3.8 |
-| reset into an access: address after word line (ns) | > 0 | 1.37 | 1.62 | 1.19 | 0.72 | 0.92 | 1.37 |
-| column NBL depth, deepest / shallowest (mV) | -250 .. -100 | -129.4 / -126.6 | -135.6 / -134.8 | -130.8 / -128.0 | -166.3 / -160.8 | -165.4 / -161.8 | -123.2 / -119.6 |
-| column read, CLKG to SO (ns) | - | 1.80 | 1.79 | 1.10 | 0.71 | 0.77 | 1.80 |
-| column split at SAE (mV) | - | 157.7 | 157.5 | 163.2 | 227.8 | 202.3 | 157.7 |
-| column bit errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| written bit-line when KICK is high (mV) | <= 100 | 5.5 | 6.8 | 19.2 | 17.2 | 19.5 | 5.4 |
+| read SNM, nominal (mV, X) | mean - 3 sigma >= 60 | 249.8 | 224.5 | 173.1 | 239.0 | 193.3 | 249.8 |
+| write margin, nominal (mV, X) | mean - 3 sigma >= 50 | 326.6 | 383.6 | 441.2 | 512.4 | 557.8 | 324.6 |
+| write trip point without assist (mV, X) | - | 303.6 | 355.3 | 431.3 | 512.4 | 557.8 | 303.6 |
+| sense margin: split / offset (mV, X2) | margin mean - 3 sigma >= 30 | 212.6 / 0.26 | 202.0 / 0.13 | 230.8 / 1.77 | 301.4 / 0.80 | 275.2 / 1.16 | 212.7 / 0.26 |
+| reset into an access: other word line (mV, X2) | <= 100 | 3.1 | 3.2 | 3.9 | 4.8 | 5.0 | 3.1 |
+| reset into an access: address after word line (ns, X2) | > 0 | 1.33 | 1.58 | 1.16 | 0.70 | 0.89 | 1.33 |
+| column NBL depth, deepest / shallowest (mV, X2) | -250 .. -100 | -134.2 / -126.3 | -136.9 / -134.9 | -136.3 / -128.8 | -163.7 / -154.1 | -166.9 / -165.3 | -127.1 / -120.0 |
+| column read, CLKG to SO (ns, X2) | - | 1.66 | 1.64 | 1.01 | 0.66 | 0.71 | 1.66 |
+| column split at SAE (mV, X2) | - | 212.4 | 201.6 | 222.5 | 289.0 | 262.6 | 212.4 |
+| column bit errors (X2) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| written bit-line when KICK is high (mV, X2) | <= 100 | 4.9 | 7.8 | 19.8 | 22.1 | 22.4 | 6.1 |
 
 The sense-margin and column runs simulate the extracted column; the SNM, write-margin and
 reset runs are schematic benches. A nominal run has no mismatch, so the sense margin's
-offset here is the drawn amplifier's own (design notes, note 29); the mismatch rows are
-judged on their 50- and 300-sample runs in section 3. No block stopped working and no
+offset here is the drawn amplifier's own, under 2 mV since its rewiring (design notes,
+note 29); the mismatch rows are judged on their 50- and 300-sample runs in section 3. No block stopped working and no
 row was missed at a crossing, so no crossing was added as a row.
 
 ## 5. Layout
 
-The column slice is drawn on a 4.80 um pitch (5.28 um with the NWell overhang) and is 55.97 um tall (295.5 um2, run C). It
+The column slice is drawn on a 4.80 um pitch (5.28 um with the NWell overhang) and is 55.97 um tall (295.5 um2, run E). It
 holds 16 bitcells mirrored in pairs, the precharge, the write driver with its kit MIM
 capacitor, and the sense amplifier, whose cross-coupled pairs are interdigitated with
 a dummy at each end. doc/column_layout.png shows it.
 
-The layout checks of run C are listed in the next table.
+The layout checks of run E are listed in the next table.
 
 | Check | Result | Limit |
 |---|---|---|
@@ -174,43 +191,65 @@ The layout checks of run C are listed in the next table.
 | planted layout fault (a missing VDDP strap) | caught by LVS | caught |
 | planted circuit fault (KICK driver inverted) | caught by kick_timing | caught |
 
-The extracted column carries 127.0 fF of wiring capacitance (run C). Per slice, a
-bit-line carries 8.7 fF of wire, a word line 2.1 fF and SAE 8.8 fF (scripts/net_caps.py),
+The extracted column carries 127.4 fF of wiring capacitance (run E). Per slice, a
+bit-line carries 8.7 fF of wire, a word line 2.1 fF and SAE 9.3 fF (scripts/net_caps.py),
 so across the macro's 16 slices a word line has about 34 fF of wire and SAE about
-140 fF.
+148 fF.
 
 ## 6. Plots
 
-- doc/read_timing_slow.png: CLKG, WLEN, the bit-lines and SAE in a read at slow
-  (design review R16), from a macro run of the first 152 ns on the schematic column
-  before the sense amplifier's last change (note 22 of doc/design-notes.md).
+- doc/read_timing_slow.png: CLK, CLKG, WLEN, column 0's bit-lines, SAE and Q0 in the read
+  of row 15 at slow (design review R16), from run E. SAE fires with 217 mV on the
+  bit-lines, 1.82 ns after CLK, and Q0 is valid at 2.51 ns.
 - doc/column_rw_slow.png: a write (bit-line, NBL, KICK) and a read (bit-lines, SAE,
-  SO) of the extracted column at slow.
+  SO) of the extracted column at slow, from run E.
 - doc/typ_write_end.png: the end of a write at typ on the extracted column: word line
-  down, WLOFF, then precharge (design review R9).
+  down, WLOFF, then precharge (design review R9), from run E.
+- doc/slow_e3.png: E2's forced precharge and the first read after a wake at slow (design
+  review R8), from run E.
 - doc/butterfly_fast.png: the bitcell's read and hold butterflies at fast.
 - doc/column_layout.png: the drawn column slice.
-- doc/slow_e3.png: E2's forced precharge and the first read after a wake at slow, from
-  the first cut (design review R8); not redrawn since.
 
 ## 7. Bench and CI cost
 
-The macro bench runs 35 cycles of 10 ns. In run C it took 5134 accepted points at typ
-(147 a cycle) and 16.7 CPU-minutes of ngspice analysis, 15.2 to 16.8 at the other
-corners, with the five corners and the other benches sharing 8 cores. The deck runs at
-reltol=2e-4: at the default tolerance the runs took about 75 points a cycle and 10
-minutes, but stepped over the kick's 50 ps spike (the shallowest write read -89 mV at
-slow, which misses the NBL row) and stopped at slow with "timestep too small" at the
-VDD pin; nothing else removed that stop at every corner (doc/design-notes.md, notes 26,
-31 and 32). The 2e-4 setting kept the NBL depth within 5.3 mV of a reltol=1e-4 run on a
-152 ns excerpt at typ; it was not compared at the other corners.
+The macro bench runs 35 cycles of 10 ns. Run alone at typ (`/usr/bin/time signoff sim
+signoff/sevnblram.toml macro --corner typ`, with the deck and circuits of run E) it took
+14.0 CPU-minutes, 839 s of user and system time, with 4965 accepted points (142 a
+cycle). In run E the five corners took 12.2 to 15.2 CPU-minutes of ngspice analysis and
+4536 to 5488 points. The bar is 12 minutes, and the budget about 80 points a cycle.
 
-Run C, `.ci/run` on a clean clone with an empty HOME, took 25.4 minutes wall on this
-8-core machine and 165.9 core-minutes (9925.6 s user and 31.1 s system, /usr/bin/time),
-ending SIGNOFF PASS for the column and SIGNOFF OPEN for the macro. On a 2-core machine
-that is about 83 minutes of the 120. A first clean-clone run at the same design shared
-the machine with the mismatch and march runs: its macro benches passed signoff's
-30-minute limit and it failed, so the CI run must have the machine to itself.
+The deck runs at the default reltol with trtol=2.8 and a step limit keyed to the kick
+(design notes, notes 44 and 45). The earlier "timestep too small" stops at the VDD pin
+came from kit gates with no wire load switching rail to rail in a single long step;
+trtol=2.8 bounds the step as reltol=4e-4 would and removed the stop at every corner. A
+source that no circuit node sees oscillates while column 0's NBL is below -35 mV or its
+footer or plate is between the rails, so the simulator takes 3 to 10 ps steps across
+every kick. A reltol=1e-4 run of the first 152 ns (three writes, three reads, the
+first sleep and wake) was the reference. With the limit on the kick alone, at all five
+corners, the read access stayed within 0 to +2.5 % of it, the wake within 0.15 %, the
+energies within 1.5 %, the word-line glitch within 2 mV and the standby current within
+12 %, but the NBL depth moved by up to 41 mV. With the limit widened to the footer and
+plate edges the depth came within 1.6 mV at typ and 7 mV at slow on the excerpt (the
+other corners were not compared on it), and the deepest write of run E is within 3 mV
+of the reference's at every corner (-149.5 against -149.4 mV at typ, -139.3 against
+-137.0 at slow, -147.3 against -150.2 at fast, -135.8 against -135.8 at sf, -161.5
+against -159.8 at fs). The previous reltol=2e-4 deck had read the depth 15 to 20 mV
+shallower than the reference and took 147 points a cycle.
+
+Run E, `.ci/run` on a clean clone with an empty HOME and the machine to itself, took
+21.3 minutes wall on this 8-core machine and 142.2 core-minutes (8504.0 s user and 26.5
+s system, /usr/bin/time), ending SIGNOFF PASS for the column and SIGNOFF OPEN for the
+macro: within the 150 core-minute bar. On a 2-core machine that is about 71 minutes of
+the 120. The CI run must have the machine to itself: a first clean-clone run of the
+previous issue shared it with the mismatch and march runs, and its macro benches
+passed signoff's 30-minute limit.
+
+The items of architecture.md "CI time" were measured in run E, from the run folders'
+times (ngspice's own time for the macro): macro bench 69.1 CPU-minutes for five corners
+against 50, write_margin about 13 against 15, sense_margin about 18 against 10
+(reltol=1e-4 for both reads, note 43), reset_access about 26 against 10, column_rw about
+6 against 10. The reset bench fell from about 35 minutes in run D once its 512 separate
+pass-gate loads became 16 lumped ones (note 47).
 
 ## 8. Set-up
 
@@ -233,28 +272,23 @@ is on signoff/pending.
 
 ## 9. Budgets not met
 
-- Read access at slow is 2.91 ns on the extracted column against the review's 2.6 ns
-  target (the 4.0 ns row and the 3.0 ns stretch are met). At slow CLKG is at half supply
-  0.59 ns after CLK, the word line at 1.73 ns and SAE at about 1.9 ns; SAE to Q takes
-  about 0.9 ns, of which the output latch on VDD is about 0.5 ns (OR isolation, NAND
-  latch, output inverter). A faster latch and a shorter WLEN safety delay are the
-  levers left.
-- Macro bench cost: 16.7 CPU-minutes and 147 points a cycle at typ, against the bar of
-  12 minutes and the budget of about 80 points; the whole CI run is 165.9 core-minutes
-  against 150. The cause is the tolerance that the kick and the wake need (section 7).
-- Active power at typ is 0.609 mW against the 0.5 mW row (on signoff/pending) and the
+- Macro bench cost: 14.0 CPU-minutes and 142 points a cycle at typ run alone, against
+  the bar of 12 minutes and the budget of about 80 points (signoff/pending); the whole
+  CI run meets its 150 core-minute bar (142.2). Three attempts are recorded: the
+  reltol=2e-4 deck (notes 26 and 31, 16.7 minutes), the step bound by trtol with a step
+  limit at the kick (note 44, 13.7 minutes, but the NBL depth up to 41 mV off), and the
+  limit widened to the kick's footer and plate edges (note 45, the deck now). An idle
+  cycle still costs 38 to 88 points, mostly breakpoint restarts at the clock edges.
+- Active power at typ is 0.605 mW against the 0.5 mW row (on signoff/pending) and the
   0.35 mW budget; the extracted column's wires added about 0.05 mW to the first cut's
-  0.529 mW.
-- VDDP droop is 4.7 to 6.0 % against 3 %.
-- NBL depth: -116 to -147 mV in the macro and -130 to -160 mV in the column bench, inside
+  0.529 mW, and the read-path retiming took off 0.004 mW.
+- VDDP droop is 4.8 to 6.0 % against 3 %.
+- NBL depth: -133 to -161 mV in the macro and -130 to -162 mV in the column bench, inside
   the -100 to -250 mV row but short of the -150 to -190 mV budget at most corners,
   because the drawn bit-line carries 8.7 fF of wire.
-- Split at SAE at sf is 121 mV in the column bench, under the budget's 156 mV (30 %
-  over 120 mV), and the sense margin at sf is 25.85 mV mean - 3 sigma over 299 samples,
-  under the 30 mV that the row asks at slow (signoff/pending). The SAE replica must be
-  tuned for sf as well.
-- Bench costs in CI against architecture.md "CI time": write_margin about 16 CPU-minutes
-  for 50 samples against 15, sense_margin about 17 against 10.
+- Bench costs in CI against architecture.md "CI time" (section 7): the macro, the
+  sense-margin and the reset benches are over their items; the whole run is within its
+  bar.
 - The write margin's held NBL depth is about -19 mV at slow, because the written cell
   has already flipped and refills the bit-line (doc/design-notes.md, note 11).
 

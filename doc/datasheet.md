@@ -38,22 +38,22 @@ Subcircuit (cells/sevnblram.sp): `sevnblram CLK RST_N PD EN WE A3 A2 A1 A0 D15 .
 
 ## Characteristics
 
-The characteristics below come from run C of the README (the clean-clone CI run), with
+The characteristics below come from run E of the README (the clean-clone CI run), with
 the column extracted from its layout and fixed seeds. Corners: typ = tt 1.2 V 27 C,
 slow = ss 1.08 V -40 C, fast = ff 1.32 V 85 C, sf and fs = skews at 1.08 V -40 C and
 1.32 V 85 C.
 
 | Parameter | Condition | Value | Limit |
 |---|---|---|---|
-| Read access, CLK to Q valid | slow / typ / fast | 2.91 / 1.80 / 1.27 ns | 4.0 ns |
-| Wake-up, PD low to first valid read data | slow, VDDP from 0 V | 37.8 ns (first access at E3) | 50 ns |
-| Standby current, clock running | fast / typ | 2.09 / 0.08 uA | 10 uA |
-| Active power, write and read alternating, 100 MHz | typ | 0.609 mW (not met) | 0.5 mW |
-| Energy per read / write cycle | typ | 5.76 / 6.41 pJ | - |
-| Negative bit-line depth in the macro | all corners | -116 to -147 mV | -100 to -250 mV |
+| Read access, CLK to Q valid | slow / typ / fast | 2.52 / 1.56 / 1.12 ns | 4.0 ns |
+| Wake-up, PD low to first valid read data | slow, VDDP from 0 V | 37.5 ns (first access at E3) | 50 ns |
+| Standby current, clock running | fast / typ | 2.03 / 0.08 uA | 10 uA |
+| Active power, write and read alternating, 100 MHz | typ | 0.605 mW (not met) | 0.5 mW |
+| Energy per read / write cycle | typ | 5.52 / 6.58 pJ | - |
+| Negative bit-line depth in the macro | all corners | -133 to -161 mV | -100 to -250 mV |
 | Read SNM, mean - 3 sigma, 50 samples | fast, 85 C | 152.5 mV | 60 mV |
 | Write margin, mean - 3 sigma, 50 samples | slow, -40 C | 262.3 mV | 50 mV |
-| Sense margin, mean - 3 sigma, 50 samples | slow, -40 C | 58.8 mV | 30 mV |
+| Sense margin, mean - 3 sigma, 50 samples | slow, -40 C | 127.0 mV | 30 mV |
 | Input setup / hold to CLK rising | all (bench) | 5 / 5 ns | - |
 | Output load characterised | each Q, READY | kit dlygate4sd1_1 input (1.49 fF, as a flop D pin) + 10 fF | - |
 

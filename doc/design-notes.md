@@ -259,7 +259,8 @@ driven by kit buffers), which are not kept.
     sooner, and the SAE replica was trimmed from 16 pass gates on 34 fF to 8 on 10 fF,
     which keeps SAE 0.26 ns after the word line at slow. column_rw at slow: Q at 1.85 ns
     from CLKG, split at SAE 210 to 258 mV (157 to 212 before); at sf 196 to 238 mV (121 to
-    157 before). Macro at slow (dev run, extracted column): t_access_ns 2.49.
+    157 before). Macro at slow on the extracted column: t_access_ns 2.49 at reltol=2e-4
+    (dev run) and 2.52 with the final step control (run E of the README).
 41. **Lighter WLEN delay loads were tried and dropped.** Without the four load inverters
     on D2 and D3, WLEN came 0.05 ns sooner at slow, but D4 then rose 0.28 ns after CLKG,
     while ACC was still falling (0.25 ns) in an idle cycle after an access, so WLEN

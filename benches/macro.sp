@@ -284,7 +284,7 @@ end
 * then every vector sampled at every cycle end
 set wr_vecnames
 set wr_singlescale
-wrdata macro_waves.txt v(vsup) i(vsup) v(clk) v(pd) v(xs.clkg) v(xs.wlen) v(xs.wloff) v(xs.pch_n) v(xs.pch_force) v(xs.sae) v(xs.kick) v(xs.xc0.xwd_nbl) v(xs.xc0.bl) v(xs.xc0.blb) v(xs.vddp) v(q0) v(xs.wl0) v(xs.wl1) v(xs.wl2) v(xs.wl3) v(xs.wl4) v(xs.wl5) v(xs.wl6) v(xs.wl7) v(xs.wl8) v(xs.wl9) v(xs.wl10) v(xs.wl11) v(xs.wl12) v(xs.wl13) v(xs.wl14) v(xs.wl15)
+wrdata macro_waves.txt v(vsup) i(vsup) v(clk) v(pd) v(ready) v(xs.clkg) v(xs.wlen) v(xs.wloff) v(xs.pch_n) v(xs.pch_force) v(xs.sae) v(xs.kick) v(xs.xc0.xwd_nbl) v(xs.xc0.bl) v(xs.xc0.blb) v(xs.vddp) v(q0) v(xs.wl0) v(xs.wl1) v(xs.wl2) v(xs.wl3) v(xs.wl4) v(xs.wl5) v(xs.wl6) v(xs.wl7) v(xs.wl8) v(xs.wl9) v(xs.wl10) v(xs.wl11) v(xs.wl12) v(xs.wl13) v(xs.wl14) v(xs.wl15)
 linearize
 wrdata macro_samples.txt all
 .endc

@@ -8,6 +8,8 @@
 # make column   the column slice's GDS into build/column/, then its sign-off run
 # make mc       read SNM, write margin (with and without assist) and sense margin under mismatch
 # make tables   the sg13_lv gm/ID, current and gate-delay tables the sizing scripts read
+# make seq-tb   the sequencer's Verilator bench against its reference model
+# make seq-reset  the sequencer's Icarus reset test, RTL and NETLIST (the synthesised one by default)
 
 PYTHON  ?= python3
 CORNER  ?= typ
@@ -15,7 +17,7 @@ SAMPLES ?= 50
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all ctrl ctrl-quick stim tables sizing macro mc crossings unit test column column-gds column-plot model clean
+.PHONY: all ctrl ctrl-quick seq-tb seq-reset stim tables sizing macro mc crossings unit test column column-gds column-plot model clean
 
 all: ctrl stim
 
@@ -30,6 +32,15 @@ build/ctrl/sevnblram_ctrl.sp: rtl/sevnblram_ctrl.sv scripts/synth_ctrl.ys script
 
 ctrl-quick: ctrl
 	sh tests/rtl/run_quick.sh
+
+# ---- sequencer: self-checking bench and reset test (work in build/seq) ----
+NETLIST ?= build/ctrl/sevnblram_ctrl.v
+
+seq-tb:
+	$(PYTHON) benches/seq/seq_run.py tb
+
+seq-reset: ctrl
+	$(PYTHON) benches/seq/seq_run.py reset --netlist $(NETLIST)
 
 # ---- the macro bench's generated includes (committed; rebuilt and compared in the tests) ----
 stim: benches/macro_stim.inc benches/macro_cycles.inc

@@ -1,11 +1,6 @@
 // ----------------------------------------------------------------------------
 // seq_model.sv: cycle-level reference model of the sequencer protocol
 // ----------------------------------------------------------------------------
-//
-// Written from the protocol, not from the RTL: a power mode that steps once per
-// pin-gated clock pulse, a two-pulse reset release, and a clock that stops at
-// the falling edge once asleep and restarts in the next low phase of CLK after
-// a wake request. Every output is what the protocol asks for at that moment.
 
 `timescale 1ns/10ps
 
@@ -23,6 +18,8 @@ package seq_model_pkg;
 
 endpackage
 
+// Written from the protocol, not from the RTL: the mode steps once per
+// pin-gated clock pulse, which the model predicts itself.
 module seq_model
     import seq_model_pkg::*;
 (

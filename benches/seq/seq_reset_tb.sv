@@ -1,13 +1,6 @@
 // ----------------------------------------------------------------------------
 // seq_reset_tb.sv: Icarus reset test, no unknown output after reset
 // ----------------------------------------------------------------------------
-//
-// Compiled on the RTL or on a gate-level netlist, both with the kit's Verilog
-// cell models. Every flop starts unknown, and RST_N itself starts unknown until
-// it is asserted. From that assertion to the end, every output is checked for
-// X or Z 0.5 ns after every edge of CLK and 0.1 ns after every change of RST_N.
-// Plusargs: +phase_high starts CLK high at power-up, +pd_high releases the
-// first reset with PD=1 (else PD=0).
 
 `timescale 1ns/10ps
 
@@ -25,7 +18,8 @@ module seq_reset_tb;
     sevnblram_ctrl dut (.*);
 
     // ------------------------------------------------------------------
-    // Clock, 10 ns, 50 %
+    // Clock, 10 ns, 50 %. +phase_high starts it high at power-up; +pd_high
+    // releases the first reset with PD=1.
     logic phase_high, pd_first;
 
     initial begin
@@ -36,7 +30,8 @@ module seq_reset_tb;
     end
 
     // ------------------------------------------------------------------
-    // Unknown outputs, each port counted once
+    // Unknown outputs, each port counted once, 0.5 ns after every edge of CLK
+    // and 0.1 ns after every change of RST_N from the first assertion on
     string port_name[N_OUTPUTS] = '{"A_q", "D_q", "RD", "WR", "ACC", "CLKG", "HDR1_N",
                                     "HDR2_N", "CLAMP", "ISO", "PCH_FORCE", "READY"};
     logic  port_bad[N_OUTPUTS];

@@ -2,15 +2,11 @@
 # ----------------------------------------------------------------------------
 # seq_run.py: builds and runs the sequencer bench and reset test
 # ----------------------------------------------------------------------------
-"""Command benches of the sequencer, run from the project root.
+"""Command benches of the sequencer, run from the project root:
 
     python3 benches/seq/seq_run.py tb [--out DIR]
     python3 benches/seq/seq_run.py reset [--netlist FILE] [--out DIR]
 
-`tb` builds benches/seq/seq_tb.sv around rtl/sevnblram_ctrl.sv with Verilator and
-prints failures and checks. `reset` runs benches/seq/seq_reset_tb.sv in Icarus on the
-RTL and on the gate-level netlist, from both clock phases at power-up and with both
-PD levels at the first release, and prints unknown_outputs summed over the runs.
 Work goes into --out, else $SIGNOFF_DIR, else build/seq/NAME. A build or run that
 fails, or a log without its closing line, exits non-zero and prints no figure.
 """

@@ -1,12 +1,6 @@
 // ----------------------------------------------------------------------------
 // seq_tb.sv: self-checking sequencer testbench against the reference model
 // ----------------------------------------------------------------------------
-//
-// Inputs change 0.2 ns after the falling edge of CLK, or in a high phase where
-// a case needs it (PD falling while CLK is high, RST_N asserted in an access).
-// Every output is compared with seq_model 0.5 ns after each rising edge and
-// 0.1 ns after each falling edge. Each protocol case that the directed part
-// or the random part must reach and did not counts as a failure.
 
 `timescale 1ns/10ps
 
@@ -93,7 +87,7 @@ module seq_tb;
         "PD=1 in the cycle after E2", "wake, PD fell with CLK high",
         "wake, PD fell with CLK low", "RST_N asserted in a read",
         "RST_N asserted in a write", "RST_N asserted in a wake",
-        "reset released with PD=0, then woken", "reset released with PD=1",
+        "reset released with PD=0", "reset released with PD=1",
         "clock stopped after a release with PD=1", "clock stopped in SLEEP",
         "wake and access at 40 % duty", "wake and access at 60 % duty"};
 
@@ -212,10 +206,13 @@ module seq_tb;
     endtask
 
     // ------------------------------------------------------------------
-    // Stimulus
+    // Stimulus. Inputs change 0.2 ns after the falling edge, not at it: the
+    // stop flop samples PD at that edge, and a change in the same time step
+    // would race it.
     task automatic drive(input logic pd, en, we, input logic [3:0] a, input logic [15:0] d);
         @(negedge CLK);
         #0.2;
+        if (PD && !pd && !model.running) covered[C_WAKE_PD_LOW]++;
         PD = pd; EN = en; WE = we; A = a; D = d;
     endtask
 
@@ -452,6 +449,7 @@ module seq_tb;
         begin
             int reached = 0;
             for (int k = 0; k < N_CASES; k++) begin
+                $display("case %-42s %0d", case_name[k], covered[k]);
                 if (covered[k] > 0) reached++;
                 else fail({"case never reached: ", case_name[k]});
             end

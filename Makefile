@@ -8,7 +8,7 @@
 # make column   the column slice's GDS into build/column/, then its sign-off run
 # make mc       read SNM, write margin (with and without assist) and sense margin under mismatch
 # make tables   the sg13_lv gm/ID, current and gate-delay tables the sizing scripts read
-# make seq-tb   the sequencer's Verilator bench against its reference model
+# make seq-tb   the sequencer's bench against its reference model, RTL and NETLIST
 # make seq-reset  the sequencer's Icarus reset test, RTL and NETLIST (the synthesised one by default)
 
 PYTHON  ?= python3
@@ -36,8 +36,8 @@ ctrl-quick: ctrl
 # ---- sequencer: self-checking bench and reset test (work in build/seq) ----
 NETLIST ?= build/ctrl/sevnblram_ctrl.v
 
-seq-tb:
-	$(PYTHON) benches/seq/seq_run.py tb
+seq-tb: ctrl
+	$(PYTHON) benches/seq/seq_run.py tb --netlist $(NETLIST)
 
 seq-reset: ctrl
 	$(PYTHON) benches/seq/seq_run.py reset --netlist $(NETLIST)

@@ -151,7 +151,10 @@ module sevnblram_ctrl (
     // PCH_FORCE for the high phase of E2 only (R8): set by a rising-edge flop
     // at E2, cut by a falling-edge flop at E2's falling edge. At E3 the set
     // flop falls while the cut flop is still 1, so the AND cannot glitch; an
-    // AND with CLK could.
+    // AND with CLK could. The cut flop resets to 1: a reset between E2's
+    // falling edge and E3 finds both flops at 1, and clearing both would pulse
+    // the AND whenever the cut flop clears first. It samples 0 again at the
+    // first falling edge after the release, before any E0.
     logic pch_set_q, pch_cut_q;
 
     always_ff @(posedge pclk or negedge RST_N) begin
@@ -160,7 +163,7 @@ module sevnblram_ctrl (
     end
 
     always_ff @(negedge pclk or negedge RST_N) begin
-        if (!RST_N) pch_cut_q <= 1'b0;
+        if (!RST_N) pch_cut_q <= 1'b1;
         else        pch_cut_q <= pch_set_q;
     end
 

@@ -81,15 +81,24 @@ def test_reset_log_garbled_figure_fails():
 
 
 # ---- sum over the runs ----
-def test_reset_sum_known_answer_in_both_orders():
+def test_sum_known_answer_in_both_orders():
     results = reset_results({"rtl_low_pd0": 2, "gate_high_pd1": 5})
-    assert seq_run.sum_reset_runs(results) == (7, 1500 * 8)
+    expected = list(results)
+    assert seq_run.sum_runs(results, expected) == (7, 1500 * 8)
     reversed_results = dict(reversed(list(results.items())))
-    assert seq_run.sum_reset_runs(reversed_results) == (7, 1500 * 8)
+    assert seq_run.sum_runs(reversed_results, expected[::-1]) == (7, 1500 * 8)
 
 
-def test_reset_sum_with_a_missing_run_fails():
+def test_sum_of_the_bench_runs():
+    results = {"rtl_verilator": (0, 500000), "gate_icarus": (3, 400000)}
+    assert seq_run.sum_runs(results, seq_run.TB_RUNS) == (3, 900000)
+
+
+def test_sum_with_a_missing_run_fails():
     results = reset_results({})
+    expected = list(results)
     del results["gate_low_pd1"]
     with pytest.raises(seq_run.BenchError):
-        seq_run.sum_reset_runs(results)
+        seq_run.sum_runs(results, expected)
+    with pytest.raises(seq_run.BenchError):
+        seq_run.sum_runs({"rtl_verilator": (0, 500000)}, seq_run.TB_RUNS)

@@ -99,8 +99,8 @@ module seq_model
             // power mode
             case (mode)
                 ASLEEP:  if (!PD && release_count >= RELEASE_PULSES) mode = STAGE1;
-                STAGE1:  mode = PD ? DRAIN : STAGE2;
-                STAGE2:  mode = PD ? DRAIN : AWAKE;
+                STAGE1:  if (PD) mode = DRAIN; else mode = STAGE2;
+                STAGE2:  if (PD) mode = DRAIN; else mode = AWAKE;
                 AWAKE:   if (PD) mode = DRAIN;
                 DRAIN:   mode = CLAMPED;
                 CLAMPED: mode = ASLEEP;

@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 """Command benches of the sequencer, run from the project root:
 
-    python3 benches/seq/seq_run.py tb [--out DIR]
+    python3 benches/seq/seq_run.py tb [--netlist FILE] [--out DIR]
     python3 benches/seq/seq_run.py reset [--netlist FILE] [--out DIR]
 
 Work goes into --out, else $SIGNOFF_DIR, else build/seq/NAME. A build or run that
@@ -23,6 +23,7 @@ DEFAULT_NETLIST = Path("build/ctrl/sevnblram_ctrl.v")
 MIN_TB_CHECKS = 10000
 MIN_RESET_CHECKS = 100
 VIEWS = ("rtl", "gate")
+TB_RUNS = ("rtl_verilator", "gate_icarus")
 RESET_CASES = {
     "low_pd0":  [],
     "low_pd1":  ["+pd_high"],
@@ -80,15 +81,14 @@ def parse_reset_log(text):
     return values["unknown_outputs"], values["checks"]
 
 
-def sum_reset_runs(results):
-    """Sum (unknown_outputs, checks) over the runs; each view and case must be there."""
-    expected = [f"{view}_{case}" for view in VIEWS for case in RESET_CASES]
+def sum_runs(results, expected):
+    """Sum (count, checks) over the runs named in expected, each of which must be there."""
     missing = [name for name in expected if name not in results]
     if missing:
-        raise BenchError("reset runs missing: " + ", ".join(missing))
-    unknown = sum(results[name][0] for name in expected)
+        raise BenchError("runs missing: " + ", ".join(missing))
+    count = sum(results[name][0] for name in expected)
     checks = sum(results[name][1] for name in expected)
-    return unknown, checks
+    return count, checks
 
 
 # ----------------------------------------------------------------------------
@@ -129,23 +129,39 @@ def out_folder(option, name):
 # ----------------------------------------------------------------------------
 #  Benches
 # ----------------------------------------------------------------------------
-def bench_tb(out):
+def bench_tb(out, netlist):
+    if not netlist.is_file():
+        raise BenchError(f"netlist {netlist} missing: run `make ctrl` first")
+    sources = [str(HERE / "seq_model.sv"), str(HERE / "seq_tb.sv")]
+    logs = {}
+
+    # RTL in Verilator. The kit models carry specify blocks, which Verilator
+    # skips (zero delay). The C++ is built at -O0, which saves a third of the
+    # build, and the run itself takes about a second.
     objects = out / "seq_tb_obj"
-    # The kit models carry specify blocks, which Verilator skips (zero delay).
-    # The C++ is built at -O0: it builds in two thirds of the time, and the run
-    # itself takes about a second.
-    command = ["verilator", "--binary", "--timing", "-j", "1",
-               "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0",
-               "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-SPECIFYIGN", "-Wno-ZERODLY",
-               "--top-module", "seq_tb", "--Mdir", str(objects), "-o", "seq_tb",
-               *kit_models(), str(RTL),
-               str(HERE / "seq_model.sv"), str(HERE / "seq_tb.sv")]
-    run(command, out / "seq_tb_build.log", timeout=600)
-    text = run([str(objects / "seq_tb")], out / "seq_tb.log", timeout=120)
-    failures, checks = parse_tb_log(text)
-    for line in text.splitlines():
-        if line.startswith("FAIL") or line.startswith("cases"):
-            print(line.replace(" = ", ": "))
+    run(["verilator", "--binary", "--timing", "-j", "1",
+         "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0",
+         "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-SPECIFYIGN", "-Wno-ZERODLY",
+         "--top-module", "seq_tb", "--Mdir", str(objects), "-o", "seq_tb",
+         *kit_models(), str(RTL), *sources],
+        out / "seq_tb_build.log", timeout=600)
+    logs["rtl_verilator"] = run([str(objects / "seq_tb")], out / "seq_tb.log", timeout=120)
+
+    # Gate-level netlist in Icarus, whose kit flop models need the specify
+    # blocks' delayed nets that Verilator leaves undriven
+    image = out / "seq_tb_gate.vvp"
+    run(["iverilog", "-g2012", "-s", "seq_tb", "-o", str(image), *sources, str(netlist),
+         *kit_models()], out / "seq_tb_gate_build.log", timeout=300)
+    logs["gate_icarus"] = run(["vvp", "-n", str(image)], out / "seq_tb_gate.log", timeout=120)
+
+    results = {}
+    for name, text in logs.items():
+        results[name] = parse_tb_log(text)
+        print(f"{name}: {results[name][0]} failures in {results[name][1]} checks")
+        for line in text.splitlines():
+            if line.startswith("FAIL") or line.startswith("cases"):
+                print("  " + line.replace(" = ", ": "))
+    failures, checks = sum_runs(results, TB_RUNS)
     print(f"checks = {checks}")
     print(f"failures = {failures}")
 
@@ -168,7 +184,8 @@ def bench_reset(out, netlist):
             for line in text.splitlines():
                 if line.startswith("UNKNOWN"):
                     print("  " + line)
-    unknown, checks = sum_reset_runs(results)
+    expected = [f"{view}_{case}" for view in VIEWS for case in RESET_CASES]
+    unknown, checks = sum_runs(results, expected)
     print(f"checks = {checks}")
     print(f"unknown_outputs = {unknown}")
 
@@ -178,11 +195,11 @@ def main(argv=None):
     parser.add_argument("bench", choices=["tb", "reset"])
     parser.add_argument("--out", help="work folder")
     parser.add_argument("--netlist", default=str(DEFAULT_NETLIST),
-                        help="gate-level netlist for the reset test")
+                        help="gate-level netlist of the control logic")
     args = parser.parse_args(argv)
     try:
         if args.bench == "tb":
-            bench_tb(out_folder(args.out, "tb"))
+            bench_tb(out_folder(args.out, "tb"), Path(args.netlist))
         else:
             bench_reset(out_folder(args.out, "reset"), Path(args.netlist))
     except BenchError as error:

@@ -29,13 +29,17 @@ module seq_tb;
     wire pin_enable = dut.u_pin.B;
 
     // ------------------------------------------------------------------
-    // Clock, 10 ns period; the high time is set per cycle (duty 40, 50, 60 %)
-    real t_high = 5.0;
+    // Clock, 10 ns period. The high time (duty 40, 50 or 60 %) is taken at
+    // each rising edge, so a change never races the clock's own process.
+    real t_high = 5.0, high_now = 5.0;
 
     initial begin
+        #5;
         forever begin
-            #(10.0 - t_high) CLK = 1'b1;
-            #(t_high)        CLK = 1'b0;
+            high_now = t_high;
+            CLK = 1'b1;
+            #(high_now) CLK = 1'b0;
+            #(10.0 - high_now);
         end
     end
 
@@ -92,6 +96,7 @@ module seq_tb;
         "wake and access at 40 % duty", "wake and access at 60 % duty"};
 
     int covered[N_CASES];
+    int reached = 0;
 
     // ------------------------------------------------------------------
     // Clock activity: pulses a cycle, runt pulses, and the pin gate's enable
@@ -141,10 +146,34 @@ module seq_tb;
             fail("a signal behind the pin gate moved in SLEEP");
         end
 
+    // Glitches: a control output changes at most once between check points
+    localparam int N_CONTROLS = 9;
+    string control_name[N_CONTROLS] = '{"PCH_FORCE", "HDR2_N", "HDR1_N", "ISO", "CLAMP",
+                                        "READY", "ACC", "WR", "RD"};
+    wire  [N_CONTROLS-1:0] controls = {RD, WR, ACC, READY, CLAMP, ISO, HDR1_N, HDR2_N, PCH_FORCE};
+    logic [N_CONTROLS-1:0] controls_last = '0;
+    int                    toggles[N_CONTROLS];
+
+    always @(controls) begin
+        for (int i = 0; i < N_CONTROLS; i++)
+            if (controls[i] !== controls_last[i]) toggles[i]++;
+        controls_last = controls;
+    end
+
+    task automatic check_glitches();
+        for (int i = 0; i < N_CONTROLS; i++) begin
+            if (checking) begin
+                checks++;
+                if (toggles[i] > 1)
+                    fail($sformatf("glitch on %s, %0d changes", control_name[i], toggles[i]));
+            end
+            toggles[i] = 0;
+        end
+    endtask
+
     // ------------------------------------------------------------------
     // Checks after each edge
     logic  sampled_en, sampled_we, sampled_pd, ready_before = 1'b0;
-    int    duty_now = 50;
     mode_t last_mode_before = ASLEEP;
     logic  release_pd1 = 1'b0;
 
@@ -160,6 +189,7 @@ module seq_tb;
             compare_outputs("after rise:");
             note_cases();
         end
+        check_glitches();
         n_pin = 0;
         n_clkg = 0;
         n_pch = 0;
@@ -170,6 +200,7 @@ module seq_tb;
     always @(negedge CLK) begin
         #0.1;
         if (checking) compare_outputs("after fall:");
+        check_glitches();
     end
 
     always @(negedge model.running)
@@ -185,8 +216,8 @@ module seq_tb;
             if (model.RD) covered[C_READ]++;
             if (model.WR) covered[C_WRITE]++;
             if (!sampled_en) covered[C_IDLE]++;
-            if (duty_now == 40 && model.ACC) covered[C_DUTY40]++;
-            if (duty_now == 60 && model.ACC) covered[C_DUTY60]++;
+            if (high_now == 4.0 && model.ACC) covered[C_DUTY40]++;
+            if (high_now == 6.0 && model.ACC) covered[C_DUTY60]++;
         end
         if (model.pin_pulse && sampled_en &&
                 (model.mode_before == STAGE1 || model.mode_before == STAGE2))
@@ -221,9 +252,7 @@ module seq_tb;
     endtask
 
     task automatic set_duty(input int duty);
-        @(negedge CLK);
         t_high = duty / 10.0;
-        duty_now = duty;
     endtask
 
     // PD falls in the high phase of the next cycle, with the clock stopped
@@ -332,10 +361,13 @@ module seq_tb;
     // ------------------------------------------------------------------
     // Directed part, then the random part
     initial begin
+        // Power-up moves every output once before the reset settles it
         #1;
-        checking = 1'b1;
         section = "reset from power-up";
         RST_N = 1'b0;
+        #0.3;
+        foreach (toggles[i]) toggles[i] = 0;
+        checking = 1'b1;
         idle(3, 1'b1);
         release_reset(1'b1);
         idle(5, 1'b1);
@@ -446,15 +478,12 @@ module seq_tb;
         #1;
 
         // Cases not reached count as failures
-        begin
-            int reached = 0;
-            for (int k = 0; k < N_CASES; k++) begin
-                $display("case %-42s %0d", case_name[k], covered[k]);
-                if (covered[k] > 0) reached++;
-                else fail({"case never reached: ", case_name[k]});
-            end
-            $display("cases = %0d of %0d", reached, N_CASES);
+        for (int k = 0; k < N_CASES; k++) begin
+            $display("case %-42s %0d", case_name[k], covered[k]);
+            if (covered[k] > 0) reached++;
+            else fail({"case never reached: ", case_name[k]});
         end
+        $display("cases = %0d of %0d", reached, N_CASES);
         $display("stopped_cycles = %0d", n_stopped);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

@@ -130,8 +130,8 @@ module seq_tb;
             if (CLK !== 1'b0) fail("pin gate enable moved while CLK was high");
         end
 
-    // Nothing behind the pin gate moves while the clock is stopped
-    // The stop edge itself moves pclk, so the quiet window opens just after it.
+    // Nothing behind the pin gate moves while the clock is stopped. The stop
+    // edge itself moves pclk, so the quiet window opens just after it.
     int   n_stopped = 0;
     logic quiet = 1'b0;
 

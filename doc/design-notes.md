@@ -304,3 +304,9 @@ driven by kit buffers), which are not kept.
     became 16). On the old wire the lumped loads moved the typ figures by 0.13 mV and
     5 ps. With the extracted wire the address is cleared 0.89 ns after the word line is
     down at fast, against 0.94 ns.
+48. **PCH_FORCE pulsed on a reset between E2's falling edge and E3.** Both PCH_FORCE
+    flops are 1 there, and a reset cleared both at once, so the AND of set and not-cut
+    pulsed whenever the cut flop cleared first (6 pulses in the gate-level run of
+    seq_tb). No word line is up in that window, but PCH_N moved. The cut flop now
+    resets to 1, so a reset drives both inputs of the AND towards 0; it samples 0 again
+    at the first falling edge after the release, before any E0.

@@ -2,6 +2,7 @@
 #  Makefile        Build, benches and tests of sevnblram
 # ----------------------------------------------------------------------
 # sevnblram: 16 x 16 6T SRAM macro on IHP SG13G2.
+# make flow     the control logic through the ORFS flow by hand, with its slack and area
 # make test     builds everything from source, runs the unit tests, runs `signoff run`
 #               on each configuration in signoff/ and prints signoff/pending (what CI runs)
 # make macro    the whole-macro bench's full march at one corner (CORNER=typ by default)
@@ -15,18 +16,29 @@ SAMPLES ?= 50
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all ctrl ctrl-quick stim tables sizing macro mc crossings unit test column column-gds column-plot model clean
+.PHONY: all ctrl flow ctrl-quick stim tables sizing macro mc crossings unit test column column-gds column-plot model clean
 
 all: ctrl stim
 
-# ---- control logic: Yosys onto kit cells, then the SPICE the decks include ----
+# ---- control logic: the ORFS flow to routing, then the SPICE the decks include ----
+# The routed netlist without fillers, with its clock, hold and port buffers and a
+# capacitor a net from the routed layout's extraction.
+CTRL_FLOW := flow/config.mk flow/constraint.sdc flow/run.sh $(wildcard flow/*.tcl)
 ctrl: build/ctrl/sevnblram_ctrl.sp
-build/ctrl/sevnblram_ctrl.sp: rtl/sevnblram_ctrl.sv scripts/synth_ctrl.ys scripts/netlist2spice.py
-	mkdir -p build/ctrl
+build/ctrl/sevnblram_ctrl.sp: rtl/sevnblram_ctrl.sv $(CTRL_FLOW) scripts/routed2spice.py scripts/netlist2spice.py
 	@test -n "$(PDK_ROOT)" || { echo "make ctrl: PDK_ROOT is not set" >&2; exit 1; }
-	ln -sf $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/ctrl/stdcell_typ.lib
-	TMPDIR=/tmp yosys -q -l build/ctrl/synth.log scripts/synth_ctrl.ys
-	$(PYTHON) scripts/netlist2spice.py build/ctrl/sevnblram_ctrl.json -o $@
+	rm -rf build/ctrl/flow
+	mkdir -p build/ctrl
+	sh flow/run.sh build/ctrl/flow > build/ctrl/flow.log 2>&1 || { tail -20 build/ctrl/flow.log >&2; exit 1; }
+	$(PYTHON) scripts/routed2spice.py build/ctrl/flow/routed.v build/ctrl/flow/routed.spef \
+	    -o $@ --verilog build/ctrl/sevnblram_ctrl.v
+
+# the flow by hand, into build/flow, and its figures
+flow:
+	rm -rf build/flow
+	mkdir -p build
+	sh flow/run.sh build/flow > build/flow.log 2>&1 || { tail -20 build/flow.log >&2; exit 1; }
+	$(PYTHON) scripts/flow_figures.py build/flow
 
 ctrl-quick: ctrl
 	sh tests/rtl/run_quick.sh

@@ -5,7 +5,7 @@
 # Quick run of the control logic in Icarus, on the RTL and on the synthesised
 # netlist (kit Verilog models, zero delay), printing one table line per edge.
 # The two tables must be the same; any X or Z in them fails the run.
-# Needs build/ctrl/sevnblram_ctrl.v from scripts/synth_ctrl.ys. Run from the
+# Needs build/ctrl/sevnblram_ctrl.v, the routed netlist from make ctrl. Run from the
 # project root:  sh tests/rtl/run_quick.sh
 set -eu
 KIT=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog

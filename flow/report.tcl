@@ -18,7 +18,7 @@ read_sdc $::env(SDC_FILE)
 # Structure the flow must keep: the reset delay chain, the pin gate and the
 # wake gate alone on CLK
 set block [ord::get_db_block]
-foreach name {{g_rst_dly\[0\].u_dly} {g_rst_dly\[1\].u_dly} {g_rst_dly\[2\].u_dly} u_pin u_wake u_acc_cg u_clkg_buf} {
+foreach name {{g_rst_dly\[0\].u_dly} {g_rst_dly\[1\].u_dly} {g_rst_dly\[2\].u_dly} u_pin u_wake u_acc_cg} {
     if {[$block findInst $name] eq "NULL"} {
         error "report.tcl: instance $name is missing from the routed netlist"
     }

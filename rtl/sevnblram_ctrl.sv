@@ -184,10 +184,9 @@ module sevnblram_ctrl (
 
     (* keep *) sg13g2_and2_2 u_acc_cg (.X(clkg_raw), .A(pclk), .B(clkg_en_q));
 
-    // CLKG root: the flow's clock tree behind this buffer drives the 23
-    // register clocks and the decoder's tap, so one small buffer is enough
-    // here (a buf_16 would only add leakage in standby).
-    (* keep *) sg13g2_buf_1 u_clkg_buf (.X(CLKG), .A(clkg_raw));
+    // CLKG: the flow's clock tree, rooted at the clock gate's output, drives
+    // the 23 register clocks and the decoder's tap.
+    assign CLKG = clkg_raw;
 
     // Delayed reset for A_q and D_q: RD and WR clear at once and take the word
     // line down; the address must not move before that line is down, or a

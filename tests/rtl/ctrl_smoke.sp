@@ -39,11 +39,12 @@ Xctrl clk rst_n pd en we a0 vss vss vss
 + d0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + aq0 aq1 aq2 aq3
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
-+ rd wr clkg hdr1_n hdr2_n clamp pch_force iso ready vdd vss sevnblram_ctrl
++ rd wr acc clkg hdr1_n hdr2_n clamp pch_force iso ready vdd vss sevnblram_ctrl
 
 * 10 fF of wire on each control output that leaves the block.
 Crd rd 0 10f
 Cwr wr 0 10f
+Cacc acc 0 10f
 Cclkg clkg 0 10f
 Ch1 hdr1_n 0 10f
 Ch2 hdr2_n 0 10f

@@ -10,7 +10,7 @@
 # make mc       read SNM, write margin (with and without assist) and sense margin under mismatch
 # make tables   the sg13_lv gm/ID, current and gate-delay tables the sizing scripts read
 # make seq-tb   the sequencer's bench against its reference model, RTL and NETLIST
-# make seq-reset  the sequencer's Icarus reset test, RTL and NETLIST (the synthesised one by default)
+# make seq-reset  the sequencer's Icarus reset test, RTL and NETLIST (the routed one by default)
 
 PYTHON  ?= python3
 CORNER  ?= typ

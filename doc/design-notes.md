@@ -310,3 +310,21 @@ driven by kit buffers), which are not kept.
     seq_tb). No word line is up in that window, but PCH_N moved. The cut flop now
     resets to 1, so a reset drives both inputs of the AND towards 0; it samples 0 again
     at the first falling edge after the release, before any E0.
+49. **CTS skipped the CLKG net**, because the flow's output-port buffer on CLKG counted
+    as a clock buffer already there (CTS-0105), and output-port buffers added 0.15 ns to
+    the decoder's inputs. The CLKG net is kept untouched until the clock tree is built,
+    and only inputs get port buffers.
+50. **CTS never takes the CLKG port as a sink**, so CLKG stayed on the root net, ahead
+    of the registers that it must follow. After the tree is built the port is moved
+    onto the leaf net that clocks A_q[0] (flow/clkg_leaf.tcl). The first move left a
+    second net named CLKG, and the written Verilog drove the port from two cells; the
+    old root net is renamed first, and scripts/routed2spice.py stops on two drivers.
+51. **The first routed netlist read 1.818 ns at typ** (1.56 ns with the synthesised
+    one). CTS gave the access clock gate a root and a leaf buffer of its own, and the
+    RTL's buf_16 sat ahead of the CLKG root, so CLK passed seven stages to CLKG. Those
+    two buffers are bypassed after the tree is built and the RTL buffer is removed:
+    four stages and 1.607 ns.
+52. **Timing-driven global placement removed the reset delay chain** (the three kit
+    delay cells that keep the address until the word line is down, second review case
+    2), and a dont_touch on them blocked the buffering of RST_N. Global placement runs
+    without timing, and the flow's timing step fails when the chain is missing.

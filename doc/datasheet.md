@@ -1,61 +1,137 @@
 # sevnblram datasheet
 
-16 words x 16 bits, single port, synchronous, 6T bitcell, IHP SG13G2 sg13_lv devices.
-One supply, VDD = 1.08 to 1.32 V, -40 to 85 C, 100 MHz. Array, control logic and output
-latches on VDD; periphery on VDDP, an internal rail behind a staged PMOS header. Write
-assist: capacitively coupled negative bit-line. The column slice is drawn and its
-extracted netlist is simulated in the macro; the other blocks are simulated from their
-schematics. Every figure names the run that made it (README, section 2).
+## 1. Description
 
-## Ports
+sevnblram is a 16-word by 16-bit single-port synchronous SRAM hard macro on IHP SG13G2,
+built from sg13_lv devices around a 6T bitcell. It reads within 4 ns of the clock edge,
+writes at 1.08 V under mismatch with a capacitively coupled negative bit-line, and
+keeps its data in power-down. One supply, VDD = 1.08 to 1.32 V, serves the array, the
+control logic and the output latches. The periphery runs on VDDP, an internal rail
+behind a staged PMOS header that is switched off in power-down. The macro is specified
+from -40 to 85 C at a 100 MHz clock.
 
-| Port | Dir | Meaning |
+The column slice (16 bitcells, precharge, write driver and sense amplifier) is drawn,
+passes the kit's DRC and LVS, and is simulated from its extracted netlist. The row
+decoder, timers, header and output latches are simulated from their schematics, and the
+control logic from its routed netlist. Every figure below names the run that made it;
+the runs are listed in section 13.
+
+## 2. Block diagram
+
+```
+ CLK RST_N PD EN WE A[3:0] D[15:0]                               Q[15:0] READY
+   |                                                                ^
+ [ctrl, VDD: pin clock gate, input registers, wake-up sequencer]    |
+   | A_q D_q ACC WR CLKG | HDR1_N HDR2_N CLAMP PCH_FORCE ISO        |
+   v                                                                |
+ [header] VDD -> VDDP (+ VDDP decap)           [qlatch x16, VDD: isolated latch]
+ [rowdec: WL timing, predecode, NAND-INV drivers | WL clamps]       ^ SO SO_N
+   | WL[15:0]  WLEN  PCH_N  WLOFF                                   |
+ [column x16 (drawn): 16 bitcell | precharge | wdrv + NBL cap | senseamp]
+   ^ KICK                          ^ SAE
+ [nbl_timer: replica bit-line]    [sae_timer: replica row driver]   (VDDP)
+```
+
+The blocks are listed in the next table.
+
+| Block | Supply | Function |
 |---|---|---|
-| CLK | in | Clock, 100 MHz, 50 % +/- 10 % duty; everything is sampled on the rising edge |
-| RST_N | in | Asynchronous assert, synchronous release. Forces sleep at once: RD/WR cleared (no new word line), CLAMP = 1, ISO = 1, header off; the address and data registers clear about 1.7 ns later (typ), after the word line is down. A write cut by reset leaves that word undefined |
-| PD | in | Synchronous. 1 = power down with data kept, 0 = run |
-| EN, WE | in | EN = 1, WE = 1 write; EN = 1, WE = 0 read; EN = 0 idle |
-| A[3:0], D[15:0] | in | Address and write data |
-| Q[15:0] | out | Read data, valid t_access after the rising edge, held until the next read, through sleep. Always driven (static CMOS from the always-on latches) |
-| READY | out | 1 during a cycle: the access sampled at the next rising edge is performed; an access sampled while READY was 0 is ignored |
-| VDD, VSS | supply | VDDP is internal |
+| ctrl | VDD | pin clock gate, input registers, sleep and wake sequencer (routed kit cells) |
+| header | VDD to VDDP | two-stage PMOS header with a 1.4 pF MIM decap on VDDP |
+| rowdec | VDDP, clamps on VDD | word-line timing, 2+2 predecode, NAND-INV drivers, word-line clamps |
+| column | VDDP, cells on VDD | 16 bitcells, precharge and equalizer, write driver with NBL capacitor, sense amplifier |
+| nbl_timer | VDDP | replica bit-line that fires KICK when the written bit-line is at its floor |
+| sae_timer | VDDP | replica word line and pass gates that fire SAE |
+| qlatch | VDD | output latch fed from SO and SO_N through isolation, drives Q |
 
-Subcircuit (cells/sevnblram.sp): `sevnblram CLK RST_N PD EN WE A3 A2 A1 A0 D15 .. D0 Q15 .. Q0 READY VDD VSS`.
+## 3. Pins
 
-## Protocol
+The pins are listed in the next table.
 
-- Access: inputs set up at least 5 ns before the rising edge and held 5 ns after it (the
-  benches change them at the falling edge).
-- Sleep: PD = 1 sampled at edge S0; the access sampled at S0 is still performed;
-  READY = 0 from S0; S1: clamps and output isolation on; S2: header off.
-- Wake: PD = 0 sampled at E0: header stage 1 on; E1: stage 2 on; E2: clamps and
-  isolation off, one forced precharge in E2's high phase, READY = 1; the first access is
-  sampled at E3. PD = 1 during a wake returns to sleep by the same S0..S2 order.
-- Clocks: CLK enters one kit AND gate whose enable changes only while CLK is low. The
-  enable is cleared by a falling-edge flop in SLEEP with PD = 1 and no reset release
-  pending, and set by the wake request, so in sleep no internal node toggles with the
-  clock. PD falling at either phase of CLK restarts the clock without a runt pulse.
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | clock, 100 MHz, duty 40 to 60 %; every input is sampled on the rising edge |
+| RST_N | input | asynchronous assert, synchronous release; forces power-down at once |
+| PD | input | 1 = power down with data kept, 0 = run; sampled on the rising edge |
+| EN | input | 1 = access, 0 = idle |
+| WE | input | 1 = write, 0 = read (with EN = 1) |
+| A[3:0] | input | word address |
+| D[15:0] | input | write data |
+| Q[15:0] | output | read data, valid t_access after the rising edge and held until the next read, through power-down |
+| READY | output | 1 during a cycle means that the access sampled at the next rising edge is performed |
+| VDD | supply | 1.08 to 1.32 V |
+| VSS | supply | ground |
 
-## Characteristics
+Every output is always driven (static CMOS from VDD). The SPICE view is cells/sevnblram.sp:
+`sevnblram CLK RST_N PD EN WE A3 A2 A1 A0 D15 .. D0 Q15 .. Q0 READY VDD VSS`.
 
-The characteristics below come from run E of the README (the clean-clone CI run), with
-the column extracted from its layout and fixed seeds. Corners: typ = tt 1.2 V 27 C,
-slow = ss 1.08 V -40 C, fast = ff 1.32 V 85 C, sf and fs = skews at 1.08 V -40 C and
-1.32 V 85 C.
+## 4. Operation
 
-| Parameter | Condition | Value | Limit |
-|---|---|---|---|
-| Read access, CLK to Q valid | slow / typ / fast | 2.52 / 1.56 / 1.12 ns | 4.0 ns |
-| Wake-up, PD low to first valid read data | slow, VDDP from 0 V | 37.5 ns (first access at E3) | 50 ns |
-| Standby current, clock running | fast / typ | 2.03 / 0.08 uA | 10 uA |
-| Active power, write and read alternating, 100 MHz | typ | 0.605 mW (not met) | 0.5 mW |
-| Energy per read / write cycle | typ | 5.52 / 6.58 pJ | - |
-| Negative bit-line depth in the macro | all corners | -133 to -161 mV | -100 to -250 mV |
-| Read SNM, mean - 3 sigma, 50 samples | fast, 85 C | 152.5 mV | 60 mV |
-| Write margin, mean - 3 sigma, 50 samples | slow, -40 C | 262.3 mV | 50 mV |
-| Sense margin, mean - 3 sigma, 50 samples | slow, -40 C | 127.0 mV | 30 mV |
-| Input setup / hold to CLK rising | all (bench) | 5 / 5 ns | - |
-| Output load characterised | each Q, READY | kit dlygate4sd1_1 input (1.49 fF, as a flop D pin) + 10 fF | - |
+### 4.1 Read and write
 
-Not characterised yet: Liberty and timing views, setup and hold from the flow, and the
-model's bit-failure probability against supply.
+An access is requested with EN = 1 and performed at the next rising edge of CLK if READY
+was 1 in the cycle before it. At the edge the address and data are captured, precharge
+is released, and the selected word line rises for the high phase of CLK. In a read the
+sense amplifier is fired by the replica timer and the output latch takes the result, so
+Q changes t_access after the edge and holds until the next read. In a write the write
+driver pulls the 0-side bit-line to ground, the NBL timer then drives the coupling
+capacitor and takes that bit-line below ground, and the cell flips. At the end of the
+cycle the word line falls, a replica of the far word line confirms it, the write driver
+releases, and both bit-lines are precharged to VDDP. An access sampled while READY was 0
+is ignored.
+
+### 4.2 Power-down and wake
+
+PD = 1 sampled at edge S0 starts a power-down. The access sampled at S0 is still
+performed and READY falls from S0. At S1 the word-line clamps and the output isolation
+are set, and at S2 the header is switched off, so VDDP collapses while the array and Q
+keep their state on VDD. The pin gate then stops the clock inside the macro.
+
+PD = 0 sampled at E0 starts a wake. The weak header stage is switched on at E0 and the
+main stage at E1. At E2 the clamps and isolation are released, one precharge is forced
+in the high phase of E2, and READY rises, so the first access is sampled at E3. PD = 1 at
+any edge of a wake returns to power-down through the same S0 to S2 order.
+
+### 4.3 Reset
+
+RST_N low forces power-down at once: RD and WR clear, so no new word line rises, the
+clamps and isolation are set and the header is switched off. The address and data
+registers clear through three kit delay cells, after the word line of an access in
+progress is down, so no second row opens. A write cut by reset leaves that word
+undefined. The release is synchronised on the gated clock. Released with PD = 1, the
+macro stays in power-down and the clock stops again.
+
+### 4.4 Clock
+
+CLK enters exactly one kit AND gate (the pin gate), ahead of the clock tree. Its enable
+changes only while CLK is low: it is cleared at a falling edge in power-down and set by
+the wake request through one gate that also takes CLK. In power-down no node behind the
+pin gate toggles, and PD falling in either phase of CLK restarts the clock without a
+runt pulse.
+
+### 4.5 Timing diagram
+
+Figure 1 shows writes and reads at 100 MHz, a power-down that starts with a write at
+S0, and a wake with its first read at E3, simulated at typ (run F). EN, WE and A are the
+bench's inputs, and the other traces are simulated nodes. WL (any) is the highest of
+the 16 word lines.
+
+![Figure 1: timing diagram](timing_typ.png)
+
+## 5. Timing at the pins
+
+## 6. Characteristics
+
+## 7. Mismatch
+
+## 8. Corners beyond the specification's
+
+## 9. Access time and failure probability against supply
+
+## 10. Standby and energy
+
+## 11. Layout and area
+
+## 12. Rows not met
+
+## 13. Runs

@@ -1,0 +1,263 @@
+# ----------------------------------------------------------------------
+#  decks.py       ngspice decks of the model's block runs
+# ----------------------------------------------------------------------
+import numpy as np
+
+ROWS = 16
+COLUMNS = 16
+
+# instances a distribution deck draws, each its own mismatch sample
+CELLS = 64
+
+# sense amplifier input splits for the t_SA fit, in volts
+SPLITS = np.geomspace(0.03, 0.48, 16)
+
+
+def _head(title, header, netlist, extra=()):
+    return (f"{title}\n"
+            f".include {header}\n"
+            f".include {netlist}\n"
+            + "".join(f".include {path}\n" for path in extra))
+
+
+def _control(body, options="reltol=1e-4"):
+    return (f".option {options}\n"
+            ".control\n"
+            "set num_threads=1\n"
+            "set wr_singlescale\n"
+            "set wr_vecnames=false\n"
+            f"{body}"
+            "quit 0\n"
+            ".endc\n"
+            ".end\n")
+
+
+# ----------------------------------------------------------------------
+#  Read path: supplies, decoder and timer, as the read benches drive them
+# ----------------------------------------------------------------------
+def _read_path(loads):
+    """Supply, header, clock and address buffers, rowdec and sae_timer reading row 15.
+    `loads` maps the shared lines to the gate widths and wire of the columns they drive."""
+    lines = [
+        "Vsup  vsup 0 {vdd}",
+        "Rvdd  vsup vdd 1",
+        "Cvdd  vdd vddc 100p",
+        "Resr  vddc 0 0.1",
+        "Vio   vio 0 {vdd}",
+        "XHDR  0 0 vdd vddp header",
+        "XCDP  vddp 0 cap_cmim w=30u l=30u",
+        "Vclk  clk_src 0 pwl(0 0 0.5n 0 0.55n {vdd})",
+        "Vrd   rd_src  0 {vdd}",
+        "Vadr  a_src   0 {vdd}",
+        "Xbclk clkg  clk_src vio 0 sg13g2_buf_8",
+        "Xbrd  rd    rd_src  vio 0 sg13g2_buf_2",
+        "Xba   aq    a_src   vio 0 sg13g2_buf_2",
+        "Xbwr  wr    0       vio 0 sg13g2_buf_2",
+        "Xbk   kick  0       vio 0 sg13g2_buf_2",
+        "Xbdn  din   0       vio 0 sg13g2_buf_2",
+        "Xbcl  clamp 0       vio 0 sg13g2_buf_2",
+        "Xbpf  pchf  0       vio 0 sg13g2_buf_2",
+        "XRD aq aq aq aq clkg rd clamp pchf",
+        "+ wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0",
+        "+ wlen wloff pch_n vddp vdd 0 rowdec",
+        "XST wlen rd sae vddp 0 sae_timer",
+    ]
+
+    # gate loads of the columns on PCH_N, WLEN and WLOFF, one device each
+    for name, (net, kind, width) in loads["gates"].items():
+        rail = "vddp" if kind == "p" else "0"
+        area = width * 0.3e-6
+        perimeter = 2 * width + 0.6e-6
+        lines.append(f"XL{name} {rail} {net} {rail} {rail} sg13_lv_{kind}mos w={width:.4g} l=0.13u"
+                     f" ng=1 ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+    for net, farads in loads["wires"].items():
+        lines.append(f"CW{net} {net} 0 {farads:.4g}")
+    return "\n".join(lines) + "\n"
+
+
+def _column_gates(columns):
+    """PCH_N, WLEN and WLOFF gate widths of `columns` columns (per column: precharge
+    2.5 um PMOS; WLEN 1.12 um PMOS and 0.74 um NMOS; WLOFF 2.24 um PMOS and 1.48 um NMOS)."""
+    return {
+        "PC": ("pch_n", "p", columns * 2.5e-6),
+        "EP": ("wlen", "p", columns * 1.12e-6),
+        "EN": ("wlen", "n", columns * 0.74e-6),
+        "OP": ("wloff", "p", columns * 2.24e-6),
+        "ON": ("wloff", "n", columns * 1.48e-6),
+    }
+
+
+def _wires(slice_caps, columns):
+    wires = {net: columns * slice_caps[net] for net in ("wl15", "pch_n", "wlen", "wloff", "sae")}
+    wires["sae"] += 1.5e-15
+    return wires
+
+
+# the sense amplifier's own nets in the extracted column, and their schematic nodes
+AMPLIFIER_NETS = {"xsa_s": "xsa{k}.s", "xsa_sb": "xsa{k}.sb", "xsa_t": "xsa{k}.t",
+                  "xsa_sx": "xsa{k}.sx", "xsa_sxb": "xsa{k}.sxb", "SO": "so{k}", "SO_N": "son{k}",
+                  "bl": "bl{k}", "blb": "blb{k}", "SAE": "sae", "VDDP": "vddp"}
+
+
+def amplifier_wires(caps, k):
+    """The extracted wire capacitors that touch the amplifier's own nets, placed on
+    instance k's schematic nodes; a net outside the amplifier becomes ground, and the
+    bit-line's own wire is left to C_BL."""
+    own = ("xsa_s", "xsa_sb", "xsa_t", "xsa_sx", "xsa_sxb", "SO", "SO_N")
+    lines = []
+    for number, (a, b, farads) in enumerate(caps):
+        if a not in own and b not in own:
+            continue
+        node_a = AMPLIFIER_NETS.get(a, "0").format(k=k)
+        node_b = AMPLIFIER_NETS.get(b, "0").format(k=k)
+        if node_a != node_b:
+            lines.append(f"CP{k}_{number} {node_a} {node_b} {farads:.4g}\n")
+    return "".join(lines)
+
+
+def timing_deck(header, netlist, flop, slice_caps, bitline_cap, vdd, stop, wires=()):
+    """Word line and SAE from the decoder and timer with the 16 columns' loads, and the
+    16 sense amplifiers, each given its own split on bit-line capacitors, into qlatch."""
+    text = _head("model: word line, sense enable and sense amplifier timing", header, netlist,
+                 [flop])
+    text += _read_path({"gates": _column_gates(COLUMNS), "wires": _wires(slice_caps, COLUMNS)})
+
+    # row 15 of every column: the selected cells load the word line
+    text += "".join(f"XW{c} vdd vdd wl15 vdd 0 bitcell\n" for c in range(COLUMNS))
+
+    # amplifiers on bit-lines precharged to VDD with the split already developed
+    for k, split in enumerate(SPLITS):
+        text += (f"XSA{k} bl{k} blb{k} sae so{k} son{k} vddp 0 senseamp\n"
+                 f"CBL{k} bl{k} 0 {bitline_cap:.4g}\n"
+                 f"CBLB{k} blb{k} 0 {bitline_cap:.4g}\n"
+                 f"XQ{k} so{k} son{k} 0 q{k} vdd 0 qlatch\n"
+                 f"XF{k} f{k} 0 q{k} vdd vdd 0 sg13g2_dfrbpq_1\n"
+                 f"CQ{k} q{k} 0 10f\n"
+                 f".ic v(bl{k})={vdd - split:.5g} v(blb{k})={vdd:.5g} v(xq{k}.qib)=0\n"
+                 + amplifier_wires(wires, k))
+
+    saved = ["v(wlen)", "v(wl15)", "v(sae)", "v(vddp)"]
+    saved += [f"v(so{k})" for k in range(len(SPLITS))]
+    saved += [f"v(q{k})" for k in range(len(SPLITS))]
+    text += _control(f"tran 10p {stop:.4g}\n"
+                     f"wrdata timing.txt {' '.join(saved)}\n")
+    return text
+
+
+def cell_node(row, node, extracted):
+    """A column cell's storage node: Magic flattens x1.q into x1_q."""
+    return f"xcol.xb{row}_{node}" if extracted else f"xcol.xb{row}.{node}"
+
+
+def column_read_deck(header, netlist, flop, slice_caps, stop, extracted):
+    """Far-row read of the extracted column (row 15 holds 0, the others 1), the other
+    15 columns lumped, SO and SO_N into qlatch as in the macro."""
+    text = _head("model: far-row read of the extracted column", header, netlist, [flop])
+    others = COLUMNS - 1
+    text += _read_path({"gates": _column_gates(others), "wires": _wires(slice_caps, others)})
+    text += (
+        "XCOL wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0\n"
+        "+ pch_n din wlen wloff wr kick sae so so_n vddp vdd 0 column\n"
+        "XQ so so_n 0 q vdd 0 qlatch\n"
+        "XF f 0 q vdd vdd 0 sg13g2_dfrbpq_1\n"
+        "CQ q 0 10f\n")
+
+    # other columns on the selected word line and on SAE: their cells and amplifiers
+    text += "".join(f"XW{c} vdd vdd wl15 vdd 0 bitcell\n" for c in range(others))
+    text += "".join(f"XSA{c} vddp vddp sae so{c} son{c} vddp 0 senseamp\n" for c in range(others))
+
+    text += (f".ic v({cell_node(15, 'q', extracted)})=0 v({cell_node(15, 'qb', extracted)})={{vdd}}"
+             " v(xq.qib)=0\n")
+    text += "".join(f".ic v({cell_node(r, 'q', extracted)})={{vdd}} v({cell_node(r, 'qb', extracted)})=0\n"
+                    for r in range(ROWS - 1))
+    text += _control(f"tran 10p {stop:.4g}\n"
+                     "wrdata column_read.txt v(wlen) v(wl15) v(sae) v(xcol.bl) v(xcol.blb)"
+                     " v(so) v(so_n) v(q) v(vddp)\n")
+    return text
+
+
+def bitline_cap_deck(header, netlist, extracted):
+    """A 20 uA step into the extracted column's BL, every row and the periphery off."""
+    text = _head("model: bit-line capacitance of the extracted column", header, netlist)
+    text += (
+        "Vsup vdd 0 {vdd}\n"
+        "XCOL 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0\n"
+        "+ vdd 0 0 vdd 0 0 0 so so_n vdd vdd 0 column\n"
+        "Iinj xcol.bl 0 pwl(0 0 0.2n 0 0.21n 20u)\n"
+        ".ic v(xcol.bl)={vdd} v(xcol.blb)={vdd}\n")
+    text += "".join(f".ic v({cell_node(r, 'q', extracted)})={{vdd}} v({cell_node(r, 'qb', extracted)})=0\n"
+                    for r in range(ROWS))
+    text += _control("tran 5p 1.5n\n"
+                     "wrdata bitline_cap.txt v(xcol.bl)\n")
+    return text
+
+
+# ----------------------------------------------------------------------
+#  Bitcell distributions
+# ----------------------------------------------------------------------
+def read_current_deck(header, netlist, vdd, low, high, step):
+    """CELLS cells storing 0, BL held at VDD through an ammeter each; the gate voltage
+    Vg drives WL, BLB and the cell supply together, so at Vg = VDD each cell reads as
+    in the array and below it the pass gate and pull-down see Vg on their gates."""
+    text = _head("model: bitcell read current against gate voltage", header, netlist)
+    text += "Vbl vbl 0 {vdd}\nVg vg 0 {vdd}\n"
+    for i in range(CELLS):
+        text += (f"VR{i} vbl br{i} 0\n"
+                 f"XR{i} br{i} vg vg vg 0 bitcell\n"
+                 f".nodeset v(xr{i}.q)=0 v(xr{i}.qb)={high:.4g}\n")
+    currents = " ".join(f"i(vr{i})" for i in range(CELLS))
+    text += _control(f"dc Vg {high:.4g} {low:.4g} {-step:.4g}\n"
+                     f"wrdata read_current.txt {currents}\n", options="gmin=1e-15")
+    return text
+
+
+def butterfly_deck(header, netlist, vdd, points):
+    """Read butterfly of CELLS cells: the loop broken at each cell's storage nodes by a
+    1 mohm force from a shared sweep, the other side left open (1 Tohm)."""
+    text = _head("model: bitcell read butterfly", header, netlist)
+    text += "Vdd vdd 0 {vdd}\nVFQ fq 0 0\nVFQB fqb 0 0\n"
+    for i in range(CELLS):
+        text += (f"XS{i} vdd vdd vdd vdd 0 bitcell\n"
+                 f"RFQ{i} fq xs{i}.q 1e12\n"
+                 f"RFQB{i} fqb xs{i}.qb 1e12\n")
+    open_q = "".join(f"alter RFQ{i} resistance = 1e12\n" for i in range(CELLS))
+    force_q = "".join(f"alter RFQ{i} resistance = 1e-3\n" for i in range(CELLS))
+    open_qb = "".join(f"alter RFQB{i} resistance = 1e12\n" for i in range(CELLS))
+    force_qb = "".join(f"alter RFQB{i} resistance = 1e-3\n" for i in range(CELLS))
+    step = vdd / points
+    left = " ".join(f"v(xs{i}.q)" for i in range(CELLS))
+    right = " ".join(f"v(xs{i}.qb)" for i in range(CELLS))
+    body = (force_qb + f"dc VFQB 0 {vdd:.5g} {step:.5g}\nwrdata butterfly_left.txt {left}\n"
+            + open_qb + force_q + f"dc VFQ 0 {vdd:.5g} {step:.5g}\nwrdata butterfly_right.txt {right}\n")
+    return text + _control(body, options="gmin=1e-15")
+
+
+def trip_deck(header, netlist, vdd, ramp):
+    """Write trip point of CELLS cells storing Q = 1: each BL ramped from VDD to -0.4 V
+    through 100 ohm from a shared source, WL and BLB at VDD."""
+    text = _head("model: bitcell write trip point", header, netlist)
+    text += ("Vdd vdd 0 {vdd}\n"
+             f"Vbl blf 0 dc {{vdd}} pwl(0 {{vdd}} 1n {{vdd}} {ramp + 1e-9:.4g} -0.4)\n")
+    for i in range(CELLS):
+        text += (f"RW{i} blf bw{i} 100\n"
+                 f"XT{i} bw{i} vdd vdd vdd 0 bitcell\n"
+                 f".ic v(xt{i}.q)={{vdd}} v(xt{i}.qb)=0\n")
+    saved = " ".join(f"v(bw{i}) v(xt{i}.q) v(xt{i}.qb)" for i in range(CELLS))
+    return text + _control(f"tran 0.1n {ramp + 1e-9:.4g}\nwrdata trip.txt {saved}\n")
+
+
+def standby_deck(header, netlist):
+    """Hold current of CELLS cells (WL low, bit-lines at VDD), 16 output latches
+    isolated with SO and SO_N collapsed, and the header off with VDDP at 0 V."""
+    text = _head("model: standby currents", header, netlist)
+    text += "Vcell vcell 0 {vdd}\nVbit vbit 0 {vdd}\nVlat vlat 0 {vdd}\nVhdr vhdr 0 {vdd}\n"
+    for i in range(CELLS):
+        q, qb = ("{vdd}", "0") if i % 2 else ("0", "{vdd}")
+        text += (f"XH{i} vbit vbit 0 vcell 0 bitcell\n"
+                 f".nodeset v(xh{i}.q)={q} v(xh{i}.qb)={qb}\n")
+    for k in range(COLUMNS):
+        text += f"XQ{k} 0 0 vlat q{k} vlat 0 qlatch\n"
+    text += "XHD vhdr vhdr vhdr 0 header\n"
+    body = ("op\n"
+            "print -i(vcell) -i(vbit) -i(vlat) -i(vhdr)\n")
+    return text + _control(body, options="gmin=1e-15")

@@ -40,7 +40,8 @@ def bitline_cap(env):
 
 def read_currents(env):
     vdd = env["vdd"]
-    low, high, step = round(0.45 * vdd, 3), round(vdd + 0.25, 3), 0.005
+    high, step = round(vdd + 0.25, 3), 0.005
+    low = high - step * round((high - 0.45 * vdd) / step)
     run(decks.read_current_deck(env["header"], env["netlist"], vdd, low, high, step),
         "read_current", env["folder"])
     table = read_table(os.path.join(env["folder"], "read_current.txt"),
@@ -70,6 +71,7 @@ def sense_timing(env, caps, cbl, wires):
         sense.append(t_so - t_sae)
         out.append(t_q - t_so)
     return {"t_wlen": t_wlen, "t_wl": t_wl - t_wlen, "t_sae": t_sae - t_wl,
+            "time": time, "word_line": wl, "sae_at": t_sae,
             "t_sa": timing.fit_sense_time(decks.SPLITS, sense), "t_out": float(np.mean(out)),
             "sense": np.array(sense)}
 
@@ -88,6 +90,84 @@ def column_read(env, caps):
     return {"t_column": t_q - t_wlen, "split": split,
             "t_wl": crossing(time, wl, half, "rise", after=t_wlen) - t_wlen,
             "t_sae": t_sae - t_wlen}
+
+
+def read_snm(env):
+    vdd, points = env["vdd"], 240
+    run(decks.butterfly_deck(env["header"], env["netlist"], vdd, points), "butterfly", env["folder"])
+    left = read_table(os.path.join(env["folder"], "butterfly_left.txt"), decks.CELLS + 1, 0.0, vdd)
+    right = read_table(os.path.join(env["folder"], "butterfly_right.txt"), decks.CELLS + 1, 0.0, vdd)
+    if not np.allclose(left[:, 0], right[:, 0]):
+        raise ValueError("butterfly halves on different sweeps")
+    return np.array([margins.butterfly_snm(left[:, 0], left[:, 1 + i], right[:, 1 + i])
+                     for i in range(decks.CELLS)])
+
+
+def write_trip(env):
+    ramp = 40e-9
+    run(decks.trip_deck(env["header"], env["netlist"], env["vdd"], ramp), "trip", env["folder"])
+    table = read_table(os.path.join(env["folder"], "trip.txt"), 3 * decks.CELLS + 1, 0.0, ramp + 1e-9)
+    time = table[:, 0]
+    return np.array([margins.write_trip(time, table[:, 1 + 3 * i], table[:, 2 + 3 * i], table[:, 3 + 3 * i])
+                     for i in range(decks.CELLS)])
+
+
+def standby(env):
+    log = run(decks.standby_deck(env["header"], env["netlist"]), "standby", env["folder"])
+    values = {}
+    for line in log.splitlines():
+        fields = line.replace("=", " ").split()
+        if len(fields) == 2 and fields[0].startswith("-i(v"):
+            values[fields[0][4:-1]] = float(fields[1])
+    missing = {"cell", "bit", "lat", "hdr"} - set(values)
+    if missing:
+        raise ValueError(f"standby currents not printed: {sorted(missing)}")
+    cell = (values["cell"] + values["bit"]) / decks.CELLS
+    return cell, values["lat"], values["hdr"]
+
+
+def sense_offset(env, cbl, wires, steps=7, span=0.1):
+    """Bisection on every amplifier at once, a run a step. Each run reads the same
+    header and deck order, so each amplifier keeps its draw; the first step is run
+    again at the end and must decide the same way."""
+    count = len(decks.SPLITS)
+    low, high = np.full(count, -span), np.full(count, span)
+
+    def decide(inputs, name):
+        run(decks.offset_deck(env["header"], env["netlist"], cbl, env["vdd"], inputs, wires),
+            name, env["folder"])
+        table = read_table(os.path.join(env["folder"], "offset.txt"), count + 2, 0.0, 1.2e-9)
+        time, sae = table[:, 0], table[:, 1]
+        t_sae = crossing(time, sae, env["vdd"] / 2, "rise")
+        return np.array([np.interp(t_sae + 0.7e-9, time, table[:, 2 + k]) for k in range(count)])
+
+    first = None
+    for step in range(steps):
+        inputs = (low + high) / 2
+        latch = decide(inputs, f"offset_{step}")
+        if first is None:
+            first = latch
+        data_zero = latch > 0
+        high = np.where(data_zero, inputs, high)
+        low = np.where(data_zero, low, inputs)
+    again = decide(np.zeros(count), "offset_check")
+    if np.any(np.abs(again - first) > 1e-3):
+        raise ValueError("the offset runs drew the mismatch again")
+    if np.any(high >= span) or np.any(low <= -span):
+        raise ValueError("an amplifier's offset lies outside the search")
+    return (low + high) / 2
+
+
+def nbl_depth(env, wires):
+    run(decks.write_deck(env["header"], env["netlist"], wires, env["vdd"]), "write", env["folder"])
+    table = read_table(os.path.join(env["folder"], "write.txt"), 5, 0.0, 6.5e-9)
+    time, kick, bl, q = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
+    t_kick = crossing(time, kick, env["vdd"] / 2, "rise")
+    window = (time >= t_kick) & (time <= t_kick + 1.5e-9)
+    t_low = time[window][np.argmin(bl[window])]
+    if np.interp(4.9e-9, time, q) > env["vdd"] / 2:
+        raise ValueError("the assisted write did not flip the cell")
+    return float(np.interp(t_low + 0.3e-9, time, bl))
 
 
 # ----------------------------------------------------------------------
@@ -109,7 +189,7 @@ def main():
     i_mid = float(readtail.gate_current(g_gate, g_curve, mu)[0])
 
     parts = sense_timing(env, caps, cbl, caps_all if env["extracted"] else ())
-    t_split = parts["t_sae"]
+    t_split = timing.split_time(parts["time"], parts["word_line"], parts["sae_at"], g_gate, g_curve)
     split_mid = timing.split_at_sense(i_mid, t_split, cbl)
     split_tail = timing.split_at_sense(i_tail, t_split, cbl)
     t_model = timing.read_time(parts["t_wl"], parts["t_sae"], parts["t_sa"](split_mid), parts["t_out"])
@@ -118,6 +198,23 @@ def main():
 
     extracted = column_read(env, caps)
     error = abs(t_model - extracted["t_column"]) / extracted["t_column"] * 100
+
+    # bit failure
+    snm = read_snm(env)
+    trip = write_trip(env)
+    depth = nbl_depth(env, {"bl": netlist.wire_cap(caps_all, "bl"), "blb": netlist.wire_cap(caps_all, "blb")})
+    offsets = sense_offset(env, cbl, caps_all if env["extracted"] else ())
+    assisted = trip + max(0.0, -depth)
+    spread = lambda values: (float(np.mean(values)), float(np.std(values, ddof=1)))
+
+    def split_of_veq(voltage):
+        voltage = min(max(voltage, g_gate[0]), g_gate[-1])
+        return timing.split_at_sense(readtail.gate_current(g_gate, g_curve, voltage)[0], t_split, cbl)
+
+    p_sense = failure.sense_failure(mu, sigma, split_of_veq, *spread(offsets))
+    p_bit = failure.bit_failure(spread(assisted), spread(snm), p_sense)
+    p_bit_unassisted = failure.bit_failure(spread(trip), spread(snm), p_sense)
+    cell_leak, latch_leak, header_leak = standby(env)
 
     figures = {
         "access_err_pct": error,
@@ -134,6 +231,19 @@ def main():
         "veq_sigma_mv": sigma * 1e3,
         "split_mv": split_mid * 1e3,
         "split_ext_mv": extracted["split"] * 1e3,
+        "t_split_ns": t_split * 1e9,
+        "read_snm_mv": np.mean(snm) * 1e3,
+        "read_snm_sigma_mv": np.std(snm, ddof=1) * 1e3,
+        "wtp_mv": np.mean(trip) * 1e3,
+        "wtp_sigma_mv": np.std(trip, ddof=1) * 1e3,
+        "depth_mv": depth * 1e3,
+        "offset_mv": np.mean(offsets) * 1e3,
+        "offset_sigma_mv": np.std(offsets, ddof=1) * 1e3,
+        "p_fail_sense": p_sense,
+        "p_fail_bit": p_bit,
+        "p_fail_macro": failure.macro_failure(p_bit),
+        "p_fail_macro_unassisted": failure.macro_failure(p_bit_unassisted),
+        "i_standby_ua": (256 * cell_leak + latch_leak + header_leak) * 1e6,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

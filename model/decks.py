@@ -259,5 +259,59 @@ def standby_deck(header, netlist):
         text += f"XQ{k} 0 0 vlat q{k} vlat 0 qlatch\n"
     text += "XHD vhdr vhdr vhdr 0 header\n"
     body = ("op\n"
-            "print -i(vcell) -i(vbit) -i(vlat) -i(vhdr)\n")
+            "print -i(vcell)\nprint -i(vbit)\nprint -i(vlat)\nprint -i(vhdr)\n")
     return text + _control(body, options="gmin=1e-15")
+
+
+# ----------------------------------------------------------------------
+#  Sense amplifier offset and write assist
+# ----------------------------------------------------------------------
+def offset_deck(header, netlist, bitline_cap, vdd, inputs, wires=()):
+    """One step of the offset search on len(inputs) amplifiers: each input forced through
+    100 ohm (positive: BL below BLB), SAE from a kit inverter pair at 0.3 ns."""
+    text = _head("model: sense amplifier offset step", header, netlist)
+    text += ("Vsup  vsup 0 {vdd}\nRvdd  vsup vdd 1\nCvdd  vdd vddc 100p\nResr  vddc 0 0.1\n"
+             "XHDR  0 0 vdd vddp header\nXCDP  vddp 0 cap_cmim w=30u l=30u\n"
+             "Vsae  sae_src 0 pwl(0 0 0.3n 0 0.35n {vdd})\n"
+             "XSI   saen sae_src vddp 0 sg13g2_inv_4\n"
+             "XSO1  sae saen vddp 0 sg13g2_inv_16\n"
+             "XSO2  sae saen vddp 0 sg13g2_inv_16\n")
+    for k, vin in enumerate(inputs):
+        low, high = (vdd - vin, vdd) if vin >= 0 else (vdd, vdd + vin)
+        text += (f"XSA{k} bl{k} blb{k} sae so{k} son{k} vddp 0 senseamp\n"
+                 f"VF{k} f{k} 0 {low:.6g}\nRF{k} f{k} bl{k} 100\nCBL{k} bl{k} 0 {bitline_cap:.4g}\n"
+                 f"VFB{k} fb{k} 0 {high:.6g}\nRFB{k} fb{k} blb{k} 100\nCBLB{k} blb{k} 0 {bitline_cap:.4g}\n"
+                 + amplifier_wires(wires, k))
+    saved = " ".join(f"v(xsa{k}.sb)-v(xsa{k}.s)" for k in range(len(inputs)))
+    return text + _control(f"tran 5p 1.2n\nwrdata offset.txt v(sae) {saved}\n", options="reltol=1e-3")
+
+
+def write_deck(header, netlist, bitline_wire, vdd):
+    """Assisted write of row 0 of a schematic column: the cell stores Q = 1 and fights
+    the write driver, KICK from nbl_timer drives the selected bit-line below ground."""
+    text = _head("model: negative bit-line write", header, netlist)
+    text += ("Vsup  vsup 0 {vdd}\nRvdd  vsup vdd 1\nCvdd  vdd 0 10p\nVio   vio 0 {vdd}\n"
+             "XHD 0 0 vdd vddp header\nXCDP vddp 0 cap_cmim w=30u l=30u\n"
+             "X1 bl blb wl vdd 0 bitcell\n"
+             + "".join(f"XB{r} bl blb 0 vdd 0 bitcell\n" for r in range(1, ROWS))
+             + f"CWBL bl 0 {bitline_wire['bl']:.4g}\nCWBLB blb 0 {bitline_wire['blb']:.4g}\n"
+             "XPC bl blb pch_n vddp precharge\n"
+             "XWD bl blb din wlen wloff wr kick vddp 0 wdrv\n"
+             "XSA bl blb 0 so so_n vddp 0 senseamp\n"
+             "XNT wlen wr kick vddp 0 nbl_timer\n"
+             + "".join(f"XK{c} k{c} kick vddp 0 sg13g2_inv_1\n" for c in range(1, COLUMNS))
+             + "CWK kick 0 12f\n"
+             "VWLI wli  0 pwl(0 0 1.2n 0 1.25n {vdd} 5.0n {vdd} 5.05n 0)\n"
+             "VWEI wlei 0 pwl(0 0 1.2n 0 1.25n {vdd} 5.0n {vdd} 5.05n 0)\n"
+             "VWOI wloi 0 pwl(0 {vdd} 1.3n {vdd} 1.35n 0 5.15n 0 5.2n {vdd})\n"
+             "VPCI pchi 0 pwl(0 0 1.0n 0 1.05n {vdd} 5.35n {vdd} 5.4n 0)\n"
+             "VWRI wri  0 {vdd}\n"
+             "XBWL wl    wli  vddp 0 sg13g2_buf_8\n"
+             "XBWE wlen  wlei vddp 0 sg13g2_buf_4\n"
+             "XBWO wloff wloi vddp 0 sg13g2_buf_4\n"
+             "XBPC pch_n pchi vddp 0 sg13g2_buf_8\n"
+             "XBWR wr    wri  vddp 0 sg13g2_buf_2\n"
+             "XBDN din   0    vio  0 sg13g2_buf_2\n"
+             "CWWL wl 0 6f\n"
+             ".ic v(x1.q)={vdd} v(x1.qb)=0\n")
+    return text + _control("tran 5p 6.5n\nwrdata write.txt v(kick) v(bl) v(x1.q) v(vddp)\n")

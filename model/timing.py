@@ -16,6 +16,21 @@ def fit_sense_time(splits, delays):
     return lambda split: float(np.polyval(coefficients, np.log(split)))
 
 
+def split_time(time, word_line, t_sae, gate, curve):
+    """t_split: the time to SAE weighted by the cell current's share as the word line
+    rises, g(V_WL(t)) / g(V_WL at SAE), zero below the transfer curve's range."""
+    time = np.asarray(time, dtype=float)
+    word_line = np.asarray(word_line, dtype=float)
+    if t_sae <= time[0] or t_sae > time[-1]:
+        raise ValueError("SAE outside the word line's waveform")
+    grid = np.linspace(time[0], t_sae, 2001)
+    level = np.interp(grid, time, word_line)
+    share = np.where(level < gate[0], 0.0,
+                     np.exp(np.interp(level, gate, np.log(curve))))
+    share /= share[-1]
+    return float(np.sum(0.5 * (share[1:] + share[:-1]) * np.diff(grid)))
+
+
 def split_at_sense(current, t_split, bitline_cap):
     """Bit-line split when SAE fires: dV = I_read t_split / C_BL."""
     return current * t_split / bitline_cap

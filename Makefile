@@ -7,6 +7,7 @@
 # make macro    the whole-macro bench's full march at one corner (CORNER=typ by default)
 # make column   the column slice's GDS into build/column/, then its sign-off run
 # make mc       read SNM, write margin (with and without assist) and sense margin under mismatch
+# make model    the error model's access time and failure probability against supply
 # make tables   the sg13_lv gm/ID, current and gate-delay tables the sizing scripts read
 
 PYTHON  ?= python3
@@ -78,9 +79,12 @@ column: column-gds
 column-plot: column-gds
 	$(PYTHON) layout/plot_column.py
 
-# ---- parts not built yet (signoff/pending) ----
-model:
-	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+# ---- error model: access time and failure against supply, outside CI ----
+VDD     ?= 1.08
+TEMP    ?= -40
+PROCESS ?= tt
+model: ctrl column-gds
+	$(PYTHON) -m model.sweep --vdd $(VDD) --temp $(TEMP) --process $(PROCESS) --out build/model
 
 # ---- tests ----
 unit: ctrl stim

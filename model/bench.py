@@ -58,9 +58,10 @@ def sense_timing(env, caps, cbl, wires):
     run(decks.timing_deck(env["header"], env["netlist"], env["flop"], caps, cbl, vdd, STOP, wires),
         "timing", env["folder"])
     count = len(decks.SPLITS)
-    table = read_table(os.path.join(env["folder"], "timing.txt"), 5 + 2 * count, 0.0, STOP)
+    table = read_table(os.path.join(env["folder"], "timing.txt"), 6 + 2 * count, 0.0, STOP)
     time, wlen, wl, sae, vddp = (table[:, i] for i in range(5))
     half = vddp[0] / 2
+    t_clkg = crossing(time, table[:, -1], vdd / 2, "rise")
     t_wlen = crossing(time, wlen, half, "rise")
     t_wl = crossing(time, wl, half, "rise", after=t_wlen)
     t_sae = crossing(time, sae, half, "rise", after=t_wlen)
@@ -70,7 +71,7 @@ def sense_timing(env, caps, cbl, wires):
         t_q = crossing(time, table[:, 5 + count + k], vdd / 2, "fall", after=t_so)
         sense.append(t_so - t_sae)
         out.append(t_q - t_so)
-    return {"t_wlen": t_wlen, "t_wl": t_wl - t_wlen, "t_sae": t_sae - t_wl,
+    return {"t_dec": t_wlen - t_clkg, "t_wl": t_wl - t_wlen, "t_sae": t_sae - t_wl,
             "time": time, "word_line": wl, "sae_at": t_sae,
             "t_sa": timing.fit_sense_time(decks.SPLITS, sense), "t_out": float(np.mean(out)),
             "sense": np.array(sense)}
@@ -173,7 +174,8 @@ def nbl_depth(env, wires):
 # ----------------------------------------------------------------------
 #  Model
 # ----------------------------------------------------------------------
-def main():
+def main(argv):
+    compare = "--sweep" not in argv
     env = environment()
     vdd = env["vdd"]
     caps_all = netlist.subckt_caps(env["netlist"])
@@ -194,10 +196,10 @@ def main():
     split_tail = timing.split_at_sense(i_tail, t_split, cbl)
     t_model = timing.read_time(parts["t_wl"], parts["t_sae"], parts["t_sa"](split_mid), parts["t_out"])
     t_tail = timing.read_time(parts["t_wl"], parts["t_sae"], parts["t_sa"](split_tail), parts["t_out"])
-    t_dec = parts["t_wlen"] - 0.5e-9
 
-    extracted = column_read(env, caps)
-    error = abs(t_model - extracted["t_column"]) / extracted["t_column"] * 100
+    if compare:
+        extracted = column_read(env, caps)
+        error = abs(t_model - extracted["t_column"]) / extracted["t_column"] * 100
 
     # bit failure
     snm = read_snm(env)
@@ -217,10 +219,8 @@ def main():
     cell_leak, latch_leak, header_leak = standby(env)
 
     figures = {
-        "access_err_pct": error,
         "t_column_ns": t_model * 1e9,
-        "t_column_ext_ns": extracted["t_column"] * 1e9,
-        "access_ns": (t_dec + t_tail) * 1e9,
+        "access_ns": (parts["t_dec"] + t_tail) * 1e9,
         "t_wl_ns": parts["t_wl"] * 1e9,
         "t_sae_ns": parts["t_sae"] * 1e9,
         "t_sa_ns": parts["t_sa"](split_mid) * 1e9,
@@ -230,7 +230,6 @@ def main():
         "i_tail_ua": i_tail * 1e6,
         "veq_sigma_mv": sigma * 1e3,
         "split_mv": split_mid * 1e3,
-        "split_ext_mv": extracted["split"] * 1e3,
         "t_split_ns": t_split * 1e9,
         "read_snm_mv": np.mean(snm) * 1e3,
         "read_snm_sigma_mv": np.std(snm, ddof=1) * 1e3,
@@ -245,13 +244,17 @@ def main():
         "p_fail_macro_unassisted": failure.macro_failure(p_bit_unassisted),
         "i_standby_ua": (256 * cell_leak + latch_leak + header_leak) * 1e6,
     }
+    if compare:
+        figures["access_err_pct"] = error
+        figures["t_column_ext_ns"] = extracted["t_column"] * 1e9
+        figures["split_ext_mv"] = extracted["split"] * 1e3
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (SimulationError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

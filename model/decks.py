@@ -139,6 +139,7 @@ def timing_deck(header, netlist, flop, slice_caps, bitline_cap, vdd, stop, wires
     saved = ["v(wlen)", "v(wl15)", "v(sae)", "v(vddp)"]
     saved += [f"v(so{k})" for k in range(len(SPLITS))]
     saved += [f"v(q{k})" for k in range(len(SPLITS))]
+    saved += ["v(clkg)"]
     text += _control(f"tran 10p {stop:.4g}\n"
                      f"wrdata timing.txt {' '.join(saved)}\n")
     return text
@@ -255,8 +256,11 @@ def standby_deck(header, netlist):
         q, qb = ("{vdd}", "0") if i % 2 else ("0", "{vdd}")
         text += (f"XH{i} vbit vbit 0 vcell 0 bitcell\n"
                  f".nodeset v(xh{i}.q)={q} v(xh{i}.qb)={qb}\n")
+    # the latches' state is set, because an operating point may land on a metastable one
     for k in range(COLUMNS):
-        text += f"XQ{k} 0 0 vlat q{k} vlat 0 qlatch\n"
+        q, qb = ("{vdd}", "0") if k % 2 else ("0", "{vdd}")
+        text += (f"XQ{k} 0 0 vlat q{k} vlat 0 qlatch\n"
+                 f".nodeset v(xq{k}.qi)={q} v(xq{k}.qib)={qb}\n")
     text += "XHD vhdr vhdr vhdr 0 header\n"
     body = ("op\n"
             "print -i(vcell)\nprint -i(vbit)\nprint -i(vlat)\nprint -i(vhdr)\n")

@@ -11,7 +11,11 @@ from model.ngspice import SimulationError, kit_cell, read_table, run
 from model.waves import crossing
 
 SLICE_NETS = {"wl15": "WL15", "pch_n": "PCH_N", "wlen": "WLEN", "wloff": "WLOFF", "sae": "SAE"}
-STOP = 6e-9
+
+
+def stop_time(vdd):
+    """Transient length: 4 ns down to 1.0 V, longer below, where every edge slows."""
+    return 4e-9 * max(1.0, (1.0 / vdd) ** 3)
 
 
 def environment():
@@ -55,10 +59,11 @@ def read_currents(env):
 
 def sense_timing(env, caps, cbl, wires):
     vdd = env["vdd"]
-    run(decks.timing_deck(env["header"], env["netlist"], env["flop"], caps, cbl, vdd, STOP, wires),
+    stop = stop_time(vdd)
+    run(decks.timing_deck(env["header"], env["netlist"], env["flop"], caps, cbl, vdd, stop, wires),
         "timing", env["folder"])
     count = len(decks.SPLITS)
-    table = read_table(os.path.join(env["folder"], "timing.txt"), 6 + 2 * count, 0.0, STOP)
+    table = read_table(os.path.join(env["folder"], "timing.txt"), 6 + 2 * count, 0.0, stop)
     time, wlen, wl, sae, vddp = (table[:, i] for i in range(5))
     half = vddp[0] / 2
     t_clkg = crossing(time, table[:, -1], vdd / 2, "rise")
@@ -70,7 +75,8 @@ def sense_timing(env, caps, cbl, wires):
         t_so = crossing(time, table[:, 5 + k], half, "fall", after=t_sae)
         t_q = crossing(time, table[:, 5 + count + k], vdd / 2, "fall", after=t_so)
         sense.append(t_so - t_sae)
-        out.append(t_q - t_so)
+        if k in decks.LOADED:
+            out.append(t_q - t_so)
     return {"t_dec": t_wlen - t_clkg, "t_wl": t_wl - t_wlen, "t_sae": t_sae - t_wl,
             "time": time, "word_line": wl, "sae_at": t_sae,
             "t_sa": timing.fit_sense_time(decks.SPLITS, sense), "t_out": float(np.mean(out)),
@@ -79,9 +85,10 @@ def sense_timing(env, caps, cbl, wires):
 
 def column_read(env, caps):
     vdd = env["vdd"]
-    run(decks.column_read_deck(env["header"], env["netlist"], env["flop"], caps, STOP, env["extracted"]),
+    stop = stop_time(vdd)
+    run(decks.column_read_deck(env["header"], env["netlist"], env["flop"], caps, stop, env["extracted"]),
         "column_read", env["folder"])
-    table = read_table(os.path.join(env["folder"], "column_read.txt"), 10, 0.0, STOP)
+    table = read_table(os.path.join(env["folder"], "column_read.txt"), 10, 0.0, stop)
     time, wlen, wl, sae, bl, blb, so, so_n, q, vddp = (table[:, i] for i in range(10))
     half = vddp[0] / 2
     t_wlen = crossing(time, wlen, half, "rise")

@@ -12,6 +12,9 @@ CELLS = 64
 # sense amplifier input splits for the t_SA fit, in volts
 SPLITS = np.geomspace(0.03, 0.48, 16)
 
+# amplifiers whose Q carries the pin load (a flop's D pin) for t_out
+LOADED = (3, 7, 11, 15)
+
 
 def _head(title, header, netlist, extra=()):
     return (f"{title}\n"
@@ -101,18 +104,18 @@ AMPLIFIER_NETS = {"xsa_s": "xsa{k}.s", "xsa_sb": "xsa{k}.sb", "xsa_t": "xsa{k}.t
 
 def amplifier_wires(caps, k):
     """The extracted wire capacitors that touch the amplifier's own nets, placed on
-    instance k's schematic nodes; a net outside the amplifier becomes ground, and the
-    bit-line's own wire is left to C_BL."""
+    instance k's schematic nodes and summed a node pair; a net outside the amplifier
+    becomes ground, and the bit-line's own wire is left to C_BL."""
     own = ("xsa_s", "xsa_sb", "xsa_t", "xsa_sx", "xsa_sxb", "SO", "SO_N")
-    lines = []
-    for number, (a, b, farads) in enumerate(caps):
+    pairs = {}
+    for a, b, farads in caps:
         if a not in own and b not in own:
             continue
-        node_a = AMPLIFIER_NETS.get(a, "0").format(k=k)
-        node_b = AMPLIFIER_NETS.get(b, "0").format(k=k)
-        if node_a != node_b:
-            lines.append(f"CP{k}_{number} {node_a} {node_b} {farads:.4g}\n")
-    return "".join(lines)
+        pair = tuple(sorted(AMPLIFIER_NETS.get(net, "0").format(k=k) for net in (a, b)))
+        if pair[0] != pair[1]:
+            pairs[pair] = pairs.get(pair, 0.0) + farads
+    return "".join(f"CP{k}_{number} {a} {b} {farads:.4g}\n"
+                   for number, ((a, b), farads) in enumerate(sorted(pairs.items())))
 
 
 def timing_deck(header, netlist, flop, slice_caps, bitline_cap, vdd, stop, wires=()):
@@ -131,8 +134,8 @@ def timing_deck(header, netlist, flop, slice_caps, bitline_cap, vdd, stop, wires
                  f"CBL{k} bl{k} 0 {bitline_cap:.4g}\n"
                  f"CBLB{k} blb{k} 0 {bitline_cap:.4g}\n"
                  f"XQ{k} so{k} son{k} 0 q{k} vdd 0 qlatch\n"
-                 f"XF{k} f{k} 0 q{k} vdd vdd 0 sg13g2_dfrbpq_1\n"
-                 f"CQ{k} q{k} 0 10f\n"
+                 + (f"XF{k} f{k} 0 q{k} vdd vdd 0 sg13g2_dfrbpq_1\n" if k in LOADED else "")
+                 + f"CQ{k} q{k} 0 10f\n"
                  f".ic v(bl{k})={vdd - split:.5g} v(blb{k})={vdd:.5g} v(xq{k}.qib)=0\n"
                  + amplifier_wires(wires, k))
 

@@ -34,7 +34,8 @@ def environment():
 #  Block runs
 # ----------------------------------------------------------------------
 def bitline_cap(env):
-    run(decks.bitline_cap_deck(env["header"], env["netlist"], env["extracted"]), "bitline_cap", env["folder"])
+    run(decks.bitline_cap_deck(env["header"], env["netlist"], env["extracted"]),
+        "bitline_cap", env["folder"])
     table = read_table(os.path.join(env["folder"], "bitline_cap.txt"), 2, 0.0, 1.5e-9)
     time, line = table[:, 0], table[:, 1]
     start = crossing(time, line, env["vdd"] - 0.02, "fall", after=0.2e-9)

@@ -14,11 +14,6 @@ def margin_failure(mean, sigma):
     return float(norm.cdf(-mean / sigma))
 
 
-def worst_margin(*margins):
-    """The (name, mean, sigma) whose failure probability is highest."""
-    return max(margins, key=lambda margin: margin_failure(margin[1], margin[2]))
-
-
 def sense_failure(veq_mean, veq_sigma, split_of_veq, offset_mean, offset_sigma, points=2001):
     """P(dV < offset) for either data value: V_eq ~ N(mu, sigma) maps to the split, the
     amplifier's offset ~ N(mu_o, sigma_o) works against one data value or the other."""

@@ -70,13 +70,6 @@ def test_margin_failure_is_the_gaussian_tail():
     assert failure.margin_failure(-0.150, 0.050) == pytest.approx(1 - 1.3499e-3, rel=1e-6)
 
 
-def test_worst_margin_is_picked_in_either_order():
-    write = ("write", 0.300, 0.020)
-    stability = ("snm", 0.150, 0.030)
-    assert failure.worst_margin(write, stability)[0] == "snm"
-    assert failure.worst_margin(stability, write)[0] == "snm"
-
-
 def test_bit_failure_adds_the_three_mechanisms():
     p = failure.bit_failure((0.100, 0.025), (0.090, 0.030), 1e-6)
     assert p == pytest.approx(norm.cdf(-4) + norm.cdf(-3) + 1e-6, rel=1e-6)

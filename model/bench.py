@@ -13,9 +13,14 @@ from model.waves import crossing
 SLICE_NETS = {"wl15": "WL15", "pch_n": "PCH_N", "wlen": "WLEN", "wloff": "WLOFF", "sae": "SAE"}
 
 
+def slowdown(vdd):
+    """Stretch of every transient: 1 down to 1.0 V, (1 V / VDD)^3 below, where every
+    edge slows."""
+    return max(1.0, (1.0 / vdd) ** 3)
+
+
 def stop_time(vdd):
-    """Transient length: 4 ns down to 1.0 V, longer below, where every edge slows."""
-    return 4e-9 * max(1.0, (1.0 / vdd) ** 3)
+    return 4e-9 * slowdown(vdd)
 
 
 def environment():
@@ -141,14 +146,15 @@ def sense_offset(env, cbl, wires, steps=7, span=0.1):
     again at the end and must decide the same way."""
     count = len(decks.SPLITS)
     low, high = np.full(count, -span), np.full(count, span)
+    stop, settle = 1.2e-9 * slowdown(env["vdd"]), 0.7e-9 * slowdown(env["vdd"])
 
     def decide(inputs, name):
-        run(decks.offset_deck(env["header"], env["netlist"], cbl, env["vdd"], inputs, wires),
+        run(decks.offset_deck(env["header"], env["netlist"], cbl, env["vdd"], inputs, wires, stop),
             name, env["folder"])
-        table = read_table(os.path.join(env["folder"], "offset.txt"), count + 2, 0.0, 1.2e-9)
+        table = read_table(os.path.join(env["folder"], "offset.txt"), count + 2, 0.0, stop)
         time, sae = table[:, 0], table[:, 1]
         t_sae = crossing(time, sae, env["vdd"] / 2, "rise")
-        return np.array([np.interp(t_sae + 0.7e-9, time, table[:, 2 + k]) for k in range(count)])
+        return np.array([np.interp(t_sae + settle, time, table[:, 2 + k]) for k in range(count)])
 
     first = None
     for step in range(steps):
@@ -168,13 +174,14 @@ def sense_offset(env, cbl, wires, steps=7, span=0.1):
 
 
 def nbl_depth(env, wires):
-    run(decks.write_deck(env["header"], env["netlist"], wires, env["vdd"]), "write", env["folder"])
-    table = read_table(os.path.join(env["folder"], "write.txt"), 5, 0.0, 6.5e-9)
+    scale = slowdown(env["vdd"])
+    run(decks.write_deck(env["header"], env["netlist"], wires, env["vdd"], scale), "write", env["folder"])
+    table = read_table(os.path.join(env["folder"], "write.txt"), 5, 0.0, 6.5e-9 * scale)
     time, kick, bl, q = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
     t_kick = crossing(time, kick, env["vdd"] / 2, "rise")
-    window = (time >= t_kick) & (time <= t_kick + 1.5e-9)
+    window = (time >= t_kick) & (time <= t_kick + 1.5e-9 * scale)
     t_low = time[window][np.argmin(bl[window])]
-    if np.interp(4.9e-9, time, q) > env["vdd"] / 2:
+    if np.interp(4.9e-9 * scale, time, q) > env["vdd"] / 2:
         raise ValueError("the assisted write did not flip the cell")
     return float(np.interp(t_low + 0.3e-9, time, bl))
 

@@ -273,7 +273,7 @@ def standby_deck(header, netlist):
 # ----------------------------------------------------------------------
 #  Sense amplifier offset and write assist
 # ----------------------------------------------------------------------
-def offset_deck(header, netlist, bitline_cap, vdd, inputs, wires=()):
+def offset_deck(header, netlist, bitline_cap, vdd, inputs, wires=(), stop=1.2e-9):
     """One step of the offset search on len(inputs) amplifiers: each input forced through
     100 ohm (positive: BL below BLB), SAE from a kit inverter pair at 0.3 ns."""
     text = _head("model: sense amplifier offset step", header, netlist)
@@ -290,10 +290,10 @@ def offset_deck(header, netlist, bitline_cap, vdd, inputs, wires=()):
                  f"VFB{k} fb{k} 0 {high:.6g}\nRFB{k} fb{k} blb{k} 100\nCBLB{k} blb{k} 0 {bitline_cap:.4g}\n"
                  + amplifier_wires(wires, k))
     saved = " ".join(f"v(xsa{k}.sb)-v(xsa{k}.s)" for k in range(len(inputs)))
-    return text + _control(f"tran 5p 1.2n\nwrdata offset.txt v(sae) {saved}\n", options="reltol=1e-3")
+    return text + _control(f"tran 5p {stop:.4g}\nwrdata offset.txt v(sae) {saved}\n", options="reltol=1e-3")
 
 
-def write_deck(header, netlist, bitline_wire, vdd):
+def write_deck(header, netlist, bitline_wire, vdd, scale=1.0):
     """Assisted write of row 0 of a schematic column: the cell stores Q = 1 and fights
     the write driver, KICK from nbl_timer drives the selected bit-line below ground."""
     text = _head("model: negative bit-line write", header, netlist)
@@ -308,11 +308,11 @@ def write_deck(header, netlist, bitline_wire, vdd):
              "XNT wlen wr kick vddp 0 nbl_timer\n"
              + "".join(f"XK{c} k{c} kick vddp 0 sg13g2_inv_1\n" for c in range(1, COLUMNS))
              + "CWK kick 0 12f\n"
-             "VWLI wli  0 pwl(0 0 1.2n 0 1.25n {vdd} 5.0n {vdd} 5.05n 0)\n"
-             "VWEI wlei 0 pwl(0 0 1.2n 0 1.25n {vdd} 5.0n {vdd} 5.05n 0)\n"
-             "VWOI wloi 0 pwl(0 {vdd} 1.3n {vdd} 1.35n 0 5.15n 0 5.2n {vdd})\n"
-             "VPCI pchi 0 pwl(0 0 1.0n 0 1.05n {vdd} 5.35n {vdd} 5.4n 0)\n"
-             "VWRI wri  0 {vdd}\n"
+             + _pwl("VWLI wli  0", [(0, 0), (1.2, 0), (1.25, 1), (5.0, 1), (5.05, 0)], scale)
+             + _pwl("VWEI wlei 0", [(0, 0), (1.2, 0), (1.25, 1), (5.0, 1), (5.05, 0)], scale)
+             + _pwl("VWOI wloi 0", [(0, 1), (1.3, 1), (1.35, 0), (5.15, 0), (5.2, 1)], scale)
+             + _pwl("VPCI pchi 0", [(0, 0), (1.0, 0), (1.05, 1), (5.35, 1), (5.4, 0)], scale)
+             + "VWRI wri  0 {vdd}\n"
              "XBWL wl    wli  vddp 0 sg13g2_buf_8\n"
              "XBWE wlen  wlei vddp 0 sg13g2_buf_4\n"
              "XBWO wloff wloi vddp 0 sg13g2_buf_4\n"
@@ -321,4 +321,10 @@ def write_deck(header, netlist, bitline_wire, vdd):
              "XBDN din   0    vio  0 sg13g2_buf_2\n"
              "CWWL wl 0 6f\n"
              ".ic v(x1.q)={vdd} v(x1.qb)=0\n")
-    return text + _control("tran 5p 6.5n\nwrdata write.txt v(kick) v(bl) v(x1.q) v(vddp)\n")
+    return text + _control(f"tran 5p {6.5e-9 * scale:.4g}\nwrdata write.txt v(kick) v(bl) v(x1.q) v(vddp)\n")
+
+
+def _pwl(head, points, scale):
+    """A PWL source of (ns, fraction of VDD) points, its times stretched by scale."""
+    body = " ".join(f"{t * scale:.4g}n {{{level}*vdd}}" for t, level in points)
+    return f"{head} pwl({body})\n"

@@ -70,15 +70,16 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=1.08, help="supply marked in the table")
     parser.add_argument("--temp", type=float, default=-40)
     parser.add_argument("--process", default="tt")
+    parser.add_argument("--highest", type=float, default=1.32)
     parser.add_argument("--step", type=float, default=0.06)
-    parser.add_argument("--lowest", type=float, default=0.60)
+    parser.add_argument("--lowest", type=float, default=0.48)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default="build/model")
     arguments = parser.parse_args(argv)
 
     os.makedirs(arguments.out, exist_ok=True)
-    supplies = list(np.round(np.arange(1.32, arguments.lowest - 1e-9, -arguments.step), 3))
-    if round(arguments.vdd, 3) not in supplies:
+    supplies = list(np.round(np.arange(arguments.highest, arguments.lowest - 1e-9, -arguments.step), 3))
+    if arguments.lowest <= arguments.vdd <= arguments.highest and round(arguments.vdd, 3) not in supplies:
         supplies = sorted(supplies + [round(arguments.vdd, 3)], reverse=True)
     config = configuration(arguments.out, arguments.process, arguments.temp, supplies)
 

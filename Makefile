@@ -83,7 +83,7 @@ column-plot: column-gds
 VDD     ?= 1.08
 TEMP    ?= -40
 PROCESS ?= tt
-model: ctrl column-gds
+model: column-gds
 	$(PYTHON) -m model.sweep --vdd $(VDD) --temp $(TEMP) --process $(PROCESS) --out build/model
 
 # ---- tests ----

@@ -14,9 +14,9 @@ SLICE_NETS = {"wl15": "WL15", "pch_n": "PCH_N", "wlen": "WLEN", "wloff": "WLOFF"
 
 
 def slowdown(vdd):
-    """Stretch of every transient: 1 down to 1.0 V, (1 V / VDD)^3 below, where every
+    """Stretch of every transient: 1 down to 1.0 V, (1 V / VDD)^4 below, where every
     edge slows."""
-    return max(1.0, (1.0 / vdd) ** 3)
+    return max(1.0, (1.0 / vdd) ** 4)
 
 
 def stop_time(vdd):

@@ -328,3 +328,21 @@ driven by kit buffers), which are not kept.
     delay cells that keep the address until the word line is down, second review case
     2), and a dont_touch on them blocked the buffering of RST_N. Global placement runs
     without timing, and the flow's timing step fails when the chain is missing.
+53. **The model's t_SA was about 80 ps short at typ** (14.8 % access error in its first
+    run). The schematic amplifier carries none of the drawn amplifier's wire, about
+    4.3 fF on each sense node with the coupling between them and 3 fF on its detector
+    nodes. The model now puts the extracted wire capacitance of the amplifier's own
+    nets on the schematic amplifier's nodes, summed a node pair: 2.8 %.
+54. **The model's split at SAE was 378 mV against the extracted column's 254 mV at
+    typ**, because t_SAE taken as the split time counts the whole word-line rise. The
+    split time is now weighted by the cell current's share as the word line rises,
+    g(V_WL(t)) / g(V_WL at SAE): 258 mV.
+55. **The model's standby read 3.6 uA at slow and 90 to 166 uA at fs** on one sample:
+    the operating point left output latches metastable. Each latch's state is set by
+    nodesets, and slow reads 0.58 nA.
+56. **A command bench's own ngspice run has none of what signoff gives a deck**: the
+    kit's compiled device models are not loaded, and $SIGNOFF_NETLIST carries only the
+    kit cells that the listed blocks use. The model writes a .spiceinit with the kit's
+    OSDI files from $PDK_ROOT and takes the flop that loads Q from the kit's cell
+    SPICE. The extracted column is flat (xb15_q, not xb15.q), which the model reads
+    from the netlist.

@@ -106,7 +106,7 @@ column-plot: column-gds
 VDD     ?= 1.08
 TEMP    ?= -40
 PROCESS ?= tt
-model: column-gds
+model: ctrl column-gds
 	$(PYTHON) -m model.sweep --vdd $(VDD) --temp $(TEMP) --process $(PROCESS) --out build/model
 
 # ---- tests ----

@@ -7,9 +7,10 @@ import sys
 import numpy as np
 
 from model import decks, failure, margins, netlist, readtail, timing
-from model.ngspice import SimulationError, kit_cell, read_table, run
+from model.ngspice import SimulationError, kit_cell, kit_library, read_table, run
 from model.waves import crossing
 
+CONTROL = "build/ctrl/sevnblram_ctrl.sp"
 SLICE_NETS = {"wl15": "WL15", "pch_n": "PCH_N", "wlen": "WLEN", "wloff": "WLOFF", "sae": "SAE"}
 
 
@@ -104,6 +105,23 @@ def column_read(env, caps):
     return {"t_column": t_q - t_wlen, "split": split,
             "t_wl": crossing(time, wl, half, "rise", after=t_wlen) - t_wlen,
             "t_sae": t_sae - t_wlen}
+
+
+def clock_delay(env):
+    """CLK at the macro pin to CLKG at the first access edge after a wake."""
+    control = os.path.abspath(CONTROL)
+    if not os.path.exists(control):
+        raise ValueError(f"{CONTROL} missing: run make ctrl first")
+    period = 10e-9 * slowdown(env["vdd"])
+    run(decks.clock_deck(env["header"], kit_library(), control, period), "clock", env["folder"])
+    table = read_table(os.path.join(env["folder"], "clock.txt"), 3, 0.0, 6.0 * period)
+    time, clk, clkg = table[:, 0], table[:, 1], table[:, 2]
+    half = env["vdd"] / 2
+    t_clkg = crossing(time, clkg, half, "rise")
+    edges = [t for t in (period / 2 + n * period for n in range(6)) if t < t_clkg]
+    if len(edges) != 6:
+        raise ValueError(f"CLKG first rose at {t_clkg:.4g} s, not after the sixth CLK edge")
+    return t_clkg - crossing(time, clk, half, "rise", after=edges[-1] - period / 4)
 
 
 def read_snm(env):
@@ -212,6 +230,9 @@ def main(argv):
     t_model = timing.read_time(parts["t_wl"], parts["t_sae"], parts["t_sa"](split_mid), parts["t_out"])
     t_tail = timing.read_time(parts["t_wl"], parts["t_sae"], parts["t_sa"](split_tail), parts["t_out"])
 
+    # The routed control logic costs about a CPU-minute a run, over the bench's budget,
+    # so the CLK to CLKG path is simulated by make model only.
+    t_clk = None if compare else clock_delay(env)
     if compare:
         extracted = column_read(env, caps)
         error = abs(t_model - extracted["t_column"]) / extracted["t_column"] * 100
@@ -235,7 +256,8 @@ def main(argv):
 
     figures = {
         "t_column_ns": t_model * 1e9,
-        "access_ns": (parts["t_dec"] + t_tail) * 1e9,
+        "access_clkg_ns": (parts["t_dec"] + t_tail) * 1e9,
+        "t_dec_ns": parts["t_dec"] * 1e9,
         "t_wl_ns": parts["t_wl"] * 1e9,
         "t_sae_ns": parts["t_sae"] * 1e9,
         "t_sa_ns": parts["t_sa"](split_mid) * 1e9,
@@ -259,6 +281,9 @@ def main(argv):
         "p_fail_macro_unassisted": failure.macro_failure(p_bit_unassisted),
         "i_standby_ua": (256 * cell_leak + latch_leak + header_leak) * 1e6,
     }
+    if t_clk is not None:
+        figures["t_clk_ns"] = t_clk * 1e9
+        figures["access_ns"] = (t_clk + parts["t_dec"] + t_tail) * 1e9
     if compare:
         figures["access_err_pct"] = error
         figures["t_column_ext_ns"] = extracted["t_column"] * 1e9

@@ -328,3 +328,37 @@ def _pwl(head, points, scale):
     """A PWL source of (ns, fraction of VDD) points, its times stretched by scale."""
     body = " ".join(f"{t * scale:.4g}n {{{level}*vdd}}" for t, level in points)
     return f"{head} pwl({body})\n"
+
+
+# ----------------------------------------------------------------------
+#  Clock path: CLK pin to CLKG through the routed control logic
+# ----------------------------------------------------------------------
+# PD, EN, WE, A and D held low; outputs other than CLKG left on their wire loads
+CONTROL_PORTS = ("clk rst_n" + " low" * 23 + " " + " ".join(f"aq{i}" for i in range(4)) + " "
+                 + " ".join(f"dq{i}" for i in range(16))
+                 + " rd wr acc clkg hdr1_n hdr2_n clamp pch_force iso ready vdd 0")
+
+
+def clock_deck(header, kit_cells, control, period):
+    """Reset released before the first edge with PD = 0: the release is synchronised at
+    the first two edges, E0 to E2 follow, and CLKG first pulses at the sixth edge."""
+    text = _head("model: CLK to CLKG through the control logic", header, kit_cells, [control])
+    text += (
+        "Vsup  vsup 0 {vdd}\n"
+        "Rvdd  vsup vdd 1\n"
+        "Cvdd  vdd vddc 100p\n"
+        "Resr  vddc 0 0.1\n"
+        "Vio   vio 0 {vdd}\n"
+        f"Vclk  clk_src 0 pulse(0 {{vdd}} {period / 2 - 50e-12:.4g} 0.1n 0.1n {period / 2 - 100e-12:.4g} {period:.4g})\n"
+        "Vrst  rst_src 0 pwl(0 0 0.2n 0 0.3n {vdd})\n"
+        "Xbclk clk   clk_src vio 0 sg13g2_buf_2\n"
+        "Xbrst rst_n rst_src vio 0 sg13g2_buf_2\n"
+        "Xblow low   0       vio 0 sg13g2_buf_2\n"
+        f"XCTL  {CONTROL_PORTS} sevnblram_ctrl\n"
+        "* the decoder's tap on CLKG, a kit buf_2\n"
+        "Xtap  tap   clkg    vdd 0 sg13g2_buf_2\n"
+    )
+    # A 1 ns step limit at reltol=1e-4 gave CLK to CLKG within 1 ps of a 10 ps limit
+    # at typ, in a seventh of the points.
+    stop = 6.0 * period
+    return text + _control(f"tran 10p {stop:.4g} 0 {period / 10:.4g}\nwrdata clock.txt v(clk) v(clkg)\n")

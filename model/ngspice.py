@@ -25,6 +25,17 @@ def _spiceinit(folder):
             handle.write(f"osdi '{os.path.join(osdi, name)}'\n")
 
 
+def kit_library():
+    """The kit's standard-cell SPICE, for decks that include none of the listed blocks."""
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise SimulationError("PDK_ROOT is not set")
+    path = os.path.join(kit, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+    if not os.path.exists(path):
+        raise SimulationError(f"{path} missing")
+    return path
+
+
 def kit_cell(name, folder):
     """Copy one standard cell's subcircuit from the kit into the run folder, for a load
     that none of the listed blocks brings into the netlist; returns the copy's path."""

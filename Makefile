@@ -28,7 +28,7 @@ all: ctrl stim
 # capacitor a net from the routed layout's extraction.
 CTRL_FLOW := flow/config.mk flow/constraint.sdc flow/run.sh $(wildcard flow/*.tcl)
 ctrl: build/ctrl/sevnblram_ctrl.sp
-build/ctrl/sevnblram_ctrl.sp: rtl/sevnblram_ctrl.sv $(CTRL_FLOW) scripts/routed2spice.py scripts/netlist2spice.py
+build/ctrl/sevnblram_ctrl.sp: rtl/sevnblram_ctrl.sv $(CTRL_FLOW) scripts/routed2spice.py scripts/kit_pins.py
 	@test -n "$(PDK_ROOT)" || { echo "make ctrl: PDK_ROOT is not set" >&2; exit 1; }
 	rm -rf build/ctrl/flow
 	mkdir -p build/ctrl

@@ -9,7 +9,7 @@
 
 Reads the structural Verilog that OpenROAD writes (kit cells only, fillers already
 left out) and the SPEF of the same design. Each kit cell becomes one X line with its
-pins in the kit's order (scripts/netlist2spice.py reads them), and each net gets one
+pins in the kit's order (scripts/kit_pins.py reads them), and each net gets one
 capacitor to VSS of its SPEF total. With --verilog, a copy of the netlist is written
 in which escaped bit nets (\\state[0]) are declared as vectors again, so that
 testbenches can name them (dut.state).
@@ -21,8 +21,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from netlist2spice import (CTRL_PORTS, KIT_SPICE, SUPPLIES, NetlistError,  # noqa: E402
-                           read_kit_pins, spice_name)
+from kit_pins import (CTRL_PORTS, KIT_SPICE, SUPPLIES, NetlistError,  # noqa: E402
+                      read_kit_pins, spice_name)
 
 # Kit cell outputs: they may be left open (the tree builder's dummy loads),
 # and no two may drive one net

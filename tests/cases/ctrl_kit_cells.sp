@@ -1,4 +1,4 @@
-* Hand-written stand-in for a kit cell file, for scripts/netlist2spice.py tests:
+* Hand-written stand-in for a kit cell file, for tests of scripts/kit_pins.py:
 * a .subckt line continued with '+', parameters on it, and two devices.
 .SUBCKT nokit_nand2_1 Y
 + A B VDD VSS

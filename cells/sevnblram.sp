@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
 *  sevnblram.sp    Macro top level, 16 words x 16 bits
 * ----------------------------------------------------------------------
-* ctrl (synthesised from rtl/sevnblram_ctrl.sv onto kit cells) and the qlatches sit on
+* ctrl (rtl/sevnblram_ctrl.sv placed and routed on kit cells) and the qlatches sit on
 * VDD; header, row decoder, columns and timers on VDDP behind the header.
 * Needs the column (extracted from its layout by signoff) and the generated
 * build/ctrl/sevnblram_ctrl.sp.

@@ -2,7 +2,7 @@
 // ctrl_quick_tb.sv: quick table run of the control logic
 // ----------------------------------------------------------------------------
 //
-// Compiled once on rtl/sevnblram_ctrl.sv and once on the synthesised netlist
+// Compiled once on rtl/sevnblram_ctrl.sv and once on the routed netlist
 // (define GATE), both with the kit's Verilog cell models. The run script
 // compares the two tables and fails on any unknown value or runt line.
 

@@ -1,4 +1,4 @@
-* Smoke run of the synthesised control logic on transistors (typ: tt, 1.2 V, 27 C).
+* Smoke run of the routed control logic on transistors (typ: tt, 1.2 V, 27 C).
 * Kit cells from the kit's SPICE, the routed netlist from make ctrl (scripts/routed2spice.py).
 * CLK 100 MHz with 100 ps edges (rising edges at 5, 15, 25 ... ns); RST_N released
 * at the 10 ns falling edge, PD low at the 20 ns falling edge. Expected: release

@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------
 #  run_quick.sh    Quick Icarus run, RTL against gates
 # ----------------------------------------------------------------------
-# Quick run of the control logic in Icarus, on the RTL and on the synthesised
+# Quick run of the control logic in Icarus, on the RTL and on the routed
 # netlist (kit Verilog models, zero delay), printing one table line per edge.
 # The two tables must be the same; any X or Z in them fails the run.
 # Needs build/ctrl/sevnblram_ctrl.v, the routed netlist from make ctrl. Run from the

@@ -78,9 +78,12 @@ Cq ready 0 10f
 .ic v(vddp)=0
 .option klu itl4=100
 
+* Step limit 0.1 ns: the print step alone had bounded the step at 10 ps, 15000 points.
+* Against that run every corner gave wl_other_mv within 0.7 mV (lower) and order_ns
+* within 32 ps (longer); at 0.5 ns fs stopped with "timestep too small" in the write.
 .control
 set num_threads=1
-tran 10p 150n
+tran 10p 150n 0 0.1n
 let vh = v(vsup)[0] / 2
 let lowlvl = v(vsup)[0] / 10
 let nmiss = 0

@@ -346,3 +346,10 @@ driven by kit buffers), which are not kept.
     OSDI files from $PDK_ROOT and takes the flop that loads Q from the kit's cell
     SPICE. The extracted column is flat (xb15_q, not xb15.q), which the model reads
     from the netlist.
+57. **The reset bench took 8 CPU-minutes a corner** on the routed control netlist
+    (40 in CI), because `tran 10p 150n` bounds the step by the print step: 10 ps, at
+    least 15000 points. A step limit of 0.1 ns cut it to about 1.6 minutes a corner.
+    Against the 10 ps runs of run F, wl_other_mv read up to 0.7 mV lower (sf: 2.96
+    against 3.66 mV) and order_ns up to 32 ps longer (fast: 0.901 against 0.872 ns) at
+    the five corners. A 0.5 ns limit stopped at fs with "timestep too small" during the
+    reset in the write.

@@ -31,27 +31,27 @@ Its nine findings are all serious.
      - EN=1 and PD=1 sampled at the same edge S0: CLAMP rises before the word line and fights the driver, so a write lands partly and a read never reaches Q
      - the access sampled at S0 is still performed; CLAMP and ISO at S1, header off at S2; RST_N clears RD and WR at once (rtl/sevnblram_ctrl.sv)
      - quick Icarus run (S0 with a write); macro bench, whose last write before sleep is sampled with PD=1 and read back after the wake
-     - shown: word 15, written at S0 with PD = 1, reads back after the wake; bit_errors 0 at all five corners (run E)
+     - shown: word 15, written at S0 with PD = 1, reads back after the wake; bit_errors 0 at all five corners (run G)
    * - R2
      - ISO never released on wake, or released while SO = SO_N = 0, so Q keeps or loses the held word
      - ISO released at E2 with CLAMP, once VDDP is up and SO and SO_N are high
      - macro bench compares every Q pin at every cycle end, through both sleeps and wakes
-     - shown: bit_errors 0 at all five corners with every Q pin compared at every cycle end through both sleeps and wakes (run E); the full march, 0 wrong bits at typ (run M2)
+     - shown: bit_errors 0 at all five corners with every Q pin compared at every cycle end through both sleeps and wakes (run G); the full march, 0 wrong bits at typ (run M2, on the synthesised control netlist)
    * - R3
      - sequencer flops clocked in sleep at fast draw 12 to 32 uA against 10 uA
      - the sequencer's clock is stopped in SLEEP; since R11 the clock stops at the pin gate
      - macro bench i_standby_ua at fast, with its clock and leakage parts
-     - shown: 2.03 uA at fast (clock 0.041, leakage 1.986 uA), against the 3 uA budget and the 10 uA row (run E)
+     - shown: 2.52 uA at fast (clock 0.042, leakage 2.474 uA) with the routed control netlist, against the 3 uA budget and the 10 uA row (run G)
    * - R4
      - 62 cycles at 500 to 1000 points a cycle: 40 to 85 minutes a corner
      - CI pattern with every storage node compared at every cycle end; KLU; saved nodes only; the full march is ``make macro``
      - macro bench at typ alone, CPU time and accepted points a cycle (README)
-     - measured: 142 accepted points a cycle and 14.0 CPU-minutes at typ run alone, with the deck and circuits of run E; over the 12-minute bar and the 80-point target, recorded in the README and on signoff/pending
+     - measured: 156 accepted points a cycle and 17.5 CPU-minutes at typ in run G on the routed control netlist (142 and 14.0 in run E); over the 12-minute bar and the 80-point target, recorded in the README and on signoff/pending
    * - R5
      - the model's access equation leaves out the replica timer that sets the access
      - T = t_WL + t_SAE (fitted from the sae_timer run) + t_SA + t_out
-     - model_access row
-     - not yet shown: the model is a later part (signoff/pending)
+     - model_access row (five corners, two mismatch samples each) and the project's row model_access_typ, which the planted sense-amplifier fault fails
+     - shown: the model's column read time (WLEN to Q) within 2.96 to 5.93 % of the extracted column's at every corner and both samples (run G); t_SAE comes from the sae_timer's own run; the planted sense-amplifier fault fails model_access_typ (caught in run G)
    * - R6
      - a dead read passes, because Q can start at the value of the first read
      - Q latches preset to differ from the first read; every read of the pattern changes Q
@@ -61,17 +61,17 @@ Its nine findings are all serious.
      - the negative bit-line fades before a marginal cell flips, and a static margin hides it
      - margin = write trip point with the word line at its driven level plus the depth held 0.3 ns after the kick's peak with the sample's cell fighting
      - write_margin row at slow (50 samples); slow and sf with 300 samples outside CI
-     - shown: mean - 3 sigma 262.3 mV at slow (run E, 50 samples); 262.9 mV at slow and 241.9 mV at sf with 300 samples (run MC). The held depth is -18.6 mV on average at slow: every sample flips before the kick, so none is shown flipping by the assist alone
+     - shown: mean - 3 sigma 262.3 mV at slow (run G, 50 samples); 262.9 mV at slow and 241.9 mV at sf with 300 samples (run MC). The held depth is -18.6 mV on average at slow: every sample flips before the kick, so none is shown flipping by the assist alone
    * - R8
      - the first access after a wake loses its precharge-off lead at slow and sf
      - PCH_FORCE only in E2's high phase
      - macro bench first read after wake at slow and sf; doc/slow_e3.png
-     - the first read after each wake is correct at slow and sf (run E, bit_errors 0); doc/slow_e3.png, redrawn from run E
+     - the first read after each wake is correct at slow and sf (run G, bit_errors 0); doc/slow_e3.png, redrawn from run G
    * - R9
      - end of cycle keyed to WLEN, so precharge starts while the far word line is still up
      - WLEN falls; WLOFF sees the replica far word line down; footer on, plate up, pull-downs off; then precharge
      - macro bench p_active_mw and VDDP droop; end-of-write wave on the extracted column
-     - shown on the extracted column: at typ the word line is at 10 % at 6.09 ns, WLOFF rises at 6.28 ns and PCH_N falls at 6.62 ns (6.70, 7.02 and 7.60 ns at slow), in every write of run m3; doc/typ_write_end.png, redrawn from run E. p_active_mw 0.605 at typ (row missed, on signoff/pending) and VDDP droop 5.5 % at typ against the 3 % budget (run E)
+     - shown on the extracted column: at typ the word line is at 10 % at 6.09 ns, WLOFF rises at 6.28 ns and PCH_N falls at 6.62 ns (6.70, 7.02 and 7.60 ns at slow), in every write of run m3; doc/typ_write_end.png, redrawn from run G. p_active_mw 0.653 at typ (row missed, on signoff/pending) and VDDP droop 5.5 % at typ against the 3 % budget (run G)
 
 2. Second review of the plan
 ----------------------------
@@ -97,17 +97,17 @@ simulated. Cases 1, 2 and 4 are serious, case 3 is a rule for the later flow.
      - a reset during an access can open another row
      - RST_N clears RD and WR at once, so WLEN falls; the address and data registers clear through three kit delay cells, after the row is shut
      - benches/reset_access.sp with the project's rows reset_access_other_wl (at most 100 mV) and reset_access_order (above 0) at every corner
-     - shown: other word lines at most 5.0 mV and the address cleared 0.89 to 1.33 ns after the word line is down, over the five corners (run E), with the extracted word-line wire (note 47); at most 5.0 mV and 0.70 to 1.58 ns over the six crossings (run X2)
+     - shown: other word lines at most 5.0 mV and the address cleared 0.90 to 1.35 ns after the word line is down, over the five corners (run G), with the extracted word-line wire (note 47) and the routed control netlist; at most 5.0 mV and 0.70 to 1.58 ns over the six crossings on the synthesised control netlist (run X2, not repeated on the routed one)
    * - 3
      - the decks simulate the control logic without the flow's clock tree
-     - not built yet: the decks' control netlist will come from the routed netlist with its buffers and wire loads, and the skew from CLKG to the registers will be constrained
-     - the sequencer's flow (a later part)
-     - not yet shown: on signoff/pending under ``flow``
+     - make ctrl runs the kit's ORFS flow and writes the routed netlist, with its clock, hold and input buffers and a capacitor a net from the routed layout's extraction, as the decks' control netlist; the flow places the pin gate as a fixed cell on CLK, starts the clock tree at its output, and constrains A_q, D_q, RD, WR and ACC to change within 0 to 0.40 ns after CLKG at the port
+     - seq_flow rows (slack at slow and fast with a 5 % derate, routing violations); every macro and reset row rerun on the routed netlist
+     - shown: the decks include the routed netlist (128 cells, 1584 transistors, 482.5 fF of wire); every macro and reset row met at every corner on it (run G), read access 2.57 ns at slow and standby 2.52 uA at fast; setup slack 0.049 ns at slow, hold slack 0.108 ns at fast, no routing violation (seq_flow, run G). The enables of the pin gate and the access clock gate are not timed by OpenSTA here (no clock-gating check); seq_tb checks at zero delay that they move only while CLK is low
    * - 4
      - every read after a write expected the data just written, so write residue on the bit-lines helped every read
      - after writing word w the pattern reads word w - 1, which holds the opposite data
      - tests/test_macro_post.py checks both properties of the pattern
-     - shown: tests/test_macro_post.py passes (run E); the CI pattern keeps the rule for every read that follows a write
+     - shown: tests/test_macro_post.py passes (run G); the CI pattern keeps the rule for every read that follows a write
 
 3. Review of the first cut
 --------------------------
@@ -129,17 +129,17 @@ serious, R15 is minor.
      - CI took 213 core-minutes (268 on a busier machine): on 2 cores about 110 of the 120 minutes before the drawn column
      - the cause of the "timestep too small" stops found on the shortest excerpt that stops (notes 44 and 45): kit gates with no wire load switched rail to rail in one long step; the macro bench runs at the default reltol with trtol=2.8 and a step limit keyed to the kick, within 3 mV of a reltol=1e-4 run in NBL depth; CI pattern of 35 cycles; kit gate loads on Q and READY; the reset bench's loads lumped; faults aimed at the column bench
      - /usr/bin/time on .ci/run from a clean clone; the macro bench alone at typ, CPU-minutes and accepted points a cycle
-     - partly shown: .ci/run 142.2 core-minutes (user plus system) on a clean clone (run E), within the 150 bar; the macro bench 14.0 CPU-minutes at typ run alone with 142 accepted points a cycle, over the 12-minute bar (signoff/pending)
+     - partly shown: .ci/run 160.6 core-minutes (user plus system) on a clean clone with the model and flow (run G), within the 180 bar (142.2 of 150 before them, run E); the macro bench 17.5 CPU-minutes at typ with 156 accepted points a cycle, over the 12-minute bar (signoff/pending)
    * - R11
      - asleep at fast, two latch clock gates saw the running clock (9.37 uA against 10); a reset released with PD=1 kept the clock running
      - pin gate: CLK through one kit AND whose enable changes only while CLK is low, cleared by a falling-edge flop on the gated clock in SLEEP with PD=1 and no release pending, set by the wake request through one gate that takes CLK; no latch on the running clock
      - macro bench i_standby_ua at fast with its clock and leakage parts; one wake with PD falling while CLK is high; the quick Icarus run in both phases
-     - shown: standby 2.03 uA at fast (clock 0.041, leakage 1.986 uA), budget 3 uA (run E); the second wake of the pattern has PD falling while CLK is high; the quick run shows both phases
+     - shown: standby 2.52 uA at fast (clock 0.042, leakage 2.474 uA), budget 3 uA, with the routed control netlist, whose CLK net carries only the pin gate and the wake gate (run G); the second wake of the pattern has PD falling while CLK is high; seq_tb checks PD falling in both phases, no runt pulse on the gated clock and nothing toggling while it is stopped (0 failures, run G)
    * - R12
      - the read under mismatch was not shown, and the SA offset estimate left out the pair's square root of two
      - benches/sense_margin.sp: split at SAE from a far-row read and the SA offset by bisection on the same sample; the run fails when the split moves across the search (a new draw); the SA comment corrected from the bench
      - sense_margin row at slow, 50 samples, mean - 3 sigma at least 30 mV; slow and sf with 300 samples outside CI; tests/test_sense_margin.py (known offsets of both signs, a planted new draw, no SAE)
-     - shown: margin mean - 3 sigma 127.0 mV and mean - 4.5 sigma 82.9 mV at slow (run E, 50 samples); 116.3 and 75.1 mV at sf (run SM, 50 samples); the drawn amplifier's own offset is under 2 mV at typ and slow after its rewiring (note 29); every sample's split is the same before and after its search. The 300-sample runs (run MC: 25.85 mV at sf) were made on the earlier read path and were not repeated
+     - shown: margin mean - 3 sigma 127.0 mV and mean - 4.5 sigma 82.9 mV at slow (run G, 50 samples); 116.3 and 75.1 mV at sf (run SM, 50 samples); the drawn amplifier's own offset is under 2 mV at typ and slow after its rewiring (note 29); every sample's split is the same before and after its search. The 300-sample runs (run MC: 25.85 mV at sf) were made on the earlier read path and were not repeated
    * - R13
      - benches/snm.sp and write_margin.sp loaded the kit's OSDI from a fixed path
      - the kit from $PDK_ROOT or from what signoff loads, in every committed file
@@ -149,7 +149,7 @@ serious, R15 is minor.
      - the drawn column's wires would be counted twice with the estimates of cells/sevnblram.sp, and the replicas sized on the estimates
      - the estimates are removed; the models configuration gives the column its layout key so that the benches get the extracted column; replica loads sized from the extracted capacitances
      - column_rw and macro benches on the extracted column; the end-of-write wave again
-     - shown: the macro, sense-margin and column benches run on the extracted column; WLOFF still rises only after the far word line is down (R9 above); split at SAE 212 mV at slow in the column bench (run E)
+     - shown: the macro, sense-margin and column benches run on the extracted column; WLOFF still rises only after the far word line is down (R9 above); split at SAE 212 mV at slow in the column bench (run G)
    * - R15
      - two review tables in two document folders (minor)
      - this table is the one table; docs/ merged into doc/
@@ -159,9 +159,9 @@ serious, R15 is minor.
      - at slow CLKG rose in 0.81 ns and SAE fired at 2.48 ns with the bit-line fully discharged; Q at 3.17 ns
      - CLKG from a kit AND enabled by a falling-edge flop and a buf_16; SAE from a skewed first stage and two inv_16 on a quarter-row replica (8 pass gates, 10 fF); sense amplifier detectors supplied from SAE, so the outputs cannot glitch (notes 22 to 24); an output latch driven straight from SO and SO_N, a wide low-predecode NAND3 with WLEN next to its output and a NAND2 and inv_4 WLEN gate (note 40)
      - macro bench t_access_ns at five corners on the extracted column; the sense_margin row guards the earlier SAE; wave of CLKG, WLEN, bit-lines and SAE at slow
-     - shown: read access 2.52 ns at slow on the extracted column (run E), under the 2.6 ns target; CLKG 10 to 90 % in 68 ps at slow; SAE 1.82 ns after CLK with 217 mV on the bit-lines; the sense_margin row is met with 127.0 mV; doc/read_timing_slow.png
+     - shown: read access 2.57 ns at slow on the extracted column with the routed control netlist (run G, 2.52 ns in run E), under the 2.6 ns target; CLKG 10 to 90 % in 96 ps at slow from the flow's clock tree; SAE 1.87 ns after CLK with 219 mV on the bit-lines; the sense_margin row is met with 127.0 mV; doc/read_timing_slow.png
    * - R17
      - nothing measured unselected word lines during accesses
      - all 16 word lines saved; the macro bench prints wl_glitch_mv, the highest voltage of a word line in a cycle that does not select it
      - the project's row wl_glitch at most 100 mV at every corner, on the extracted column
-     - shown: highest unselected word line 36.9 mV over the five corners (run E), with the faster predecode and WLEN gate of note 40
+     - shown: highest unselected word line 36.9 mV over the five corners (run G), with the faster predecode and WLEN gate of note 40

@@ -11,8 +11,9 @@ Every block is transistors. One column slice (16 bitcells, precharge, write driv
 sense amplifier) is drawn by layout/column.py, passes the kit's DRC and LVS, and is
 extracted with its wiring capacitance; the macro bench, the sense-margin bench and the
 column's own bench simulate that extracted column, so the figures marked "extracted"
-below carry the drawn bit-lines, word lines and control lines. The row decoder, timers,
-header, output latches and control logic are simulated from their schematics.
+below carry the drawn bit-lines, word lines and control lines. The control logic is
+simulated from its routed netlist with its wire loads, and the row decoder, timers,
+header and output latches from their schematics.
 
 ## 1. Block diagram
 
@@ -32,8 +33,9 @@ header, output latches and control logic are simulated from their schematics.
 
 One block a file in cells/ (bitcell, rowdec, precharge, wdrv, nbl_timer, senseamp,
 sae_timer, qlatch, header, column, sevnblram). The control logic is
-rtl/sevnblram_ctrl.sv, mapped by Yosys onto kit cells and written as SPICE into
-build/ctrl/ for the decks. Ports, protocol and timing are in doc/datasheet.md.
+rtl/sevnblram_ctrl.sv, placed and routed on kit cells by the kit's OpenROAD flow
+(flow/) and written with its wire loads as SPICE into build/ctrl/ for the decks. Ports,
+protocol and timing are in doc/datasheet.md.
 
 ## 2. Results
 
@@ -43,13 +45,20 @@ typ = tt 1.2 V 27 C, slow = ss 1.08 V -40 C with worst-case passives, fast = ff 
 85 C with best-case passives, sf and fs = the skews at the slow and fast supply and
 temperature.
 
-- **E**: `.ci/run` on a clean clone at the commit "Pending: active power and CI cost
-  rows with run D's figures" (2026-12-25), the last change to a circuit, bench, layout or
-  script; later commits change documents and the reasons on signoff/pending only. It
-  runs `signoff run` on signoff/column.toml and signoff/sevnblram.toml. The macro,
-  column and sense-margin benches simulate the extracted column. (Run D, the clean-clone
-  run before it, gave the same figures except for the reset bench, whose word-line
-  wire changed in between.)
+- **G**: `.ci/run` on a clean clone at the commit "Reset bench: step limit 0.1 ns in place of the print step's 10 ps; design note 57" (2026-12-26), the last
+  change to a circuit, bench, layout, logic or script; later commits change documents
+  and the reasons on signoff/pending only. It runs `signoff run` on signoff/column.toml
+  and signoff/sevnblram.toml. The macro, column, sense-margin and model benches simulate
+  the extracted column, and every deck that holds the control logic simulates its routed
+  netlist with wire loads.
+- **F**: the same at the commit before it, whose reset bench still stepped at 10 ps
+  (design notes, note 57). Its figures are G's except for the reset rows (within 0.7 mV
+  and 32 ps); its cost was 196.3 core-minutes, with `make model` running beside it.
+- **E**: `.ci/run` on a clean clone before the flow, at the commit "Pending: active power
+  and CI cost rows with run D's figures" (2026-12-25), with the control logic
+  synthesised by Yosys without a clock tree or wire loads. It is kept for comparison.
+- **MS**: `make model VDD=1.08 TEMP=-40` at the commit "Model: CLK to CLKG through the
+  routed control logic in make model's access time" (section 5).
 - **M2**: `make macro`, the full march (86 cycles: the checkerboard and its inverse
   written to and read from every word, with both sleeps and wakes) at typ on the
   extracted column, at the commit "Design notes 40 and 41: read timing". It has the final
@@ -69,54 +78,63 @@ temperature.
   column, before the sense amplifier's last change; it gave the end-of-write wave.
 
 The specification's rows and the project's own rows are given in the next table at
-every corner that they are judged at (run E).
+every corner that they are judged at (run G).
 
 | Row | Limit | typ | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|
 | bit_errors, every storage node and Q pin at every cycle end (macro, extracted column) | 0 | 0 | 0 | 0 | 0 | 0 |
-| read access, CLK to the last Q bit (ns, extracted column) | <= 4.0 (stretch 3.0) | 1.56 | **2.52** | 1.12 | 1.98 | 1.36 |
-| NBL depth in the macro, deepest / shallowest write (mV, extracted) | -250 .. -100 | -149.5 / -145.6 | -139.3 / -133.7 | -147.3 / -139.9 | -135.8 / **-132.9** | -161.5 / -157.0 |
-| wake, PD edge to the first valid read (ns) | <= 50 at slow | 36.5 | **37.5** | 36.1 | 37.0 | 36.3 |
-| standby current, asleep, clock running (uA): total (clock / leakage) | <= 10 at fast | 0.085 | 0.046 | **2.03 (0.041 / 1.986)** | 0.053 | 0.406 |
-| active power, write and read alternating at 100 MHz (mW) | <= 0.5 at typ | **0.605 (missed)** | 0.475 | 0.782 | 0.485 | 0.750 |
-| energy a read / a write cycle (pJ) | - | 5.52 / 6.58 | 4.35 / 5.14 | 7.15 / 8.49 | 4.43 / 5.25 | 6.84 / 8.13 |
-| VDDP droop in the active window (%) | budget 3 | 5.5 | 4.8 | 6.0 | 4.8 | 6.0 |
-| highest unselected word line over the pattern (mV, project row) | <= 100 | 28.4 | 27.7 | **36.9** | 27.4 | 31.4 |
-| reset into an access: highest other word line (mV, project row) | <= 100 | 3.9 | 3.1 | **5.0** | 3.7 | 4.2 |
-| reset into an access: address cleared after the word line is down (ns, project row) | > 0 | 1.03 | 1.33 | **0.89** | 1.14 | 0.99 |
-| column: NBL depth, deepest / shallowest (mV, extracted) | -250 .. -100 | -148.5 / -142.1 | -140.0 / -134.3 | -146.8 / -143.5 | -134.8 / **-130.1** | -162.1 / -155.4 |
+| read access, CLK to the last Q bit (ns, extracted column) | <= 4.0 (stretch 3.0) | 1.60 | **2.57** | 1.15 | 2.04 | 1.39 |
+| NBL depth in the macro, deepest / shallowest write (mV, extracted) | -250 .. -100 | -149.1 / -144.6 | -142.2 / -134.6 | -147.9 / -142.6 | **-137.4 / -131.6** | -161.4 / -156.1 |
+| wake, PD edge to the first valid read (ns) | <= 50 at slow | 36.6 | **37.6** | 36.1 | 37.0 | 36.4 |
+| standby current, asleep, clock running (uA): total (clock / leakage) | <= 10 at fast | 0.089 (0.032 / 0.057) | 0.041 (0.025 / 0.016) | **2.515 (0.042 / 2.474)** | 0.046 (0.026 / 0.020) | 0.475 (0.041 / 0.434) |
+| active power, write and read alternating at 100 MHz (mW) | <= 0.5 at typ | **0.653** | 0.513 | 0.843 | 0.525 | 0.806 |
+| energy a read / a write cycle (pJ) | - | 5.98 / 7.07 | 4.71 / 5.54 | 7.72 / 9.12 | 4.81 / 5.68 | 7.39 / 8.72 |
+| VDDP droop in the active window (%) | budget 3 | 5.5 | 4.7 | 6.0 | 4.9 | 6.0 |
+| highest unselected word line over the pattern (mV, project row) | <= 100 | 28.8 | 26.9 | **36.9** | 27.6 | 31.6 |
+| reset into an access: highest other word line (mV, project row) | <= 100 | 3.8 | 2.6 | **5.0** | 3.0 | 3.9 |
+| reset into an access: address cleared after the word line is down (ns, project row) | > 0 | 1.04 | 1.35 | **0.90** | 1.16 | 0.99 |
+| column: NBL depth, deepest / shallowest (mV, extracted) | -250 .. -100 | -148.5 / -142.1 | -140.0 / -134.3 | -146.8 / -143.5 | **-134.8 / -130.1** | -162.1 / -155.4 |
 | column: bit errors in four reads (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
 | column: written bit-line while KICK is high (mV, project row) | <= 100 | 10.9 | 6.1 | **25.3** | 13.7 | 19.9 |
 | column: CLKG to SO (ns) / split at SAE (mV) | - | 1.01 / 249 | 1.66 / 212 | 0.71 / 263 | 1.28 / 197 | 0.88 / 288 |
 
 Bold figures are the worst corner of each row. The macro rows simulate all 16 columns
-extracted from the drawn slice, with the row decoder, timers, header, output latches and
-synthesised control logic from their netlists; signoff's own table calls them "met on
-the schematic" because those blocks have no layout yet. The column rows come from
-signoff/column.toml (kind analog), which passes DRC, LVS and its rows: SIGNOFF PASS in
-run E. The macro configuration ends SIGNOFF OPEN: active power is missed (0.605 mW at
-typ, three attempts in doc/design-notes.md, note 7) and the model and sequencer rows
-are not built yet, all on signoff/pending. The read access meets the 4.0 ns row, the
-3.0 ns stretch and the design review's 2.6 ns target at slow (2.52 ns). The full march
-(run M2) read every word back with 0 wrong bits at typ, with a read access of 1.55 ns.
+extracted from the drawn slice, the control logic from its routed netlist with wire
+loads, and the row decoder, timers, header and output latches from their schematics;
+signoff's own table calls them "met on the schematic" because those blocks have no
+layout. The column rows come from signoff/column.toml (kind analog), which passes DRC,
+LVS, its rows and its planted faults: SIGNOFF PASS in run G. The macro configuration
+ends SIGNOFF OPEN with one row missed, active power (0.653 mW at typ against 0.5, three
+attempts in doc/design-notes.md, note 7), on signoff/pending; every other row,
+including the model's and the sequencer's, is met, and both planted faults are caught.
+The read access meets the 4.0 ns row, the 3.0 ns stretch and the design review's 2.6 ns
+target at slow (2.57 ns). The full march (run M2, on the synthesised control netlist)
+read every word back with 0 wrong bits at typ, with a read access of 1.55 ns.
+
+Against run E, the routed control netlist added 0.03 to 0.06 ns of read access (2.52 to
+2.57 ns at slow), 8 % of active power (0.605 to 0.653 mW at typ) and 0.49 uA of standby
+at fast (2.03 to 2.52 uA, its 51 more cells: 24 input buffers, 7 clock-tree buffers, 3
+hold buffers and 2 tree loads among them). CLK to CLKG is 0.40 ns at typ and 0.64 ns
+at slow through the pin gate, the clock tree and the access clock gate (run G, in the
+read of row 15).
 
 ## 3. Mismatch
 
-The mismatch rows run with 50 samples in CI (run E) and with 300 samples outside it
-(run MC). Figures are mean - k sigma with the sample sigma.
+The mismatch rows run with 50 samples in CI (run G, the same figures as run E) and with
+300 samples outside it (run MC). Figures are mean - k sigma with the sample sigma.
 
 | Figure (mV) | Row | Corner | Run | n | mean | sigma | mean - 3 sigma | mean - 4.5 sigma | mean - 6 sigma |
 |---|---|---|---|---|---|---|---|---|---|
-| read SNM | mean - 3 sigma >= 60 at fast | fast | E | 50 | 183.33 | 10.28 | **152.49** | | |
+| read SNM | mean - 3 sigma >= 60 at fast | fast | G | 50 | 183.33 | 10.28 | **152.49** | | |
 | read SNM | | fast | MC | 300 | 182.45 | 10.11 | 152.12 | 136.96 | 121.80 |
 | read SNM | | fs | MC | 300 | 189.68 | 10.02 | 159.63 | 144.60 | 129.58 |
 | hold SNM | - | fast | MC | 300 | 449.80 | 8.81 | 423.37 | 410.16 | 396.95 |
-| write margin, with assist | mean - 3 sigma >= 50 at slow | slow | E | 50 | 326.35 | 21.36 | **262.28** | | |
+| write margin, with assist | mean - 3 sigma >= 50 at slow | slow | G | 50 | 326.35 | 21.36 | **262.28** | | |
 | write margin, with assist | | slow | MC | 300 | 321.35 | 19.48 | 262.92 | 233.70 | 204.49 |
 | write margin, with assist | | sf | MC | 300 | 300.18 | 19.41 | 241.94 | 212.82 | 183.70 |
 | write trip point, without assist | - | slow | MC | 300 | 302.77 | 20.44 | 241.44 | 210.77 | 180.11 |
 | write trip point, without assist | - | sf | MC | 300 | 294.07 | 20.12 | 233.71 | 203.53 | 173.34 |
-| sense margin | mean - 3 sigma >= 30 at slow (project row) | slow | E | 50 | 215.05 | 29.36 | **126.97** | 82.93 | 38.89 |
+| sense margin | mean - 3 sigma >= 30 at slow (project row) | slow | G | 50 | 215.05 | 29.36 | **126.97** | 82.93 | 38.89 |
 | sense margin | | slow | SM | 50 | 214.98 | 29.59 | 126.20 | 81.82 | 37.43 |
 | sense margin | | sf | SM | 50 | 198.70 | 27.47 | 116.28 | 75.07 | 33.87 |
 | split at SAE | | slow | SM | 50 | 214.07 | 23.42 | 143.81 | 108.67 | 73.54 |
@@ -170,16 +188,121 @@ The sense-margin and column runs simulate the extracted column; the SNM, write-m
 reset runs are schematic benches. A nominal run has no mismatch, so the sense margin's
 offset here is the drawn amplifier's own, under 2 mV since its rewiring (design notes,
 note 29); the mismatch rows are judged on their 50- and 300-sample runs in section 3. No block stopped working and no
-row was missed at a crossing, so no crossing was added as a row.
+row was missed at a crossing, so no crossing was added as a row. The reset runs of X2
+were made on the synthesised control netlist, before the flow, and were not repeated
+on the routed one.
 
-## 5. Layout
+## 5. Error model
 
-The column slice is drawn on a 4.80 um pitch (5.28 um with the NWell overhang) and is 55.97 um tall (295.5 um2, run E). It
+model/ predicts the macro's read time and bit-failure probability from block
+simulations, as its equations read: column read time T = t_WL + t_SAE + t_SA(dV) +
+t_out, with t_SAE from the sae_timer's own run (design review R5) and t_SA fitted over
+16 sense amplifiers given splits of 30 to 480 mV; the split dV = I_read t_split / C_BL,
+with C_BL measured on the extracted column; the read current's tail for 256 cells
+through an equivalent gate voltage on the transfer curve of the pass gate and pull-down
+in series (P. Royer, doctoral thesis on SRAM design beyond 22 nm, section 4.2.3); bit
+failure Phi(-mu_WM/sigma_WM) + Phi(-mu_SNM/sigma_SNM) + P(dV < offset); and standby from
+the cells' leakage. The bench `model` in signoff/sevnblram.toml simulates these blocks
+at the corner and sample that signoff gives (64 bitcells a distribution, each its own
+draw) and then a far-row read of the extracted column, and prints access_err_pct, the
+difference in column read time (WLEN rising to Q at half supply).
+
+The model's agreement with the extracted column is given in the next table (run G, two
+mismatch samples a corner, and the project's one-run row model_access_typ).
+
+| Corner | access_err_pct, sample 1 / 2 (%) | no mismatch (%) | model T (ns) | extracted T (ns) | model split / extracted split (mV) |
+|---|---|---|---|---|---|
+| typ | 3.65 / 4.20 | 4.22 (model_access_typ) | 0.666 to 0.668 | 0.640 to 0.643 | 258 to 264 / 238 to 266 |
+| slow | 4.15 / 5.93 | - | 1.098 to 1.107 | 1.045 to 1.054 | 217 to 222 / 191 to 211 |
+| fast | 2.96 / 3.17 | - | 0.458 to 0.458 | 0.444 to 0.445 | 286 to 290 / 265 to 279 |
+| sf | 3.64 / 4.76 | - | 0.838 to 0.844 | 0.806 to 0.809 | 204 to 209 / 178 to 195 |
+| fs | 3.49 / 3.82 | - | 0.573 to 0.574 | 0.552 to 0.554 | 308 to 312 / 287 to 303 |
+
+The model reads 3 to 6 % slower than the extracted column at every corner, probably because it
+holds each amplifier's split fixed while the real bit-line keeps falling until the
+amplifier isolates it. The extracted read's split at SAE is 191 to 303 mV over the
+corners, a partial discharge of the bit-line. The 11 model runs of run G took 11.3
+minutes of wall time summed, about one minute a run.
+
+In the CI bench the access time is printed from CLKG (access_clkg_ns). The control
+logic's CLK to CLKG path is simulated only by `make model`, because the routed control
+netlist costs 40 to 60 CPU-seconds a run, which would take a run past its 1.5
+CPU-minutes. `make model VDD=1.08 TEMP=-40` gave the next table (run MS).
+
+| VDD (V) | Access (ns) | WTP (mV) | Held NBL depth (mV) | Read SNM (mV) | P bit | P macro | P macro, no assist |
+|---|---|---|---|---|---|---|---|
+| 1.32 | 1.261 | 454.3 | -4.3 | 259.5 | 1.2e-67 | 2.9e-65 | 2.9e-65 |
+| 1.26 | 1.391 | 424.1 | -5.4 | 250.1 | 3.4e-59 | 8.6e-57 | 8.6e-57 |
+| 1.20 | 1.552 | 393.6 | -6.7 | 240.4 | 1.7e-52 | 4.2e-50 | 4.2e-50 |
+| 1.14 | 1.758 | 363.1 | -9.0 | 230.6 | 6.6e-47 | 1.7e-44 | 1.7e-44 |
+| 1.08 | 2.025 | 332.6 | -12.7 | 220.5 | 1.2e-41 | 3.0e-39 | 3.0e-39 |
+| 1.02 | 2.381 | 302.2 | -17.9 | 209.9 | 3.5e-36 | 8.9e-34 | 8.9e-34 |
+| 0.96 | 2.875 | 271.9 | -23.5 | 198.6 | 2.7e-31 | 6.9e-29 | 6.9e-29 |
+| 0.90 | 3.585 | 241.7 | -29.7 | 186.1 | 5.6e-26 | 1.4e-23 | 1.4e-23 |
+| 0.84 | 4.661 | 211.4 | -35.6 | 172.4 | 1.6e-22 | 4.0e-20 | 4.0e-20 |
+| 0.78 | 6.399 | 181.0 | -41.3 | 157.5 | 5.4e-19 | 1.4e-16 | 2.6e-16 |
+| 0.72 | 9.480 | 149.8 | -46.7 | 142.1 | 5.1e-16 | 1.3e-13 | 2.0e-11 |
+| 0.66 | 15.634 | 117.1 | -50.9 | 126.7 | 1.2e-13 | 3.1e-11 | 5.2e-07 |
+| 0.60 | 30.892 | 81.6 | -53.2 | 111.9 | 2.6e-10 | 6.8e-08 | 2.8e-03 |
+
+Without the assist the macro failure probability reaches 1e-6 between 0.66 and 0.60 V,
+where the write trip point alone fails. With the assist it is 6.8e-8 at 0.60 V and has
+not reached 1e-6 when the sweep stops: at 0.54 V the model's read does not complete
+within its transient, so `make model` ends there with an error. The access time
+exceeds the 10 ns cycle below 0.72 V. From 0.84 V up the sense term dominates and
+the assist changes nothing. Each row is the mean of two mismatch samples, so the
+probabilities carry the scatter of two sigma estimates.
+
+The planted circuit fault tests/faults/sa_tail_length.patch types the sense
+amplifier's tail length as 1.3 um in the schematic; the drawn amplifier is unchanged.
+The model's t_SA then grows and model_access_typ fails (run G).
+
+## 6. Sequencer
+
+The control logic (rtl/sevnblram_ctrl.sv) has a self-checking bench, a reset test and
+the kit's ORFS flow. Their figures are given in the next table (run G).
+
+| Figure | Value | Limit |
+|---|---|---|
+| seq_tb failures, in 1832340 checks (RTL in Verilator and routed netlist in Icarus) | 0 | 0 |
+| seq_reset unknown outputs, in 12048 checks | 0 | 0 |
+| worst setup slack, slow and fast, 5 % derate (ns) | 0.049 (slow) | >= 0 |
+| worst hold slack, slow and fast, 5 % derate (ns) | 0.108 (fast) | >= 0 |
+| routing violations | 0 | 0 |
+| core area (um2) | 9434.9 | reported |
+| planted logic fault clamp_early | caught by seq_bench | caught |
+
+seq_tb (benches/seq/) runs the RTL in Verilator and the routed netlist in Icarus against
+a reference model written from the protocol, through directed cases (every protocol case of
+the plan: accesses only with READY, the access at S0, S1, S2, E0 to E3, PD at
+each wake edge, PD falling in either phase of CLK, reset during a read, a write and a
+wake, release with PD at 0 and 1) and 20000 random cycles at 40, 50 and 60 % duty with
+a fixed seed. It checks every output after every edge, the gated clock's pulses and
+runts, and that nothing toggles while the clock is stopped. seq_reset runs both views
+in Icarus from power-up with every flop unknown and fails on any X or Z at an output.
+The planted logic fault tests/faults/clamp_early.patch releases the clamps and
+isolation at E1; the quick Icarus run passes with it and seq_tb catches it (run G).
+
+The flow (flow/, `make flow` by hand) is ORFS on the ihp-sg13g2 platform with CORNERS =
+slow fast, a 5 % derate and a 1 ns allowance for the duty cycle. The pin gate is placed
+as a fixed cell beside the CLK pin, nothing else but the wake gate sits on CLK, and the
+clock tree starts at the pin gate's output. A_q, D_q, RD, WR and ACC must change within
+0 to 0.40 ns after CLKG at the port. `make ctrl` writes the routed netlist without
+fillers, with its clock, hold and input buffers and one capacitor a net from the
+routed layout's extraction, as build/ctrl/sevnblram_ctrl.sp for every deck (second
+review, case 3). OpenSTA in this flow times no clock-gating check on the pin gate or the
+access clock gate, so the enables of those two AND gates are not timed by the flow; both
+come from falling-edge flops and have half a cycle. seq_tb checks at zero delay that
+the pin gate's enable moves only while CLK is low.
+
+## 7. Layout
+
+The column slice is drawn on a 4.80 um pitch (5.28 um with the NWell overhang) and is 55.97 um tall (295.5 um2, run G). It
 holds 16 bitcells mirrored in pairs, the precharge, the write driver with its kit MIM
 capacitor, and the sense amplifier, whose cross-coupled pairs are interdigitated with
 a dummy at each end. doc/column_layout.png shows it.
 
-The layout checks of run E are listed in the next table.
+The layout checks of run G are listed in the next table.
 
 | Check | Result | Limit |
 |---|---|---|
@@ -191,32 +314,40 @@ The layout checks of run E are listed in the next table.
 | planted layout fault (a missing VDDP strap) | caught by LVS | caught |
 | planted circuit fault (KICK driver inverted) | caught by kick_timing | caught |
 
-The extracted column carries 127.4 fF of wiring capacitance (run E). Per slice, a
+The extracted column carries 127.4 fF of wiring capacitance (run G). Per slice, a
 bit-line carries 8.7 fF of wire, a word line 2.1 fF and SAE 9.3 fF (scripts/net_caps.py),
 so across the macro's 16 slices a word line has about 34 fF of wire and SAE about
 148 fF.
 
-## 6. Plots
+The control logic is placed and routed by the flow in a core of 9434.9 um2 (about 100
+by 94 um) with no routing violation (seq_flow, run G). The row decoder, timers, header
+and output latches are not drawn.
 
+## 8. Plots
+
+- doc/timing_typ.png: the datasheet's timing diagram, writes and reads, a power-down and
+  a wake at typ, from run G (doc/plot_timing.py).
 - doc/read_timing_slow.png: CLK, CLKG, WLEN, column 0's bit-lines, SAE and Q0 in the read
-  of row 15 at slow (design review R16), from run E. SAE fires with 217 mV on the
-  bit-lines, 1.82 ns after CLK, and Q0 is valid at 2.51 ns.
+  of row 15 at slow (design review R16), from run G. CLKG crosses half VDD 0.64 ns after
+  CLK with a 96 ps edge, SAE fires 1.87 ns after CLK with 219 mV on the bit-lines, and Q0
+  is valid at 2.56 ns.
 - doc/column_rw_slow.png: a write (bit-line, NBL, KICK) and a read (bit-lines, SAE,
-  SO) of the extracted column at slow, from run E.
+  SO) of the extracted column at slow, from run G.
 - doc/typ_write_end.png: the end of a write at typ on the extracted column: word line
-  down, WLOFF, then precharge (design review R9), from run E.
+  down, WLOFF, then precharge (design review R9), from run G.
 - doc/slow_e3.png: E2's forced precharge and the first read after a wake at slow (design
-  review R8), from run E.
+  review R8), from run G.
 - doc/butterfly_fast.png: the bitcell's read and hold butterflies at fast.
 - doc/column_layout.png: the drawn column slice.
 
-## 7. Bench and CI cost
+## 9. Bench and CI cost
 
-The macro bench runs 35 cycles of 10 ns. Run alone at typ (`/usr/bin/time signoff sim
-signoff/sevnblram.toml macro --corner typ`, with the deck and circuits of run E) it took
-14.0 CPU-minutes, 839 s of user and system time, with 4965 accepted points (142 a
-cycle). In run E the five corners took 12.2 to 15.2 CPU-minutes of ngspice analysis and
-4536 to 5488 points. The bar is 12 minutes, and the budget about 80 points a cycle.
+The macro bench runs 35 cycles of 10 ns. In run G its five corners took 16.0 to 19.1
+CPU-minutes each of ngspice analysis (17.5 at typ) and 87.7 in all, with 5476 accepted
+points at typ (156 a cycle). On the synthesised control netlist (run E) typ took 14.0
+CPU-minutes, also when run alone, with 4965 points (142 a cycle); the routed netlist,
+with its 51 more cells and a capacitor on every net, added about 10 % of points and 25 %
+of time. The bar is 12 minutes, and the budget about 80 points a cycle.
 
 The deck runs at the default reltol with trtol=2.8 and a step limit keyed to the kick
 (design notes, notes 44 and 45). The earlier "timestep too small" stops at the VDD pin
@@ -230,28 +361,32 @@ corners, the read access stayed within 0 to +2.5 % of it, the wake within 0.15 %
 energies within 1.5 %, the word-line glitch within 2 mV and the standby current within
 12 %, but the NBL depth moved by up to 41 mV. With the limit widened to the footer and
 plate edges the depth came within 1.6 mV at typ and 7 mV at slow on the excerpt (the
-other corners were not compared on it), and the deepest write of run E is within 3 mV
+other corners were not compared on it), and the deepest write of run E was within 3 mV
 of the reference's at every corner (-149.5 against -149.4 mV at typ, -139.3 against
 -137.0 at slow, -147.3 against -150.2 at fast, -135.8 against -135.8 at sf, -161.5
-against -159.8 at fs). The previous reltol=2e-4 deck had read the depth 15 to 20 mV
+against -159.8 at fs). On the routed control netlist (run G) the deepest writes are
+-149.1, -142.2, -147.9, -137.4 and -161.4 mV; the reference was not run again on it. The previous reltol=2e-4 deck had read the depth 15 to 20 mV
 shallower than the reference and took 147 points a cycle.
 
-Run E, `.ci/run` on a clean clone with an empty HOME and the machine to itself, took
-21.3 minutes wall on this 8-core machine and 142.2 core-minutes (8504.0 s user and 26.5
-s system, /usr/bin/time), ending SIGNOFF PASS for the column and SIGNOFF OPEN for the
-macro: within the 150 core-minute bar. On a 2-core machine that is about 71 minutes of
-the 120. The CI run must have the machine to itself: a first clean-clone run of the
-previous issue shared it with the mismatch and march runs, and its macro benches
-passed signoff's 30-minute limit.
+Run G, `.ci/run` on a clean clone with an empty HOME, took 26.5 minutes wall on this
+8-core machine and 160.6 core-minutes (9571.2 s user and 62.2 s system, /usr/bin/time),
+ending SIGNOFF PASS for the column and SIGNOFF OPEN for the macro: within the 180
+core-minute bar. On a 2-core machine that is about 80 minutes of the 120. `make model`
+ran beside it for its first 20 minutes on two cores at low priority, so the figure may
+read a little high. Run F, with the reset bench's 10 ps step, took 196.3. The CI run
+must have the machine to itself: a clean-clone run of an earlier issue shared it with
+the mismatch and march runs, and its macro benches passed signoff's 30-minute limit.
 
-The items of architecture.md "CI time" were measured in run E, from the run folders'
-times (ngspice's own time for the macro): macro bench 69.1 CPU-minutes for five corners
-against 50, write_margin about 13 against 15, sense_margin about 18 against 10
-(reltol=1e-4 for both reads, note 43), reset_access about 26 against 10, column_rw about
-6 against 10. The reset bench fell from about 35 minutes in run D once its 512 separate
-pass-gate loads became 16 lumped ones (note 47).
+The items of the plan's budget "CI time" were measured in run G from the run folders'
+times (ngspice's own time for the macro): macro bench 87.7 CPU-minutes for five corners
+against 50, model about 11.3 for its 11 runs against 15, write_margin about 15 against
+15, sense_margin about 20 against 10 (reltol=1e-4 for both reads, note 43),
+reset_access about 9 against 10, column_rw about 7 against 10, the flow about 1 in the
+build and 1 in seq_flow against 10, the sequencer's bench and reset test about 0.3
+against 1. The reset bench fell from about 40 minutes in run F once its step was
+bounded at 0.1 ns instead of the print step (note 57).
 
-## 8. Set-up
+## 10. Set-up
 
 Two commands: the main job, and the tests.
 
@@ -260,44 +395,51 @@ Two commands: the main job, and the tests.
 
 Other targets: `make column` (the column's GDS, the LU.b and wide-metal checks of
 layout/rules.py, and `signoff run signoff/column.toml`), `make mc SAMPLES=300`
-(mismatch at depth), `make crossings`, `make tables` and `make sizing` (sizing tables
-and scripts), `make ctrl` (the control netlist), `make column-plot`.
+(mismatch at depth), `make crossings`, `make model VDD=1.08 TEMP=-40` (the error
+model against supply), `make flow` (the control logic's flow by hand), `make seq-tb`
+and `make seq-reset` (the sequencer's bench and reset test), `make tables` and `make
+sizing` (sizing tables and scripts), `make ctrl` (the routed control netlist), `make
+column-plot`.
 
-Needs: the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, Yosys (with read_slang),
-Icarus Verilog, KLayout, Python 3 with numpy, scipy, gdstk and pytest (.ci/run makes a
-venv; matplotlib for the plot scripts), and **`signoff`**, the sign-off tool installed
-on the machine. `make test` runs `signoff run` on each configuration in signoff/. Only a
+Needs: the IHP SG13G2 kit under $PDK_ROOT, OpenROAD-flow-scripts under $FLOW_HOME
+with openroad and Yosys (with read_slang), ngspice 45, Verilator, Icarus Verilog,
+KLayout, Python 3 with numpy, scipy, gdstk and pytest (.ci/run makes a venv; matplotlib
+for the plot scripts), and **`signoff`**, the sign-off tool installed on the machine. `make test` runs `signoff run` on each configuration in signoff/. Only a
 last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 is on signoff/pending.
 
-## 9. Budgets not met
+## 11. Budgets not met
 
-- Macro bench cost: 14.0 CPU-minutes and 142 points a cycle at typ run alone, against
-  the bar of 12 minutes and the budget of about 80 points (signoff/pending); the whole
-  CI run meets its 150 core-minute bar (142.2). Three attempts are recorded: the
-  reltol=2e-4 deck (notes 26 and 31, 16.7 minutes), the step bound by trtol with a step
-  limit at the kick (note 44, 13.7 minutes, but the NBL depth up to 41 mV off), and the
-  limit widened to the kick's footer and plate edges (note 45, the deck now). An idle
-  cycle still costs 38 to 88 points, mostly breakpoint restarts at the clock edges.
-- Active power at typ is 0.605 mW against the 0.5 mW row (on signoff/pending) and the
-  0.35 mW budget; the extracted column's wires added about 0.05 mW to the first cut's
-  0.529 mW, and the read-path retiming took off 0.004 mW.
-- VDDP droop is 4.8 to 6.0 % against 3 %.
-- NBL depth: -133 to -161 mV in the macro and -130 to -162 mV in the column bench, inside
-  the -100 to -250 mV row but short of the -150 to -190 mV budget at most corners,
-  because the drawn bit-line carries 8.7 fF of wire.
-- Bench costs in CI against architecture.md "CI time" (section 7): the macro, the
-  sense-margin and the reset benches are over their items; the whole run is within its
-  bar.
+- Macro bench cost: 17.5 CPU-minutes and 156 points a cycle at typ in run G (14.0 and
+  142 on the synthesised control netlist), against the bar of 12 minutes and the budget
+  of about 80 points (signoff/pending); the whole CI run meets its 180 core-minute bar
+  (160.6). Three attempts are recorded: the reltol=2e-4 deck (notes 26 and 31, 16.7
+  minutes), the step bound by trtol with a step limit at the kick (note 44, 13.7
+  minutes, but the NBL depth up to 41 mV off), and the limit widened to the kick's
+  footer and plate edges (note 45, the deck now). An idle cycle still costs 38 to 88
+  points, mostly breakpoint restarts at the clock edges.
+- Active power at typ is 0.653 mW against the 0.5 mW row (on signoff/pending) and the
+  0.35 mW budget. The extracted column's wires added about 0.05 mW to the first cut's
+  0.529 mW, the read-path retiming took off 0.004 mW, and the routed control netlist
+  added 0.048 mW (0.605 mW in run E).
+- VDDP droop is 4.7 to 6.0 % against 3 %.
+- NBL depth: -132 to -161 mV in the macro and -130 to -162 mV in the column bench,
+  inside the -100 to -250 mV row but short of the -150 to -190 mV budget at most
+  corners, because the drawn bit-line carries 8.7 fF of wire.
+- Bench costs in CI against the plan's budget "CI time" (section 9): the macro and the
+  sense-margin benches are over their items; the whole run is within its bar.
+- Standby at fast is 2.52 uA, within the 3 uA budget; the routed netlist's input and
+  tree buffers added 0.49 uA of leakage.
 - The write margin's held NBL depth is about -19 mV at slow, because the written cell
   has already flipped and refills the bit-line (doc/design-notes.md, note 11).
 
-## 10. Files
+## 12. Files
 
 cells/ (blocks), rtl/ (control logic), benches/ (ngspice decks, their measurement
-scripts and the crossing configurations), layout/ (the column's drawing scripts and
+scripts, the crossing configurations, and seq/ for the sequencer's bench and reset test), layout/ (the column's drawing scripts and
 rule checks), sizing/ (tables, generated by sizing/tables.py, and sizing scripts),
-scripts/ (synthesis, netlist writer, capacitance and mismatch statistics), signoff/
+model/ (the error model and its bench), flow/ (the control logic's ORFS flow),
+scripts/ (routed netlist writer, flow figures, capacitance and mismatch statistics), signoff/
 (configurations, copies of the locked limits, pending), tests/ (unit tests; cases/
 written here, faults/ planted bugs), doc/ (datasheet, design notes, the review table
 doc/design_review.rst, plots and their generators).

@@ -112,7 +112,7 @@ runt pulse.
 ### 4.5 Timing diagram
 
 Figure 1 shows writes and reads at 100 MHz, a power-down that starts with a write at
-S0, and a wake with its first read at E3, simulated at typ (run F). EN, WE and A are the
+S0, and a wake with its first read at E3, simulated at typ (run G). EN, WE and A are the
 bench's inputs, and the other traces are simulated nodes. WL (any) is the highest of
 the 16 word lines.
 
@@ -120,18 +120,193 @@ the 16 word lines.
 
 ## 5. Timing at the pins
 
+The inputs are sampled at the rising edge of CLK. The setup and hold times in the next
+table come from the sequencer's routed netlist, timed by OpenSTA at the kit's slow and
+fast Liberty corners with a 5 % derate and a 1 ns allowance for the 40 to 60 % duty
+cycle (seq_flow in run G). They apply to EN, WE, A and D. PD and the release of RST_N
+are timed inside the flow's slack rows, but their setup and hold at the pins are not
+printed. RST_N is asserted asynchronously.
+
+| Parameter | slow (1.08 V, 125 C Liberty) | fast (1.32 V, -40 C Liberty) | Unit |
+|---|---|---|---|
+| Setup, EN, WE, A, D to CLK rising | 0.57 | 0.24 | ns |
+| Hold, EN, WE, A, D after CLK rising | 0.59 | 0.25 | ns |
+| Clock period | 10 | 10 | ns |
+| Clock high or low time | 4 to 6 | 4 to 6 | ns |
+
+The transistor benches change every input at the falling edge of CLK, 5 ns from either
+rising edge, so they do not test these times.
+
 ## 6. Characteristics
+
+The characteristics in the next table come from run G at the five corners of the
+specification: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with worst-case
+passives; fast is ff, 1.32 V, 85 C with best-case passives; sf and fs are the skewed
+corners at 1.08 V, -40 C and 1.32 V, 85 C. The macro rows simulate all 16 columns from
+the extracted slice and the control logic from its routed netlist with wire loads. The
+row decoder, timers, header and output latches are schematic. The column rows simulate
+one extracted slice alone. A bold figure is the worst corner of its row.
+
+| Parameter | typ | slow | fast | sf | fs | Limit | Netlist |
+|---|---|---|---|---|---|---|---|
+| Read access, CLK to Q valid (ns) | 1.60 | **2.57** | 1.15 | 2.04 | 1.39 | 4.0 (stretch 3.0) | extracted column |
+| Wrong bits, every node and Q at every cycle end | 0 | 0 | 0 | 0 | 0 | 0 | extracted column |
+| NBL depth, shallowest write (mV) | -144.6 | -134.6 | -142.6 | **-131.6** | -156.1 | -100 to -250 | extracted column |
+| NBL depth, deepest write (mV) | -149.1 | -142.2 | -147.9 | -137.4 | -161.4 | -100 to -250 | extracted column |
+| Wake-up, PD low to valid first read (ns) | 36.6 | **37.6** | 36.1 | 37.0 | 36.4 | 50 at slow | extracted column |
+| Standby current, clock running (uA) | 0.089 | 0.041 | **2.515** | 0.046 | 0.475 | 10 at fast | extracted column |
+| Active power, write and read alternating (mW) | **0.653** | 0.513 | 0.843 | 0.525 | 0.806 | 0.5 at typ (missed) | extracted column |
+| Highest unselected word line (mV) | 28.8 | 26.9 | **36.9** | 27.6 | 31.6 | 100 | extracted column |
+| Reset into an access, highest other word line (mV) | 3.8 | 2.6 | **5.0** | 3.0 | 3.9 | 100 | routed control, schematic decoder |
+| Reset into an access, address cleared after the word line is down (ns) | 1.04 | 1.35 | **0.90** | 1.16 | 0.99 | above 0 | routed control, schematic decoder |
+| Column alone, CLKG to SO (ns) | 1.01 | 1.66 | 0.71 | 1.28 | 0.88 | - | extracted slice |
+| Column alone, split at SAE (mV) | 249 | 212 | 263 | 197 | 288 | - | extracted slice |
+| Column alone, NBL depth, shallowest write (mV) | -142.1 | -134.3 | -143.5 | **-130.1** | -155.4 | -100 to -250 | extracted slice |
+| VDDP droop during accesses (%) | 5.5 | 4.7 | 6.0 | 4.9 | 6.0 | budget 3 | extracted column |
 
 ## 7. Mismatch
 
-## 8. Corners beyond the specification's
+The mismatch figures in the next table are mean - k sigma over fixed seeds. Run G has
+50 samples a row. Run MC has 300 samples outside CI and run SM 50 samples at sf. The
+read SNM and write margin are schematic bitcell benches; the sense margin is the split
+at SAE on the extracted column less the amplifier's offset on the same sample.
+
+| Figure (mV) | Corner | Run | Samples | Mean | Sigma | Mean - 3 sigma | Mean - 6 sigma | Limit |
+|---|---|---|---|---|---|---|---|---|
+| Read SNM | fast | G | 50 | 183.3 | 10.3 | **152.5** | | mean - 3 sigma >= 60 |
+| Read SNM | fast | MC | 300 | 182.5 | 10.1 | 152.1 | 121.8 | |
+| Read SNM | fs | MC | 300 | 189.7 | 10.0 | 159.6 | 129.6 | |
+| Write margin, with assist | slow | G | 50 | 326.4 | 21.4 | **262.3** | | mean - 3 sigma >= 50 |
+| Write margin, with assist | slow | MC | 300 | 321.4 | 19.5 | 262.9 | 204.5 | |
+| Write margin, with assist | sf | MC | 300 | 300.2 | 19.4 | 241.9 | 183.7 | |
+| Write trip point, without assist | slow | MC | 300 | 302.8 | 20.4 | 241.4 | 180.1 | |
+| Sense margin | slow | G | 50 | 215.1 | 29.4 | **127.0** | 38.9 | mean - 3 sigma >= 30 |
+| Sense margin | sf | SM | 50 | 198.7 | 27.5 | 116.3 | 33.9 | |
+| Sense amplifier offset | slow | SM | 50 | -0.9 | 12.9 | | | |
+
+The 300-sample write-margin runs predate the extracted bit-line wire in that bench; the
+write trip point does not depend on it. No 300-sample run of the sense margin was made
+on the final read path.
+
+## 8. Crossing corners
+
+Each block's shortest bench was also run without mismatch at the crossings of the
+supply, temperature and passive ranges, as listed in the next table (runs X and X2).
+Every row holds at every crossing. The reset bench of run X2 used the synthesised
+control netlist, before the flow.
+
+The crossings are ss at 1.08 V and -40 C (ss cold) and 85 C (ss hot), ff at 85 C and
+1.08 V, ff at -40 C and 1.32 V, and each skew of the passives against the transistors
+(worst-case passives with ff at 1.32 V and 85 C, best-case with ss at 1.08 V and -40 C).
+
+| Figure | Limit | ss cold | ss hot | ff hot 1.08 V | ff cold 1.32 V | wcs passives, ff | bcs passives, ss |
+|---|---|---|---|---|---|---|---|
+| read SNM, nominal (mV, X) | mean - 3 sigma >= 60 | 249.8 | 224.5 | 173.1 | 239.0 | 193.3 | 249.8 |
+| write margin, nominal (mV, X) | mean - 3 sigma >= 50 | 326.6 | 383.6 | 441.2 | 512.4 | 557.8 | 324.6 |
+| write trip point without assist (mV, X) | - | 303.6 | 355.3 | 431.3 | 512.4 | 557.8 | 303.6 |
+| sense margin: split / offset (mV, X2) | margin mean - 3 sigma >= 30 | 212.6 / 0.26 | 202.0 / 0.13 | 230.8 / 1.77 | 301.4 / 0.80 | 275.2 / 1.16 | 212.7 / 0.26 |
+| reset into an access: other word line (mV, X2) | <= 100 | 3.1 | 3.2 | 3.9 | 4.8 | 5.0 | 3.1 |
+| reset into an access: address after word line (ns, X2) | > 0 | 1.33 | 1.58 | 1.16 | 0.70 | 0.89 | 1.33 |
+| column NBL depth, deepest / shallowest (mV, X2) | -250 .. -100 | -134.2 / -126.3 | -136.9 / -134.9 | -136.3 / -128.8 | -163.7 / -154.1 | -166.9 / -165.3 | -127.1 / -120.0 |
+| column read, CLKG to SO (ns, X2) | - | 1.66 | 1.64 | 1.01 | 0.66 | 0.71 | 1.66 |
+| column split at SAE (mV, X2) | - | 212.4 | 201.6 | 222.5 | 289.0 | 262.6 | 212.4 |
+| column bit errors (X2) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| written bit-line when KICK is high (mV, X2) | <= 100 | 4.9 | 7.8 | 19.8 | 22.1 | 22.4 | 6.1 |
 
 ## 9. Access time and failure probability against supply
 
+The error model (model/) predicts the access time and the bit-failure probability from
+block simulations at each supply: 64 bitcells for the read current, read SNM, write
+trip point and leakage; the decoder, SAE timer, 16 sense amplifiers and output latches
+for the read time; the sense amplifiers' offsets; an assisted write for the held NBL
+depth; and the routed control logic for CLK to CLKG. The read current's tail for 256
+cells is taken through an equivalent gate voltage (P. Royer, doctoral thesis on SRAM
+design beyond 22 nm, section 4.2.3). The next table is `make model VDD=1.08 TEMP=-40`
+(run MS: tt, -40 C, two samples of 64 cells a supply). The access time is that of the
+weakest of 256 cells. The macro failure probability is 1 - (1 - P_bit)^256.
+
+| VDD (V) | Access (ns) | WTP (mV) | Held NBL depth (mV) | Read SNM (mV) | P bit | P macro | P macro, no assist |
+|---|---|---|---|---|---|---|---|
+| 1.32 | 1.261 | 454.3 | -4.3 | 259.5 | 1.2e-67 | 2.9e-65 | 2.9e-65 |
+| 1.26 | 1.391 | 424.1 | -5.4 | 250.1 | 3.4e-59 | 8.6e-57 | 8.6e-57 |
+| 1.20 | 1.552 | 393.6 | -6.7 | 240.4 | 1.7e-52 | 4.2e-50 | 4.2e-50 |
+| 1.14 | 1.758 | 363.1 | -9.0 | 230.6 | 6.6e-47 | 1.7e-44 | 1.7e-44 |
+| 1.08 | 2.025 | 332.6 | -12.7 | 220.5 | 1.2e-41 | 3.0e-39 | 3.0e-39 |
+| 1.02 | 2.381 | 302.2 | -17.9 | 209.9 | 3.5e-36 | 8.9e-34 | 8.9e-34 |
+| 0.96 | 2.875 | 271.9 | -23.5 | 198.6 | 2.7e-31 | 6.9e-29 | 6.9e-29 |
+| 0.90 | 3.585 | 241.7 | -29.7 | 186.1 | 5.6e-26 | 1.4e-23 | 1.4e-23 |
+| 0.84 | 4.661 | 211.4 | -35.6 | 172.4 | 1.6e-22 | 4.0e-20 | 4.0e-20 |
+| 0.78 | 6.399 | 181.0 | -41.3 | 157.5 | 5.4e-19 | 1.4e-16 | 2.6e-16 |
+| 0.72 | 9.480 | 149.8 | -46.7 | 142.1 | 5.1e-16 | 1.3e-13 | 2.0e-11 |
+| 0.66 | 15.634 | 117.1 | -50.9 | 126.7 | 1.2e-13 | 3.1e-11 | 5.2e-07 |
+| 0.60 | 30.892 | 81.6 | -53.2 | 111.9 | 2.6e-10 | 6.8e-08 | 2.8e-03 |
+
+Without the assist the macro failure probability reaches 1e-6 between 0.66 and 0.60 V,
+where the write trip point alone fails. With the assist it is 6.8e-8 at 0.60 V and has
+not reached 1e-6 when the sweep stops: at 0.54 V the model's read does not complete
+within its transient, so `make model` ends there with an error. The access time
+exceeds the 10 ns cycle below 0.72 V. From 0.84 V up the sense term dominates and
+the assist changes nothing. Each row is the mean of two mismatch samples, so the
+probabilities carry the scatter of two sigma estimates.
+
+Against the extracted column, the model's column read time (WLEN to Q) agrees within
+5.9 % at every corner and sample of run G (limit 15 %).
+
+The model's column read time is compared with the extracted column's in the next table.
+
+| Corner | Model error, samples 1 / 2 (%) | Model column read (ns) | Extracted column read (ns) |
+|---|---|---|---|
+| typ | 3.65 / 4.20 | 0.666 to 0.668 | 0.640 to 0.643 |
+| slow | 4.15 / **5.93** | 1.098 to 1.107 | 1.045 to 1.054 |
+| fast | 2.96 / 3.17 | 0.458 | 0.444 to 0.445 |
+| sf | 3.64 / 4.76 | 0.838 to 0.844 | 0.806 to 0.809 |
+| fs | 3.49 / 3.82 | 0.573 to 0.574 | 0.552 to 0.554 |
+
 ## 10. Standby and energy
+
+The standby current in the next table is the mean VDD current asleep with the clock
+running at the pin, split into the part synchronous with the clock and the leakage
+(run G). The energies are per cycle at 100 MHz over alternating writes and reads.
+
+| Parameter | typ | slow | fast | sf | fs | Unit |
+|---|---|---|---|---|---|---|
+| Standby current, total | 0.089 | 0.041 | 2.515 | 0.046 | 0.475 | uA |
+| Standby, clock part | 0.032 | 0.025 | 0.042 | 0.026 | 0.041 | uA |
+| Standby, leakage | 0.057 | 0.016 | 2.474 | 0.020 | 0.434 | uA |
+| Energy a read cycle | 5.98 | 4.71 | 7.72 | 4.81 | 7.39 | pJ |
+| Energy a write cycle | 7.07 | 5.54 | 9.12 | 5.68 | 8.72 | pJ |
+| Active power, write and read alternating | 0.653 | 0.513 | 0.843 | 0.525 | 0.806 | mW |
+
+The standby budget is 3 uA at fast. Of the 2.47 uA of leakage at fast, the model puts
+1.05 to 1.07 uA in the 256 cells, the 16 output latches and the switched-off header (run G),
+which leaves about 1.4 uA to the routed control logic.
 
 ## 11. Layout and area
 
+The column slice is drawn on a 4.80 um pitch (5.28 um with the NWell overhang) and is
+55.97 um tall, 295.5 um2 a slice. It passes the kit's DRC and LVS (run G). The
+sequencer's routed core is 9434.9 um2 (seq_flow, run G), with no routing
+violation. The macro's other periphery blocks are not drawn.
+
+![Figure 2: column slice](column_layout.png)
+
 ## 12. Rows not met
 
+The row in the next table is not met. It has three recorded attempts in the design
+notes and stays on signoff/pending with its best figure.
+
+| Row | Condition | Best figure | Limit | Attempts |
+|---|---|---|---|---|
+| Active power, alternating write and read at 100 MHz | typ, 1.2 V, 27 C | 0.653 mW (0.605 before the routed control netlist) | 0.5 mW | design notes, note 7 |
+
 ## 13. Runs
+
+The runs named above are listed in the next table.
+
+| Run | What was run |
+|---|---|
+| G | `.ci/run` on a clean clone at the commit "Reset bench: step limit 0.1 ns in place of the print step's 10 ps; design note 57" (a9356aa): `signoff run` on signoff/column.toml and signoff/sevnblram.toml |
+| MS | `make model VDD=1.08 TEMP=-40` at the commit "Model: CLK to CLKG through the routed control logic in make model's access time" |
+| MC | `make mc SAMPLES=300` (seeds 1 to 300), before the read path's retiming; the sense-margin runs of MC were made on the earlier read path |
+| SM | `signoff sim signoff/sevnblram.toml sense_margin --corner slow,sf --samples 50` on the final read path |
+| X, X2 | `make crossings`: X for the bitcell benches, X2 for the reset, sense-margin and column benches |

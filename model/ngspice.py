@@ -26,7 +26,7 @@ def _spiceinit(folder):
 
 
 def kit_library():
-    """The kit's standard-cell SPICE, for decks that include none of the listed blocks."""
+    """Path of the kit's standard-cell SPICE."""
     kit = os.environ.get("PDK_ROOT")
     if not kit:
         raise SimulationError("PDK_ROOT is not set")
@@ -39,13 +39,8 @@ def kit_library():
 def kit_cell(name, folder):
     """Copy one standard cell's subcircuit from the kit into the run folder, for a load
     that none of the listed blocks brings into the netlist; returns the copy's path."""
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        raise SimulationError("PDK_ROOT is not set")
-    library = os.path.join(kit, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
-                           "sg13g2_stdcell.spice")
     lines, inside = [], False
-    with open(library) as handle:
+    with open(kit_library()) as handle:
         for line in handle:
             fields = line.split()
             if fields[:2] == [".subckt", name]:

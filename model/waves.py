@@ -22,9 +22,3 @@ def crossing(time, wave, level, edge, after=0.0):
     fraction = (level - wave[i]) / (wave[i + 1] - wave[i])
     return float(time[i] + fraction * (time[i + 1] - time[i]))
 
-
-def value_at(time, wave, at):
-    time = np.asarray(time, dtype=float)
-    if at < time[0] or at > time[-1]:
-        raise ValueError(f"{at:g} outside the waveform ({time[0]:g} to {time[-1]:g})")
-    return float(np.interp(at, time, wave))

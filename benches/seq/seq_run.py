@@ -39,23 +39,24 @@ class BenchError(Exception):
 # ----------------------------------------------------------------------------
 #  Log parsing
 # ----------------------------------------------------------------------------
-def _figures(text):
+def _figures(text, bench, names):
+    """The named 'name = N' figures of a log that reached its closing line."""
+    if not re.search(rf"^{bench}: done$", text, re.M):
+        raise BenchError(f"{bench} log has no closing line: the run did not finish")
     values = {}
     for line in text.splitlines():
         match = re.fullmatch(r"\s*(\w+) = (-?\d+)\s*", line)
         if match:
             values[match.group(1)] = int(match.group(2))
+    for name in names:
+        if name not in values:
+            raise BenchError(f"{bench} log has no '{name} = N' line")
     return values
 
 
 def parse_tb_log(text):
     """Return (failures, checks) of a complete seq_tb log."""
-    if not re.search(r"^seq_tb: done$", text, re.M):
-        raise BenchError("seq_tb log has no closing line: the run did not finish")
-    values = _figures(text)
-    for name in ("failures", "checks"):
-        if name not in values:
-            raise BenchError(f"seq_tb log has no '{name} = N' line")
+    values = _figures(text, "seq_tb", ("failures", "checks"))
     if values["failures"] < 0 or values["checks"] < MIN_TB_CHECKS:
         raise BenchError(f"seq_tb log is implausible: {values['failures']} failures "
                          f"in {values['checks']} checks (at least {MIN_TB_CHECKS} expected)")
@@ -64,17 +65,12 @@ def parse_tb_log(text):
 
 def parse_reset_log(text):
     """Return (unknown_outputs, checks) of a complete seq_reset_tb log."""
-    if not re.search(r"^seq_reset: done$", text, re.M):
-        raise BenchError("seq_reset log has no closing line: the run did not finish")
+    values = _figures(text, "seq_reset", ("unknown_outputs", "checks"))
     match = re.search(r"^power-up: (\d+) of (\d+) ports unknown before reset$", text, re.M)
     if not match:
         raise BenchError("seq_reset log has no power-up line")
     if int(match.group(1)) == 0:
         raise BenchError("no output was unknown at power-up: the flops did not start unknown")
-    values = _figures(text)
-    for name in ("unknown_outputs", "checks"):
-        if name not in values:
-            raise BenchError(f"seq_reset log has no '{name} = N' line")
     if values["unknown_outputs"] < 0 or values["checks"] < MIN_RESET_CHECKS:
         raise BenchError(f"seq_reset log is implausible: {values['unknown_outputs']} unknown "
                          f"outputs in {values['checks']} checks")

@@ -129,7 +129,7 @@ serious, R15 is minor.
      - CI took 213 core-minutes (268 on a busier machine): on 2 cores about 110 of the 120 minutes before the drawn column
      - the cause of the "timestep too small" stops found on the shortest excerpt that stops (notes 44 and 45): kit gates with no wire load switched rail to rail in one long step; the macro bench runs at the default reltol with trtol=2.8 and a step limit keyed to the kick, within 3 mV of a reltol=1e-4 run in NBL depth; CI pattern of 35 cycles; kit gate loads on Q and READY; the reset bench's loads lumped; faults aimed at the column bench
      - /usr/bin/time on .ci/run from a clean clone; the macro bench alone at typ, CPU-minutes and accepted points a cycle
-     - partly shown: .ci/run 160.6 core-minutes (user plus system) on a clean clone with the model and flow (run G), within the 180 bar (142.2 of 150 before them, run E); the macro bench 17.5 CPU-minutes at typ with 156 accepted points a cycle, over the 12-minute bar (signoff/pending)
+     - partly shown: .ci/run 160.6 and 162.2 core-minutes (user plus system) on clean clones with the model and flow (runs G and H), within the 180 bar (142.2 of 150 before them, run E); the macro bench 17.5 CPU-minutes at typ with 156 accepted points a cycle, over the 12-minute bar (signoff/pending)
    * - R11
      - asleep at fast, two latch clock gates saw the running clock (9.37 uA against 10); a reset released with PD=1 kept the clock running
      - pin gate: CLK through one kit AND whose enable changes only while CLK is low, cleared by a falling-edge flop on the gated clock in SLEEP with PD=1 and no release pending, set by the wake request through one gate that takes CLK; no latch on the running clock

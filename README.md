@@ -46,12 +46,18 @@ typ = tt 1.2 V 27 C, slow = ss 1.08 V -40 C with worst-case passives, fast = ff 
 temperature.
 
 - **G**: `.ci/run` on a clean clone at the commit "Reset bench: step limit 0.1 ns in place of the print step's 10 ps; design note 57" (2026-12-26), the last
-  change to a circuit, bench, layout, logic or script; later commits change documents
-  and the reasons on signoff/pending only. It runs `signoff run` on signoff/column.toml
+  change to a circuit, bench, layout or logic. Two later commits rework Python helpers
+  of the model and the sequencer's runner without changing what they compute; run H
+  covers them. It runs `signoff run` on signoff/column.toml
   and signoff/sevnblram.toml. The macro, column, sense-margin and model benches simulate
   the extracted column, and every deck that holds the control logic simulates its routed
   netlist with wire loads.
-- **F**: the same at the commit before it, whose reset bench still stepped at 10 ps
+- **H**: `.ci/run` on a clean clone at the commit "Sequencer runner: one helper reads
+  the closing line and the named figures of both logs" (2026-12-26), with the machine to
+  itself: the same verdicts and every figure of the tables equal to G's, 162.2
+  core-minutes (9666.3 s user, 64.9 s system) in 26.5 minutes. Later commits change
+  documents only.
+- **F**: the same at the commit before G, whose reset bench still stepped at 10 ps
   (design notes, note 57). Its figures are G's except for the reset rows (within 0.7 mV
   and 32 ps); its cost was 196.3 core-minutes, with `make model` running beside it.
 - **E**: `.ci/run` on a clean clone before the flow, at the commit "Pending: active power
@@ -372,8 +378,9 @@ Run G, `.ci/run` on a clean clone with an empty HOME, took 26.5 minutes wall on 
 8-core machine and 160.6 core-minutes (9571.2 s user and 62.2 s system, /usr/bin/time),
 ending SIGNOFF PASS for the column and SIGNOFF OPEN for the macro: within the 180
 core-minute bar. On a 2-core machine that is about 80 minutes of the 120. `make model`
-ran beside it for its first 20 minutes on two cores at low priority, so the figure may
-read a little high. Run F, with the reset bench's 10 ps step, took 196.3. The CI run
+ran beside it for its first 20 minutes on two cores at low priority. Run H, with the
+machine to itself, took 162.2 core-minutes (9666.3 s user, 64.9 s system) in 26.5
+minutes, about 81 minutes on 2 cores. Run F, with the reset bench's 10 ps step, took 196.3. The CI run
 must have the machine to itself: a clean-clone run of an earlier issue shared it with
 the mismatch and march runs, and its macro benches passed signoff's 30-minute limit.
 

@@ -9,6 +9,9 @@
 # make column   the column slice's GDS into build/column/, then its sign-off run
 # make mc       read SNM, write margin (with and without assist) and sense margin under mismatch
 # make model    the error model's access time and failure probability against supply
+# make duty     the CI pattern with the clock high DUTY x the period (DUTY=0.4 by default) at one corner, outside CI
+# make energy   energy of a write, a read and an idle cycle by block at typ, outside CI
+#               (CHECK=1 also runs the column whole and compares the totals)
 # make tables   the sg13_lv gm/ID, current and gate-delay tables the sizing scripts read
 # make seq-tb   the sequencer's bench against its reference model, RTL and NETLIST
 # make seq-reset  the sequencer's Icarus reset test, RTL and NETLIST (the routed one by default)
@@ -16,10 +19,11 @@
 PYTHON  ?= python3
 CORNER  ?= typ
 SAMPLES ?= 50
+DUTY    ?= 0.4
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all ctrl flow ctrl-quick seq-tb seq-reset stim tables sizing macro mc crossings unit test column column-gds column-plot model clean
+.PHONY: all ctrl flow energy duty ctrl-quick seq-tb seq-reset stim tables sizing macro mc crossings unit test column column-gds column-plot model clean
 
 all: ctrl stim
 
@@ -108,6 +112,17 @@ TEMP    ?= -40
 PROCESS ?= tt
 model: ctrl column-gds
 	$(PYTHON) -m model.sweep --vdd $(VDD) --temp $(TEMP) --process $(PROCESS) --out build/model
+
+# the CI pattern at another clock duty, outside CI; inputs keep their set-up and hold
+# to the rising edge; deck, includes and configuration are written into build/duty_$(DUTY)
+duty: ctrl stim
+	$(PYTHON) benches/macro_pattern.py --duty $(DUTY) build/duty_$(DUTY)
+	signoff sim build/duty_$(DUTY)/duty.toml macro_duty --corner $(CORNER) --out build/signoff/macro_duty_$(DUTY)_$(CORNER)
+
+# ---- energy by block at typ, outside CI (run folder build/energy) ----
+energy: ctrl column-gds
+	signoff extract signoff/sevnblram.toml column -j 1 --out build/energy/extract --to build/energy/extracted
+	$(PYTHON) benches/energy.py --extracted build/energy/extracted/column.spice --out build/energy $(if $(CHECK),--check)
 
 # ---- tests ----
 unit: ctrl stim

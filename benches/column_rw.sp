@@ -16,6 +16,7 @@ sevnblram column slice: write 0 and 1, read both back on rows 0 and 15
 .include cells/rowdec.sp
 .include cells/nbl_timer.sp
 .include cells/sae_timer.sp
+.include cells/wctl.sp
 .include cells/header.sp
 .include cells/qlatch.sp
 
@@ -75,14 +76,15 @@ Xfd   din   clkg d   rst_n vddm 0 sg13g2_dfrbpq_1
 * ----------------------------------------------------------------------
 *  Row decoder, timers, column and output latch
 * ----------------------------------------------------------------------
-XRD   aq3 aq2 aq1 aq0 clkg acc 0 0
+XRD   aq3 aq2 aq1 aq0 clkg acc 0 0 sae
 +     wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
-+     wlen wloff pch_n vddp vddm 0 rowdec
-XNT   wlen wr kick vddp 0 nbl_timer
-XST   wlen rd sae vddp 0 sae_timer
++     wlen wlreq wloff pch_n vddp vddm 0 rowdec
+XNT   wwlen wr kick vddp 0 nbl_timer
+XST   wlreq rd sae vddp 0 sae_timer
+XWC   wlen wloff wr wwlen wwloff vddp 0 wctl
 
 XCOL  wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
-+     pch_n din wlen wloff wr kick sae so so_n vddp vddm 0 column
++     pch_n din wwlen wwloff wr kick sae so so_n vddp vddm 0 column
 
 XQ    so so_n 0 q vddm 0 qlatch
 Xlq   nq 0 q vio vio 0 sg13g2_dfrbpq_1
@@ -101,12 +103,12 @@ CWL0   wl0  0 31.1f
 CWL15  wl15 0 31.1f
 * PCH_N: two pull-ups of 1.0 and an equalizer of 0.5 a column
 XLPC   vddp pch_n vddp vddp sg13_lv_pmos w=37.5u l=0.13u ng=15
-* WLEN: wdrv's inv_1
-XLENN  0    wlen 0    0    sg13_lv_nmos w=11.1u l=0.13u ng=15
-XLENP  vddp wlen vddp vddp sg13_lv_pmos w=16.8u l=0.13u ng=15
-* WLOFF: wdrv's nand2_1 and inv_1
-XLOFN  0    wloff 0    0    sg13_lv_nmos w=22.2u l=0.13u ng=30
-XLOFP  vddp wloff vddp vddp sg13_lv_pmos w=33.6u l=0.13u ng=30
+* WWLEN: wdrv's inv_1
+XLENN  0    wwlen 0    0    sg13_lv_nmos w=11.1u l=0.13u ng=15
+XLENP  vddp wwlen vddp vddp sg13_lv_pmos w=16.8u l=0.13u ng=15
+* WWLOFF: wdrv's nand2_1 and inv_1
+XLOFN  0    wwloff 0    0    sg13_lv_nmos w=22.2u l=0.13u ng=30
+XLOFP  vddp wwloff vddp vddp sg13_lv_pmos w=33.6u l=0.13u ng=30
 * WR: two and3_2 inputs
 XLWRN  0    wr 0    0    sg13_lv_nmos w=19.2u l=0.13u ng=30
 XLWRP  vddp wr vddp vddp sg13_lv_pmos w=25.2u l=0.13u ng=30
@@ -125,8 +127,8 @@ XLXN   sxl  saen 0    0    sg13_lv_nmos w=12u l=0.13u ng=15
 XLXI   saen sae  vddp 0    sg13g2_inv_1
 CLX    sxl  0    89f
 CWPCH  pch_n 0 16.4f
-CWWLE  wlen  0 23.3f
-CWWLO  wloff 0 27.3f
+CWWLE  wwlen  0 23.3f
+CWWLO  wwloff 0 27.3f
 CWWR   wr    0 54.9f
 CWK    kick  0 24.0f
 CWSAE  sae   0 134.0f
@@ -172,7 +174,7 @@ CWSAE  sae   0 134.0f
 .ic v(xnt.xc14.q)={vdd} v(xnt.xc14.qb)=0
 .ic v(xq.qi)={vdd} v(xq.qib)=0
 
-.save v(vio) v(clkg) v(wl0) v(wl15) v(wlen) v(wloff) v(pch_n) v(sae) v(kick)
+.save v(vio) v(clkg) v(wl0) v(wl15) v(wlen) v(wloff) v(pch_n) v(sae) v(kick) v(wlreq) v(wwlen)
 .save v(so) v(so_n) v(q) v(vddp)
 .save v(xcol.bl) v(xcol.blb) v(xcol.xwd.nbl)
 .save v(xcol.xsa.s) v(xcol.xsa.sb) v(xcol.xsa.sx) v(xcol.xsa.sxb)
@@ -187,7 +189,7 @@ rusage totaltime
 * waves for benches/column_rw_post.py, which prints the figures
 set wr_vecnames
 set wr_singlescale
-wrdata column_rw_waves.txt v(vio) v(clkg) v(sae) v(so) v(so_n) v(q) v(xcol.bl) v(xcol.blb) v(wl0) v(wl15) v(wlen) v(wloff) v(pch_n) v(kick) v(xcol.xwd.nbl) v(vddp)
+wrdata column_rw_waves.txt v(vio) v(clkg) v(sae) v(so) v(so_n) v(q) v(xcol.bl) v(xcol.blb) v(wl0) v(wl15) v(wlen) v(wloff) v(pch_n) v(kick) v(xcol.xwd.nbl) v(vddp) v(wlreq) v(wwlen)
 + v(xcol.xsa.s) v(xcol.xsa.sb) v(xcol.xsa.sx) v(xcol.xsa.sxb)
 .endc
 .end

@@ -1,4 +1,4 @@
-sevnblram whole-macro bench: sleep, wake, write every word, read rows 0 and 15, sleep and wake again
+sevnblram whole-macro bench: sleep, wake, write every word, read rows 0 and 15, idle, sleep and wake again
 * ----------------------------------------------------------------------------
 * macro.sp: whole-macro bench, one corner a run
 * ----------------------------------------------------------------------------
@@ -239,6 +239,12 @@ while i < length(awrc)
   let i = i + 1
 end
 
+* energy of an idle cycle: EN=0, clock running, READY=1, no input edge
+let ta = t0 + idle_cycle * per
+let tb = ta + per
+let eidle = -1
+meas tran eidle integ pw from=$&ta to=$&tb
+
 * VDDP droop over every access between the first wake and S0
 let ta = t0 + droop_from * per
 let tb = t0 + droop_to * per
@@ -273,6 +279,12 @@ if pact > 0 and emiss = 0
   echo "e_read_pj = $&x"
   let x = ewr * 1e12
   echo "e_write_pj = $&x"
+end
+if eidle > 0
+  let x = eidle * 1e12
+  echo "e_idle_pj = $&x"
+else
+  echo "macro: idle cycle energy not measured: no e_idle_pj"
 end
 if vmin > 0
   let x = (vdd_v - vmin) / vdd_v * 100

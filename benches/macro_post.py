@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# macro_post.py: bit errors, standby split and word-line glitch
+# macro_post.py: bit errors, standby, word-line glitch, WLEN pulses
 # ----------------------------------------------------------------------------
 """Figures of the whole-macro bench from the files that benches/macro.sp writes into
 its run folder ($SIGNOFF_DIR):
@@ -12,7 +12,8 @@ its run folder ($SIGNOFF_DIR):
   with the clock stopped at the pin, ending before PD falls), split into its leakage
   part (the mean over the quiet stretch of each half period, from 2 ns after a CLK
   edge to the next edge) and its clock part (the rest); wl_glitch_mv is the highest
-  voltage of any word line in a cycle that does not select it.
+  voltage of any word line in a cycle that does not select it; wlen_pulse_errors counts
+  the cycles whose number of WLEN pulses is not one in an access and zero otherwise.
 
 A missing, short or garbled file is an error, never a zero.
 """
@@ -33,6 +34,12 @@ WLINE = re.compile(r"^(?:v\()?xs\.wl(\d+)\)?$")
 
 # quiet stretch of each half period: from this long after a CLK edge to the next edge
 QUIET_AFTER_EDGE = 2e-9
+
+# A WLEN pulse starts where WLEN rises above half VDDP plus this fraction of VDD, and
+# the next one can start only after WLEN has fallen below half VDDP minus it, so that
+# ringing near the threshold is not counted twice. The band also keeps out the bump of
+# the rail's ramp at E0 (typ: WLEN 0.36 V against half VDDP at 0.31 V).
+WLEN_HYSTERESIS = 0.10
 
 
 class SampleError(Exception):
@@ -146,21 +153,25 @@ def average(t, y, t0, t1):
     return float(np.sum((yy[1:] + yy[:-1]) * np.diff(tt)) / 2 / (t1 - t0))
 
 
-def standby_split(t, i_supply, t_from, t_to, period=mp.PERIOD, t0=mp.T0):
+def standby_split(t, i_supply, t_from, t_to, period=mp.PERIOD, t0=mp.T0, duty=0.5):
     """(total, clock part, leakage part) of the mean supply current over [t_from, t_to],
     in A, positive when the macro draws current. The window must hold whole periods
-    and start at a CLK edge; the clock's edges are at t0 + k * period / 2."""
-    half = period / 2
+    and start at a rising CLK edge (t0 + k * period); each falls duty x period later."""
+    high = duty * period
+    if min(high, period - high) <= QUIET_AFTER_EDGE:
+        raise SampleError(f"clock phases of {high * 1e9:.2f} and {(period - high) * 1e9:.2f} ns "
+                          f"leave no quiet stretch after {QUIET_AFTER_EDGE * 1e9:.1f} ns")
     n = (t_to - t_from) / period
-    if n < 1 - 1e-6 or abs(n - round(n)) > 1e-6 or abs(((t_from - t0) / half) - round((t_from - t0) / half)) > 1e-6:
-        raise SampleError("standby window is not whole clock periods from a CLK edge")
+    k = (t_from - t0) / period
+    if n < 1 - 1e-6 or abs(n - round(n)) > 1e-6 or abs(k - round(k)) > 1e-6:
+        raise SampleError("standby window is not whole clock periods from a rising CLK edge")
     draw = -np.asarray(i_supply)
     total = average(t, draw, t_from, t_to)
     quiet = []
-    edge = t_from
-    while edge < t_to - half / 2:
-        quiet.append(average(t, draw, edge + QUIET_AFTER_EDGE, edge + half))
-        edge += half
+    for c in range(round(n)):
+        rise = t_from + c * period
+        quiet.append(average(t, draw, rise + QUIET_AFTER_EDGE, rise + high))
+        quiet.append(average(t, draw, rise + high + QUIET_AFTER_EDGE, rise + period))
     leak = float(np.mean(quiet))
     return total, total - leak, leak
 
@@ -186,22 +197,58 @@ def wl_glitch(t, wl, cyc, period=mp.PERIOD, t0=mp.T0):
     return worst
 
 
-def wave_figures(w, cyc, marks):
-    for key in ("vsup", "i(vsup)"):
+def wlen_pulses(t, wlen, vddp, vdd, cyc, period=mp.PERIOD, t0=mp.T0):
+    """WLEN pulses started in each cycle. Cycle c runs from its rising edge
+    t0 + c * period to the next; cycle 0 also takes the run's start."""
+    t_end = t0 + len(cyc) * period
+    if t[-1] < t_end - period * 1e-3:
+        raise SampleError(f"waves end at {t[-1]:.4g} s, before the last cycle's end {t_end:.4g} s")
+    band = WLEN_HYSTERESIS * np.asarray(vdd)
+    upper = np.asarray(vddp) / 2 + band
+    lower = np.asarray(vddp) / 2 - band
+    wlen = np.asarray(wlen)
+    count = [0] * len(cyc)
+    high = wlen[0] > vddp[0] / 2
+    for i in range(len(t)):
+        if not high and wlen[i] > upper[i]:
+            high = True
+            c = max(0, int(np.floor((t[i] - t0) / period)))
+            if c < len(cyc):
+                count[c] += 1
+        elif high and wlen[i] < lower[i]:
+            high = False
+    return count
+
+
+def wlen_errors(count, cyc):
+    """(cycle, kind, pulses, expected) of every cycle whose count is wrong."""
+    access = set(mp.accesses(cyc))
+    out = []
+    for c, n in enumerate(count):
+        want = 1 if c in access else 0
+        if n != want:
+            out.append((c, mp.kind(cyc[c]), n, want))
+    return out
+
+
+def wave_figures(w, cyc, marks, duty=0.5):
+    for key in ("vsup", "i(vsup)", "xs.wlen", "xs.vddp"):
         if key not in w:
             raise SampleError(f"no column {key}")
     t = w["time"]
     wl = {int(WLINE.match(k).group(1)): v for k, v in w.items() if WLINE.match(k)}
     stb = standby_split(t, w["i(vsup)"], mp.T0 + marks["standby"] * mp.PERIOD,
-                        mp.T0 + marks["standby_end"] * mp.PERIOD)
+                        mp.T0 + marks["standby_end"] * mp.PERIOD, duty=duty)
     glitch = wl_glitch(t, wl, cyc)
-    return stb, glitch
+    pulses = wlen_errors(wlen_pulses(t, w["xs.wlen"], w["xs.vddp"], w["vsup"], cyc), cyc)
+    return stb, glitch, pulses
 
 
 def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     ap.add_argument("--march", action="store_true", help="the full march's pattern")
+    ap.add_argument("--duty", type=float, default=0.5, help="clock high time over the period")
     args = ap.parse_args(argv[1:])
     p = mp.march_pattern() if args.march else mp.ci_pattern()
     folder = Path(args.folder)
@@ -209,7 +256,8 @@ def main(argv):
         names, rows = read_table(folder / "macro_samples.txt")
         errors = count_errors(names, rows, p.cyc)
         wnames, wrows = read_table(folder / "macro_waves.txt")
-        (total, clock, leak), (vmax, line, cyc_no) = wave_figures(waves(wnames, wrows), p.cyc, p.marks)
+        (total, clock, leak), (vmax, line, cyc_no), pulses = wave_figures(
+            waves(wnames, wrows), p.cyc, p.marks, args.duty)
     except SampleError as exc:
         print(f"macro_post: {exc}", file=sys.stderr)
         return 1
@@ -221,6 +269,9 @@ def main(argv):
     print(f"i_standby_leak_ua = {leak * 1e6:.4f}")
     print(f"macro_post: highest unselected word line: WL{line} in cycle {cyc_no}")
     print(f"wl_glitch_mv = {vmax * 1e3:.2f}")
+    for c, what, n, want in pulses:
+        print(f"macro_post: cycle {c} ({what}): {n} WLEN pulses, {want} expected")
+    print(f"wlen_pulse_errors = {len(pulses)}")
     return 0
 
 

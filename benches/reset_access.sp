@@ -53,16 +53,18 @@ XCTL clk rst_n pd en we a0 a1 a2 a3
 XHDR hdr1_n hdr2_n vddm vddp header
 * the periphery rail's decap, as in the top (cells/sevnblram.sp)
 XCDP vddp 0 cap_cmim w=30u l=30u
-XRD aq3 aq2 aq1 aq0 clkg acc clamp pch_force
+XRD aq3 aq2 aq1 aq0 clkg acc clamp pch_force sae
 + wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
-+ wlen wloff pch_n vddp vddm 0 rowdec
++ wlen wlreq wloff pch_n vddp vddm 0 rowdec
+XST wlreq rd sae vddp 0 sae_timer
 * the control outputs' other loads in the macro: each D_q bit drives one write driver
 * (two gate inputs), RD/WR the timers; estimated as wire plus gate capacitance
 Cdq0 dq0 0 5f
 Crd rd 0 10f
 Cwr wr 0 10f
-Cwlen wlen 0 40f
-Cwloff wloff 0 40f
+Cwlen wlen 0 10f
+Cwloff wloff 0 10f
+Csae sae 0 350f
 Cpch pch_n 0 80f
 Cq ready 0 10f
 * word-line loads: the 32 pass gates of a row (0.20/0.16, as in cells/bitcell.sp) and

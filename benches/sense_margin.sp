@@ -32,17 +32,18 @@ Xbcl  clamp 0       vio 0 sg13g2_buf_2
 Xbpf  pchf  0       vio 0 sg13g2_buf_2
 
 * ---- row decoder, timer and the column under test ----
-XRD aq aq aq aq clkg rd clamp pchf
+XRD aq aq aq aq clkg rd clamp pchf sae
 + wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
-+ wlen wloff pch_n vddp vdd 0 rowdec
-XST wlen rd sae vddp 0 sae_timer
++ wlen wlreq wloff pch_n vddp vdd 0 rowdec
+XST wlreq rd sae vddp 0 sae_timer
+XWC wlen wloff wr wwlen wwloff vddp 0 wctl
 XCOL wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
-+ pch_n din wlen wloff wr kick sae so so_n vddp vdd 0 column
++ pch_n din wwlen wwloff wr kick sae so so_n vddp vdd 0 column
 
 * ---- the other 15 columns' loads on the shared lines, lumped ----
 * Gate areas of 15 columns in one device each (kit gate inputs as an inverter's pair):
 * word line 30 pass gates; SAE 30 isolation PMOS, 15 tails and 30 NAND inputs; PCH_N 15
-* precharges; WLEN 15 inverter inputs; WLOFF 30 gate inputs.
+* precharges; WWLEN 15 inverter inputs; WWLOFF 30 gate inputs.
 XLWL  0    wl15  0    0    sg13_lv_nmos w=6.0u  l=0.16u ng=1 ad=1.8p  as=1.8p  pd=12.6u  ps=12.6u
 XLSP  vddp sae   vddp vddp sg13_lv_pmos w=63.6u l=0.13u ng=1 ad=19.1p as=19.1p pd=127.8u ps=127.8u
 XLSN  0    sae   0    0    sg13_lv_nmos w=52.2u l=0.13u ng=1 ad=15.7p as=15.7p pd=105.0u ps=105.0u
@@ -53,17 +54,17 @@ XLXN  sxl  saen 0    0    sg13_lv_nmos w=12u l=0.13u ng=15
 XLXI  saen sae  vddp 0    sg13g2_inv_1
 CLX   sxl  0    89f
 XLPC  vddp pch_n vddp vddp sg13_lv_pmos w=37.5u l=0.13u ng=1 ad=11.3p as=11.3p pd=75.6u  ps=75.6u
-XLEP  vddp wlen  vddp vddp sg13_lv_pmos w=16.8u l=0.13u ng=1 ad=5.0p  as=5.0p  pd=34.2u  ps=34.2u
-XLEN  0    wlen  0    0    sg13_lv_nmos w=11.1u l=0.13u ng=1 ad=3.3p  as=3.3p  pd=22.8u  ps=22.8u
-XLOP  vddp wloff vddp vddp sg13_lv_pmos w=33.6u l=0.13u ng=1 ad=10.1p as=10.1p pd=67.8u  ps=67.8u
-XLON  0    wloff 0    0    sg13_lv_nmos w=22.2u l=0.13u ng=1 ad=6.7p  as=6.7p  pd=45.0u  ps=45.0u
+XLEP  vddp wwlen vddp vddp sg13_lv_pmos w=16.8u l=0.13u ng=1 ad=5.0p  as=5.0p  pd=34.2u  ps=34.2u
+XLEN  0    wwlen 0    0    sg13_lv_nmos w=11.1u l=0.13u ng=1 ad=3.3p  as=3.3p  pd=22.8u  ps=22.8u
+XLOP  vddp wwloff vddp vddp sg13_lv_pmos w=33.6u l=0.13u ng=1 ad=10.1p as=10.1p pd=67.8u  ps=67.8u
+XLON  0    wwloff 0    0    sg13_lv_nmos w=22.2u l=0.13u ng=1 ad=6.7p  as=6.7p  pd=45.0u  ps=45.0u
 
 * wires of the other 15 slices (extracted: WL15 2.07, PCH_N 0.99, WLEN 1.45, WLOFF 1.72,
 * SAE 8.83 fF a slice), plus the top's 1.5 fF run from the timers to column 0
 CWL15 wl15  0 31.1f
 CWPCH pch_n 0 16.4f
-CWWLE wlen  0 23.3f
-CWWLO wloff 0 27.3f
+CWWLE wwlen  0 23.3f
+CWWLO wwloff 0 27.3f
 CWSAE sae   0 134.0f
 
 * ---- offset forcing: open (1 Tohm) during the real reads ----
@@ -91,6 +92,10 @@ RFBLB fblb xcol.blb 1e12
 * with it the operating point of an offset-search run failed at this tolerance (slow,
 * sample 13).
 .option reltol=1e-4
+* Every operating point starts with the supplies at VDD. From zero, the operating point
+* of slow sample 28, and of the second offset step of the typ test copy, went to NaN at
+* every node, and gmin and source stepping both failed.
+.nodeset v(vdd)={vdd} v(vddp)={vdd}
 
 .control
 set num_threads=1

@@ -22,37 +22,40 @@ XHDR HDR1_N HDR2_N VDD VDDP header
 * 55 mohm series resistor, and that femtosecond node on the pin-driven VDD rail stopped
 * the macro bench with "timestep too small" (doc/design-notes.md)
 XCDP VDDP VSS cap_cmim w=30u l=30u
-XRD AQ3 AQ2 AQ1 AQ0 CLKG ACC CLAMP PCH_FORCE
+XRD AQ3 AQ2 AQ1 AQ0 CLKG ACC CLAMP PCH_FORCE SAE
 + WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0
-+ WLEN WLOFF PCH_N VDDP VDD VSS rowdec
-XNT WLEN WR KICK VDDP VSS nbl_timer
-XST WLEN RD SAE VDDP VSS sae_timer
++ WLEN WLREQ WLOFF PCH_N VDDP VDD VSS rowdec
+* nbl_timer's replica starts from WWLEN, as the write drivers' window does
+XNT WWLEN WR KICK VDDP VSS nbl_timer
+XST WLREQ RD SAE VDDP VSS sae_timer
+* the write drivers' WLEN and WLOFF pins take the write-only copies
+XWC WLEN WLOFF WR WWLEN WWLOFF VDDP VSS wctl
 * Control-line runs from the timers beside the row decoder to column 0, one slice
-* width (4.8 um) at the slice's own figure (WLEN 1.45, KICK 1.50 fF extracted). Word
+* width (4.8 um) at the slice's own figure (WWLEN 1.45, KICK 1.50 fF extracted). Word
 * lines get none, because the row drivers abut column 0 and every slice carries its
 * own segment.
 CWPCH PCH_N VSS 1.5f
-CWWLE WLEN  VSS 1.5f
-CWWLO WLOFF VSS 1.5f
+CWWLE WWLEN  VSS 1.5f
+CWWLO WWLOFF VSS 1.5f
 CWWR  WR    VSS 1.5f
 CWK   KICK  VSS 1.5f
 CWSAE SAE   VSS 1.5f
-XC0 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ0 WLEN WLOFF WR KICK SAE SO0 SON0 VDDP VDD VSS column
-XC1 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ1 WLEN WLOFF WR KICK SAE SO1 SON1 VDDP VDD VSS column
-XC2 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ2 WLEN WLOFF WR KICK SAE SO2 SON2 VDDP VDD VSS column
-XC3 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ3 WLEN WLOFF WR KICK SAE SO3 SON3 VDDP VDD VSS column
-XC4 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ4 WLEN WLOFF WR KICK SAE SO4 SON4 VDDP VDD VSS column
-XC5 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ5 WLEN WLOFF WR KICK SAE SO5 SON5 VDDP VDD VSS column
-XC6 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ6 WLEN WLOFF WR KICK SAE SO6 SON6 VDDP VDD VSS column
-XC7 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ7 WLEN WLOFF WR KICK SAE SO7 SON7 VDDP VDD VSS column
-XC8 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ8 WLEN WLOFF WR KICK SAE SO8 SON8 VDDP VDD VSS column
-XC9 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ9 WLEN WLOFF WR KICK SAE SO9 SON9 VDDP VDD VSS column
-XC10 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ10 WLEN WLOFF WR KICK SAE SO10 SON10 VDDP VDD VSS column
-XC11 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ11 WLEN WLOFF WR KICK SAE SO11 SON11 VDDP VDD VSS column
-XC12 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ12 WLEN WLOFF WR KICK SAE SO12 SON12 VDDP VDD VSS column
-XC13 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ13 WLEN WLOFF WR KICK SAE SO13 SON13 VDDP VDD VSS column
-XC14 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ14 WLEN WLOFF WR KICK SAE SO14 SON14 VDDP VDD VSS column
-XC15 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ15 WLEN WLOFF WR KICK SAE SO15 SON15 VDDP VDD VSS column
+XC0 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ0 WWLEN WWLOFF WR KICK SAE SO0 SON0 VDDP VDD VSS column
+XC1 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ1 WWLEN WWLOFF WR KICK SAE SO1 SON1 VDDP VDD VSS column
+XC2 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ2 WWLEN WWLOFF WR KICK SAE SO2 SON2 VDDP VDD VSS column
+XC3 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ3 WWLEN WWLOFF WR KICK SAE SO3 SON3 VDDP VDD VSS column
+XC4 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ4 WWLEN WWLOFF WR KICK SAE SO4 SON4 VDDP VDD VSS column
+XC5 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ5 WWLEN WWLOFF WR KICK SAE SO5 SON5 VDDP VDD VSS column
+XC6 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ6 WWLEN WWLOFF WR KICK SAE SO6 SON6 VDDP VDD VSS column
+XC7 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ7 WWLEN WWLOFF WR KICK SAE SO7 SON7 VDDP VDD VSS column
+XC8 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ8 WWLEN WWLOFF WR KICK SAE SO8 SON8 VDDP VDD VSS column
+XC9 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ9 WWLEN WWLOFF WR KICK SAE SO9 SON9 VDDP VDD VSS column
+XC10 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ10 WWLEN WWLOFF WR KICK SAE SO10 SON10 VDDP VDD VSS column
+XC11 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ11 WWLEN WWLOFF WR KICK SAE SO11 SON11 VDDP VDD VSS column
+XC12 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ12 WWLEN WWLOFF WR KICK SAE SO12 SON12 VDDP VDD VSS column
+XC13 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ13 WWLEN WWLOFF WR KICK SAE SO13 SON13 VDDP VDD VSS column
+XC14 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ14 WWLEN WWLOFF WR KICK SAE SO14 SON14 VDDP VDD VSS column
+XC15 WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2 WL1 WL0 PCH_N DQ15 WWLEN WWLOFF WR KICK SAE SO15 SON15 VDDP VDD VSS column
 XQ0 SO0 SON0 ISO Q0 VDD VSS qlatch
 XQ1 SO1 SON1 ISO Q1 VDD VSS qlatch
 XQ2 SO2 SON2 ISO Q2 VDD VSS qlatch

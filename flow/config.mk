@@ -25,20 +25,13 @@ export POST_FLOORPLAN_TCL = $(SEVNBLRAM_ROOT)/flow/pin_gate.tcl
 export PLACE_DENSITY     = 0.50
 export GPL_TIMING_DRIVEN = 0
 
-# Input buffers only: the registers drive the decoder straight, as its
-# word-line timing assumes
-export BUFFER_PORTS_ARGS = -inputs
+# No port buffers. Each data and address input drives one flop, and the
+# inputs change half a cycle ahead of the edge, so a buffer only switches.
+# The registers drive the decoder straight, as its word-line timing assumes.
+export DONT_BUFFER_PORTS = 1
 
-# Clock tree: Liberty's fanout limit of 8 binds the tree too
-export CTS_CLUSTER_SIZE  = 8
-export CTS_BUF_DISTANCE  = 100
-
-# The tree starts at the pin gate's output: the CLK net itself gets none
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
-    -sink_clustering_size $(CTS_CLUSTER_SIZE) -distance_between_buffers $(CTS_BUF_DISTANCE) \
-    -clk_nets {pclk CLKG}
-export PRE_CTS_TCL          = $(SEVNBLRAM_ROOT)/flow/clkg_free.tcl
-export POST_CTS_TCL         = $(SEVNBLRAM_ROOT)/flow/clkg_leaf.tcl
+# Clock tree: written in the RTL, so the tree builder is left out
+export PRE_CTS_TCL = $(SEVNBLRAM_ROOT)/flow/clock_tree.tcl
 
 # Fillers only: decap cells are no logic and leak
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

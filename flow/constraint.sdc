@@ -6,15 +6,13 @@ set period 10.0
 # CLK at the pin
 create_clock -name clk -period $period -waveform [list 0 [expr {$period / 2}]] [get_ports CLK]
 
-# CLKG: the access clock gate's output, traced back through the clock pins of
-# the two AND gates only; without -combinational the timer also follows the
-# enable flop's clock-to-Q into the latency.
-create_generated_clock -name clkg_int -combinational -source [get_pins u_acc_cg/A] \
-    [get_pins u_acc_cg/X]
-
-# CLKG forwarded to the decoder, which starts its word-line timing from it
-create_generated_clock -name clkg -source [get_pins u_acc_cg/X] -master_clock clkg_int \
-    -divide_by 1 [get_ports CLKG]
+# CLKG forwarded to the decoder, which starts its word-line timing from it.
+# Its latency is traced through the clock pins of the pin gate, the access
+# clock gate and the port's kit gate only; without -combinational the timer
+# also follows the enable flops' clock-to-Q into it. No clock is defined on a
+# gate's own output, which would hide that gate's enable check.
+create_generated_clock -name clkg -combinational -source [get_ports CLK] -divide_by 1 \
+    [get_ports CLKG]
 
 # Duty 40 to 60 %: a half-cycle path loses 1 ns of its 5 ns phase either way,
 # and so do the inputs, which change at the falling edge
@@ -55,3 +53,16 @@ set_load 0.010 [all_outputs]
 # RST_N clears RD, WR and the address and data registers asynchronously; the
 # order of that clear is shown on transistors by the reset bench
 set_false_path -from [get_ports RST_N] -to $decoded
+
+# Clock gates. The kit gates carry their enable checks in the Liberty, and the
+# timer infers the check of the access clock gate (an AND). It infers none for
+# the pin gate, whose enable comes from a flop clocked by the gate's own
+# output, so that check is written out: the enable must settle before CLK
+# rises (setup, one cycle after the falling edge that launches it) and move
+# only after CLK has fallen (hold, at that same falling edge). The timer warns
+# that u_pin/B is no endpoint where it reads the multicycles, and applies them
+# to the data check all the same.
+set_data_check -rise_from [get_pins u_pin/A] -to [get_pins u_pin/B] -setup 0.0
+set_data_check -fall_from [get_pins u_pin/A] -to [get_pins u_pin/B] -hold 0.0
+set_multicycle_path -setup 1 -to [get_pins u_pin/B]
+set_multicycle_path -hold -1 -to [get_pins u_pin/B]

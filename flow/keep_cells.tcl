@@ -8,10 +8,25 @@
 set_dont_touch [get_cells u_pin]
 
 # Nothing but the pin gate and the wake gate on CLK: every buffer there would
-# switch in SLEEP. The wake gate stays free, so that the ports on its other
-# inputs keep their buffers.
+# switch in SLEEP.
 set_dont_touch [get_nets CLK]
 
-# A resizer buffer on the CLKG net makes the tree builder skip that net
-# (CTS-0105), so the net is kept from buffering until the tree is built.
-set_dont_touch [get_nets CLKG]
+# The clock tree is the RTL's: the pin gate, the access clock gates and the
+# kit clock gates each drive their loads straight, and a buffer on one of
+# these nets would switch every cycle or skew CLKG against the registers.
+set gates [get_cells {u_acc_cg* u_cg_*}]
+if {[llength $gates] != 10} {
+    error "keep_cells.tcl: [llength $gates] clock gates found, 10 expected"
+}
+set_dont_touch $gates
+set_dont_touch [get_nets -of_objects [get_pins {u_pin/X u_acc_cg*/X u_cg_*/GCLK}]]
+
+# The falling-edge flops share one inverter on the pin-gated clock. Kept, the
+# flow does not clone it next to each flop, where every clone would switch
+# every cycle.
+set loads [get_pins -of_objects [get_nets pclk] -filter "direction == input"]
+set inverters [get_cells -of_objects $loads -filter "ref_name =~ sg13g2_inv_*"]
+if {[llength $inverters] != 1} {
+    error "keep_cells.tcl: [llength $inverters] inverters on the pin-gated clock, 1 expected"
+}
+set_dont_touch $inverters

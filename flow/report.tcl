@@ -16,9 +16,11 @@ read_db $::env(ROUTED_ODB)
 read_sdc $::env(SDC_FILE)
 
 # Structure the flow must keep: the reset delay chain, the pin gate and the
-# wake gate alone on CLK
+# wake gate alone on CLK, and the clock gates
+set kit_gates {u_cg_seq u_cg_sync u_cg_port u_cg_addr u_cg_d0 u_cg_d1 u_cg_d2 u_cg_d3}
 set block [ord::get_db_block]
-foreach name {{g_rst_dly\[0\].u_dly} {g_rst_dly\[1\].u_dly} {g_rst_dly\[2\].u_dly} u_pin u_wake u_acc_cg} {
+foreach name [concat {{g_rst_dly\[0\].u_dly} {g_rst_dly\[1\].u_dly} {g_rst_dly\[2\].u_dly}} \
+                  u_pin u_wake u_acc_cg u_acc_cg2 $kit_gates] {
     if {[$block findInst $name] eq "NULL"} {
         error "report.tcl: instance $name is missing from the routed netlist"
     }
@@ -29,6 +31,35 @@ foreach iterm [[$block findNet CLK] getITerms] {
 }
 if {[lsort $on_clk] ne {u_pin u_wake}} {
     error "report.tcl: the CLK net carries $on_clk, not the pin and wake gates alone"
+}
+
+# Each kit gate drives register clock pins straight (and CLKG the port), and
+# the access clock gates drive kit gates alone: a buffer there would switch
+# with every pulse and skew CLKG against the registers that the decoder times
+# from it
+foreach name $kit_gates {
+    set net [[[$block findInst $name] findITerm GCLK] getNet]
+    foreach iterm [$net getITerms] {
+        set load [$iterm getInst]
+        if {[$load getName] eq $name} {
+            continue
+        }
+        if {![string match sg13g2_dfrbp* [[$load getMaster] getName]]
+            || [[$iterm getMTerm] getName] ne "CLK"} {
+            error "report.tcl: $name drives [$load getName], not register clocks alone"
+        }
+    }
+}
+foreach name {u_acc_cg u_acc_cg2} {
+    foreach iterm [[[[$block findInst $name] findITerm X] getNet] getITerms] {
+        set load [$iterm getInst]
+        if {[$load getName] ne $name && [lsearch -exact $kit_gates [$load getName]] < 0} {
+            error "report.tcl: $name drives [$load getName], not kit clock gates alone"
+        }
+    }
+}
+if {[[[$block findBTerm CLKG] getNet] getName] ne [[[[$block findInst u_cg_port] findITerm GCLK] getNet] getName]} {
+    error "report.tcl: the CLKG port is not on the output of u_cg_port"
 }
 set_propagated_clock [all_clocks]
 set sta_recovery_removal_checks_enabled 1
@@ -76,8 +107,31 @@ puts $out "core_area_um2 = [format %.1f $area]"
 set data [get_ports {EN WE A[*] D[*]}]
 puts $out "pin_setup_ns_data = [format %.3f [expr {4.0 - [worst max -from $data]}]]"
 puts $out "pin_hold_ns_data = [format %.3f [expr {4.0 - [worst min -from $data]}]]"
+
+# Clock gates: setup and hold slack of each enable against its gate's clock.
+# The kit gates' checks come from their Liberty, the access clock gates' are
+# inferred and the pin gate's is written in the SDC; an enable without a
+# check stops the run.
+set enables {u_pin B u_acc_cg B u_acc_cg2 B}
+foreach name $kit_gates {
+    lappend enables $name GATE
+}
+puts $out "gating_gates = [expr {[llength $enables] / 2}]"
+foreach {name pin} $enables {
+    foreach {kind check} {max setup min hold} {
+        set slack [worst $kind -to [get_pins $name/$pin]]
+        if {$slack eq ""} {
+            close $out
+            error "report.tcl: the enable of clock gate $name has no $check check"
+        }
+        puts $out "gating_${check}_ns_$name = $slack"
+    }
+}
 close $out
 
 report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -digits 3
 report_checks -path_delay min -group_path_count 3 -digits 3
+foreach {name pin} $enables {
+    report_checks -path_delay min_max -to [get_pins $name/$pin] -digits 3
+}
 report_clock_skew

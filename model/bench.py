@@ -77,17 +77,37 @@ def sense_timing(env, caps, cbl, wires):
     t_wlen = crossing(time, wlen, half, "rise")
     t_wl = crossing(time, wl, half, "rise", after=t_wlen)
     t_sae = crossing(time, sae, half, "rise", after=t_wlen)
-    sense, out = [], []
-    for k in range(count):
-        t_so = crossing(time, table[:, 5 + k], half, "fall", after=t_sae)
+    outputs = table[:, 5:5 + count].T
+    used, sense, against = sense_delays(time, outputs, t_sae, half, decks.SPLITS)
+    out = []
+    for k in decks.LOADED:
+        t_so = crossing(time, outputs[k], half, "fall", after=t_sae)
         t_q = crossing(time, table[:, 5 + count + k], vdd / 2, "fall", after=t_so)
-        sense.append(t_so - t_sae)
-        if k in decks.LOADED:
-            out.append(t_q - t_so)
+        out.append(t_q - t_so)
     return {"t_dec": t_wlen - t_clkg, "t_wl": t_wl - t_wlen, "t_sae": t_sae - t_wl,
             "time": time, "word_line": wl, "sae_at": t_sae,
-            "t_sa": timing.fit_sense_time(decks.SPLITS, sense), "t_out": float(np.mean(out)),
-            "sense": np.array(sense)}
+            "t_sa": timing.fit_sense_time(used, sense), "t_out": float(np.mean(out)),
+            "sense": np.array(sense), "against": against}
+
+
+def sense_delays(time, outputs, t_sae, half, splits, spare=3):
+    """SAE to SO falling for each amplifier of the timing deck. Under mismatch an
+    amplifier given one of the `spare` smallest splits can resolve against it (its SO
+    never falls); it is left out of the fit and counted. Any other one stops the run."""
+    used, sense, against = [], [], 0
+    smallest = set(np.argsort(splits)[:spare])
+    for k, wave in enumerate(outputs):
+        try:
+            t_so = crossing(time, wave, half, "fall", after=t_sae)
+        except ValueError:
+            if k not in smallest:
+                raise ValueError(f"amplifier {k} (split {1e3 * splits[k]:.0f} mV) never "
+                                 "resolved its split") from None
+            against += 1
+            continue
+        used.append(splits[k])
+        sense.append(t_so - t_sae)
+    return np.array(used), np.array(sense), against
 
 
 def column_read(env, caps):
@@ -261,6 +281,7 @@ def main(argv):
         "t_wl_ns": parts["t_wl"] * 1e9,
         "t_sae_ns": parts["t_sae"] * 1e9,
         "t_sa_ns": parts["t_sa"](split_mid) * 1e9,
+        "sa_against": parts["against"],
         "t_out_ns": parts["t_out"] * 1e9,
         "c_bl_ff": cbl * 1e15,
         "i_read_ua": i_mid * 1e6,

@@ -60,10 +60,11 @@ def _read_path(loads):
         "Xbdn  din   0       vio 0 sg13g2_buf_2",
         "Xbcl  clamp 0       vio 0 sg13g2_buf_2",
         "Xbpf  pchf  0       vio 0 sg13g2_buf_2",
-        "XRD aq aq aq aq clkg rd clamp pchf",
+        "XRD aq aq aq aq clkg rd clamp pchf sae",
         "+ wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0",
-        "+ wlen wloff pch_n vddp vdd 0 rowdec",
-        "XST wlen rd sae vddp 0 sae_timer",
+        "+ wlen wlreq wloff pch_n vddp vdd 0 rowdec",
+        "XST wlreq rd sae vddp 0 sae_timer",
+        "XWC wlen wloff wr wwlen wwloff vddp 0 wctl",
     ]
 
     # gate loads of the columns on PCH_N, WLEN and WLOFF, one device each
@@ -83,15 +84,17 @@ def _column_gates(columns):
     2.5 um PMOS; WLEN 1.12 um PMOS and 0.74 um NMOS; WLOFF 2.24 um PMOS and 1.48 um NMOS)."""
     return {
         "PC": ("pch_n", "p", columns * 2.5e-6),
-        "EP": ("wlen", "p", columns * 1.12e-6),
-        "EN": ("wlen", "n", columns * 0.74e-6),
-        "OP": ("wloff", "p", columns * 2.24e-6),
-        "ON": ("wloff", "n", columns * 1.48e-6),
+        "EP": ("wwlen", "p", columns * 1.12e-6),
+        "EN": ("wwlen", "n", columns * 0.74e-6),
+        "OP": ("wwloff", "p", columns * 2.24e-6),
+        "ON": ("wwloff", "n", columns * 1.48e-6),
     }
 
 
 def _wires(slice_caps, columns):
-    wires = {net: columns * slice_caps[net] for net in ("wl15", "pch_n", "wlen", "wloff", "sae")}
+    # the column's WLEN and WLOFF pins hang on wctl's write-only copies
+    top = {"wl15": "wl15", "pch_n": "pch_n", "wlen": "wwlen", "wloff": "wwloff", "sae": "sae"}
+    wires = {top[net]: columns * slice_caps[net] for net in top}
     wires["sae"] += 1.5e-15
     return wires
 
@@ -161,7 +164,7 @@ def column_read_deck(header, netlist, flop, slice_caps, stop, extracted):
     text += _read_path({"gates": _column_gates(others), "wires": _wires(slice_caps, others)})
     text += (
         "XCOL wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0\n"
-        "+ pch_n din wlen wloff wr kick sae so so_n vddp vdd 0 column\n"
+        "+ pch_n din wwlen wwloff wr kick sae so so_n vddp vdd 0 column\n"
         "XQ so so_n 0 q vdd 0 qlatch\n"
         "XF f 0 q vdd vdd 0 sg13g2_dfrbpq_1\n"
         "CQ q 0 10f\n")
@@ -275,14 +278,14 @@ def standby_deck(header, netlist):
 # ----------------------------------------------------------------------
 def offset_deck(header, netlist, bitline_cap, vdd, inputs, wires=(), stop=1.2e-9):
     """One step of the offset search on len(inputs) amplifiers: each input forced through
-    100 ohm (positive: BL below BLB), SAE from a kit inverter pair at 0.3 ns."""
+    100 ohm (positive: BL below BLB), SAE at 0.3 ns from sae_timer's skewed driver."""
     text = _head("model: sense amplifier offset step", header, netlist)
     text += ("Vsup  vsup 0 {vdd}\nRvdd  vsup vdd 1\nCvdd  vdd vddc 100p\nResr  vddc 0 0.1\n"
              "XHDR  0 0 vdd vddp header\nXCDP  vddp 0 cap_cmim w=30u l=30u\n"
              "Vsae  sae_src 0 pwl(0 0 0.3n 0 0.35n {vdd})\n"
              "XSI   saen sae_src vddp 0 sg13g2_inv_4\n"
-             "XSO1  sae saen vddp 0 sg13g2_inv_16\n"
-             "XSO2  sae saen vddp 0 sg13g2_inv_16\n")
+             "XSOP  sae saen vddp vddp sg13_lv_pmos w=36u l=0.13u ng=18 ad=6.8p as=7.5p pd=48u ps=54u\n"
+             "XSON  sae saen 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=5.2u ps=10.4u\n")
     for k, vin in enumerate(inputs):
         low, high = (vdd - vin, vdd) if vin >= 0 else (vdd, vdd + vin)
         text += (f"XSA{k} bl{k} blb{k} sae so{k} son{k} vddp 0 senseamp\n"

@@ -26,7 +26,7 @@ def configuration(folder, process, temp, supplies):
         lines += ["[[corner]]", f'name = "{corner_name(vdd)}"', f'process = "{process}"',
                   f"vdd = {vdd:.3f}", f"temp = {temp:g}", ""]
     lines += ["[[bench]]", 'name = "model_sweep"', 'command = "python3 -m model.bench --sweep"',
-              'cell = ["bitcell", "precharge", "wdrv", "nbl_timer", "sae_timer", "senseamp", "rowdec",',
+              'cell = ["bitcell", "precharge", "wdrv", "nbl_timer", "sae_timer", "wctl", "senseamp", "rowdec",',
               '        "header", "qlatch", "column"]', ""]
     path = os.path.join(folder, "model_sweep.toml")
     with open(path, "w") as handle:

@@ -8,6 +8,11 @@
 //
 // Every output comes straight from a flop, or from one gate whose inputs never
 // change together, so nothing that reaches the analog blocks can glitch.
+//
+// A register is clocked only in a cycle in which it may load: each group sits
+// behind a kit clock gate (sg13g2_lgcp_1, a latch that holds the enable while
+// its clock is high), so a read clocks about 10 flops and a steady RUN cycle
+// none of the sequencer's rising-edge flops.
 
 module sevnblram_ctrl (
     input  logic        CLK,
@@ -71,9 +76,26 @@ module sevnblram_ctrl (
     end
 
     // ------------------------------------------------------------------
-    // Reset release synchroniser on the pin-gated clock, which keeps running
-    // while the release is pending (asleep is 0 until rst_sync_n rises).
-    always_ff @(posedge pclk or negedge RST_N) begin
+    // Sequencer clocks. Each rising-edge flop below loads only its own value
+    // again unless the state moves, PCH_FORCE's set flop is still up (E3), or
+    // the reset release is pending, so the two groups are clocked only then:
+    // in RUN with PD=0 neither pulses. The state group is 8 flops once
+    // synthesis has merged the equal clamp and isolation flops, the Liberty's
+    // fanout limit, so the synchroniser has a gate of its own.
+    logic state_change, seq_en, sync_en, seq_clk, sync_clk;
+    logic pch_set_q, pch_cut_q;
+
+    assign seq_en  = state_change || pch_set_q;
+    assign sync_en = !rst_sync_n;
+
+    (* keep *) sg13g2_lgcp_1 u_cg_seq  (.GCLK(seq_clk),  .CLK(pclk), .GATE(seq_en));
+    (* keep *) sg13g2_lgcp_1 u_cg_sync (.GCLK(sync_clk), .CLK(pclk), .GATE(sync_en));
+
+    // ------------------------------------------------------------------
+    // Reset release synchroniser, clocked until rst_sync_n is up. The pin-gated
+    // clock keeps running while the release is pending (asleep is 0 until
+    // rst_sync_n rises).
+    always_ff @(posedge sync_clk or negedge RST_N) begin
         if (!RST_N) begin
             rst_meta_n <= 1'b0;
             rst_sync_n <= 1'b0;
@@ -100,13 +122,15 @@ module sevnblram_ctrl (
         endcase
     end
 
+    assign state_change = (state_nx != state);
+
     // Registered outputs, computed from the next state so that each one is a
     // flop output. In DOWN0 the header and clamps hold: leaving RUN, the
     // clamps stay off for the access sampled at S0 (R1); leaving a wake, they
     // stay on and the header keeps the stages it had until S2.
     logic hdr1_n_q, hdr2_n_q, clamp_q, iso_q, ready_q;
 
-    always_ff @(posedge pclk or negedge RST_N) begin
+    always_ff @(posedge seq_clk or negedge RST_N) begin
         if (!RST_N) begin
             state    <= SLEEP;
             hdr1_n_q <= 1'b1;
@@ -155,9 +179,7 @@ module sevnblram_ctrl (
     // falling edge and E3 finds both flops at 1, and clearing both would pulse
     // the AND whenever the cut flop clears first. It samples 0 again at the
     // first falling edge after the release, before any E0.
-    logic pch_set_q, pch_cut_q;
-
-    always_ff @(posedge pclk or negedge RST_N) begin
+    always_ff @(posedge seq_clk or negedge RST_N) begin
         if (!RST_N) pch_set_q <= 1'b0;
         else        pch_set_q <= (state == WAKE1) && (state_nx == RUN);
     end
@@ -175,28 +197,49 @@ module sevnblram_ctrl (
     // DOWN0 and READY was 0, so RD and WR go back to 0. No pulse in SLEEP or
     // during the wake, where RD and WR are already 0. A wake cut short by PD
     // passes DOWN0 too: one pulse that captures RD=WR=0 (READY was 0).
-    logic clkg_en, clkg_en_q, clkg_raw;
+    logic clkg_en, clkg_en_q, clkg_root, clkg_root2;
+    logic access_en, write_en, addr_clk;
+    logic [3:0] data_clk;
     assign clkg_en = (state == RUN) || (state == DOWN0);
 
     // Clock gate: an AND whose enable comes from a falling-edge flop, so the
-    // enable moves only while the pin-gated clock is low.
+    // enable moves only while the pin-gated clock is low. Two ANDs with the one
+    // enable drive the six kit gates below, three each: one AND on all six kit
+    // clock pins (about 35 fF) took 0.27 ns at slow against 0.23 and put CLKG,
+    // which the decoder's word-line timing waits for, 0.06 ns later.
     always_ff @(negedge pclk or negedge RST_N) begin
         if (!RST_N) clkg_en_q <= 1'b0;
         else        clkg_en_q <= clkg_en;
     end
 
-    (* keep *) sg13g2_and2_2 u_acc_cg (.X(clkg_raw), .A(pclk), .B(clkg_en_q));
+    (* keep *) sg13g2_and2_2 u_acc_cg  (.X(clkg_root),  .A(pclk), .B(clkg_en_q));
+    (* keep *) sg13g2_and2_2 u_acc_cg2 (.X(clkg_root2), .A(pclk), .B(clkg_en_q));
 
-    // CLKG: the flow's clock tree, rooted at the clock gate's output, drives
-    // the 23 register clocks and the decoder's tap.
-    assign CLKG = clkg_raw;
+    // Register clocks behind the access clock gates, one kit gate each with no
+    // tree: CLKG with RD, WR and ACC, the address, and the data in four groups
+    // of four. CLKG goes through a gate of the same kind at about the same load
+    // (three flops and the port), so the decoder's tap and the register clocks
+    // leave alike at every corner. Its enable is the access gate's own, so it
+    // passes every pulse of clkg_root. The data takes four gates because the
+    // kit gate has a size-1 output: two gates of eight flops would clock D_q
+    // about 0.14 ns later at slow by the Liberty's tables, and D_q has about
+    // 0.05 ns left in its 0.40 ns window after CLKG.
+    assign access_en = EN && READY;
+    assign write_en  = EN && WE && READY;
+
+    (* keep *) sg13g2_lgcp_1 u_cg_port (.GCLK(CLKG),        .CLK(clkg_root),  .GATE(clkg_en_q));
+    (* keep *) sg13g2_lgcp_1 u_cg_addr (.GCLK(addr_clk),    .CLK(clkg_root),  .GATE(access_en));
+    (* keep *) sg13g2_lgcp_1 u_cg_d0   (.GCLK(data_clk[0]), .CLK(clkg_root),  .GATE(write_en));
+    (* keep *) sg13g2_lgcp_1 u_cg_d1   (.GCLK(data_clk[1]), .CLK(clkg_root2), .GATE(write_en));
+    (* keep *) sg13g2_lgcp_1 u_cg_d2   (.GCLK(data_clk[2]), .CLK(clkg_root2), .GATE(write_en));
+    (* keep *) sg13g2_lgcp_1 u_cg_d3   (.GCLK(data_clk[3]), .CLK(clkg_root2), .GATE(write_en));
 
     // Delayed reset for A_q and D_q: RD and WR clear at once and take the word
     // line down; the address must not move before that line is down, or a
     // reset during an access would raise a second one. Three kit delay cells,
     // 0.35 to 0.42 ns each at typ in the Liberty, about 1.2 ns in all; the
     // transistor smoke run at typ (tests/rtl/ctrl_smoke.sp) gave RST_N to RD
-    // 0.28 ns and RST_N to A_q0 1.66 ns. Slower corners stretch both alike.
+    // 0.47 ns and RST_N to A_q0 1.78 ns. Slower corners stretch both alike.
     localparam int N_DLY = 3;
     logic [N_DLY:0] rst_chain;
     assign rst_chain[0] = RST_N;
@@ -225,13 +268,18 @@ module sevnblram_ctrl (
         end
     end
 
-    always_ff @(posedge CLKG or negedge rst_dly_n) begin
-        if (!rst_dly_n) begin
-            A_q <= '0;
-            D_q <= '0;
-        end else begin
-            A_q <= A;
-            D_q <= D;
+    // Address and data: loaded by accepted accesses and writes only, and held
+    // in between. The decoder reads A_q only under ACC and the write drivers
+    // D_q only under WR, which load at the same edge.
+    always_ff @(posedge addr_clk or negedge rst_dly_n) begin
+        if (!rst_dly_n) A_q <= '0;
+        else            A_q <= A;
+    end
+
+    for (genvar g = 0; g < 4; g++) begin : g_data
+        always_ff @(posedge data_clk[g] or negedge rst_dly_n) begin
+            if (!rst_dly_n) D_q[4*g +: 4] <= '0;
+            else            D_q[4*g +: 4] <= D[4*g +: 4];
         end
     end
 

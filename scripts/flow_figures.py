@@ -8,8 +8,9 @@
 
 Reads WORK_DIR/timing_slow.txt and timing_fast.txt (flow/report.tcl) and the
 detailed router's log and violation report, and prints the worst setup and hold
-slack of the two corners, the violations left after routing and the core area
-as "name = number" lines. A missing or garbled report stops it with exit 1.
+slack of the two corners, the worst clock-gating setup and hold slack at each
+corner, the violations left after routing and the core area as "name = number"
+lines. A missing or garbled report stops it with exit 1.
 """
 
 import math
@@ -20,6 +21,8 @@ from pathlib import Path
 CORNERS = ("slow", "fast")
 TIMING_KEYS = ("setup_slack_ns", "hold_slack_ns", "core_area_um2")
 PIN_KEY = re.compile(r"pin_(setup|hold)_ns_\w+$")
+GATING_KEY = re.compile(r"gating_(setup|hold)_ns_(\w+)$")
+GATING_CHECKS = ("setup", "hold")
 ORFS_DIR = Path("ihp-sg13g2") / "sevnblram_ctrl" / "base"
 
 
@@ -47,6 +50,8 @@ def read_timing(path, corner):
         if key == "corner":
             named = value
             continue
+        if key in figures:
+            raise ReportError(f"{path}:{number}: {key} given twice")
         try:
             figures[key] = float(value)
         except ValueError as err:
@@ -59,6 +64,34 @@ def read_timing(path, corner):
     if missing:
         raise ReportError(f"{path}: no {', '.join(missing)}; the timing run did not finish")
     return figures
+
+
+def read_gating(figures, path):
+    """Worst enable slack of the clock gates, {"setup": s, "hold": s}.
+
+    The report gives gating_gates = N and, for each of the N gates, one
+    gating_setup_ns_GATE and one gating_hold_ns_GATE line.
+    """
+    if "gating_gates" not in figures:
+        raise ReportError(f"{path}: no clock-gating section (gating_gates); the timing run "
+                          "did not time the clock gates' enables")
+    count = figures["gating_gates"]
+    slacks = {check: {} for check in GATING_CHECKS}
+    for key, value in figures.items():
+        match = GATING_KEY.fullmatch(key)
+        if match:
+            slacks[match.group(1)][match.group(2)] = value
+        elif key.startswith("gating_") and key != "gating_gates":
+            raise ReportError(f"{path}: cannot read clock-gating figure '{key}'")
+    gates = set(slacks["setup"]) | set(slacks["hold"])
+    if count < 1 or count != int(count) or len(gates) != count:
+        raise ReportError(f"{path}: the clock-gating section lists {len(gates)} gates "
+                          f"against gating_gates = {count:g}")
+    for check in GATING_CHECKS:
+        missing = sorted(gates - set(slacks[check]))
+        if missing:
+            raise ReportError(f"{path}: no {check} slack for clock gate {', '.join(missing)}")
+    return {check: min(slacks[check].values()) for check in GATING_CHECKS}
 
 
 def read_route(log_path, drc_path):
@@ -79,6 +112,7 @@ def read_route(log_path, drc_path):
 def figures(work):
     work = Path(work)
     corners = {c: read_timing(work / f"timing_{c}.txt", c) for c in CORNERS}
+    gating = {c: read_gating(corners[c], work / f"timing_{c}.txt") for c in CORNERS}
     areas = {corners[c]["core_area_um2"] for c in CORNERS}
     if len(areas) != 1:
         raise ReportError(f"core area differs between the corners: {sorted(areas)}")
@@ -89,6 +123,10 @@ def figures(work):
                                        work / "reports" / ORFS_DIR / "5_route_drc.rpt"),
         "core_area_um2": areas.pop(),
     }
+    # Clock gates' enables: the worst gate at each corner
+    for corner in CORNERS:
+        for check in GATING_CHECKS:
+            result[f"gating_{check}_{corner}_ns"] = gating[corner][check]
     # Pin setup and hold for the datasheet: the larger of the two corners
     pins = sorted({k for c in CORNERS for k in corners[c] if PIN_KEY.match(k)})
     for key in pins:

@@ -177,6 +177,56 @@ def test_standby_window_ends_before_pd_falls():
     assert all(c["pd"] == 1 for c in CI.cyc[m["standby"]:m["standby_end"]])
 
 
+@pytest.mark.parametrize("p", [CI, MARCH], ids=["ci", "march"])
+def test_idle_cycles_follow_an_access_with_inputs_held(p):
+    cyc = p.cyc
+    idle = mp.idles(cyc)
+    assert len(idle) == 2 and idle[1] == idle[0] + 1 and idle[0] == p.marks["idle"]
+    assert idle[0] - 1 in mp.accesses(cyc) and idle[1] + 1 in mp.accesses(cyc)
+    for i in idle:
+        c, before = cyc[i], cyc[i - 1]
+        assert (c["en"], c["pd"], c["rst_n"]) == (0, 0, 1)
+        assert (c["we"], c["a"], c["d"]) == (before["we"], before["a"], before["d"])
+        assert mp.kind(c) == "idle"
+
+
+def test_idle_cycles_come_after_the_active_window_and_before_s0():
+    """The wake cycles E0..E2 have EN=0 too, but are not idle cycles."""
+    m = CI.marks
+    assert m["active_end"] <= m["idle"] and m["idle"] + 2 == m["s0"]
+    assert mp.kind(CI.cyc[m["e0"]]) == "no access, PD=0"
+
+
+@pytest.mark.parametrize("p", [CI, MARCH], ids=["ci", "march"])
+def test_idle_energy_leaves_out_the_idle_cycle_before_an_access(p):
+    """The next access's inputs change half a period into the second idle cycle."""
+    m = p.marks["idle"]
+    assert mp.quiet_idles(p.cyc) == [m]
+    text = mp.cycles_text(p, "x")
+    assert [ln for ln in text.splitlines() if "idle" in ln] == [f"let idle_cycle = {m}"]
+
+
+def test_idle_with_an_input_edge_is_not_quiet():
+    p = mp.Pattern()
+    p.write(3, 5)
+    p.idle()
+    p.idle()
+    p.idle(d=6)
+    p.idle()
+    assert mp.idles(p.cyc) == [1, 2, 3, 4] and mp.quiet_idles(p.cyc) == [1, 3]
+
+
+def test_pattern_without_idle_cycles_is_refused():
+    p = mp.Pattern()
+    mp.start(p)
+    p.read(15, mark="first_read")
+    p.write(0, 0, mark="active")
+    p.marks["active_end"] = p.marks["active"] + 1
+    mp.sleep_and_wake(p, (1, 0), 1)
+    with pytest.raises(SystemExit):
+        mp.cycles_text(p, "x")
+
+
 def test_generated_includes_are_current():
     src = "benches/macro_pattern.py"
     assert (ROOT / "benches" / "macro_stim.inc").read_text() == mp.stim_text(CI, src)
@@ -186,6 +236,42 @@ def test_generated_includes_are_current():
 def test_march_deck_reads_its_own_includes(tmp_path):
     text = mp.deck_copy((ROOT / "benches" / "macro.sp").read_text(), "build/march")
     assert "build/march/macro_stim.inc" in text and "benches/macro_stim.inc" not in text
+
+
+def clock_line(text):
+    return [ln for ln in text.splitlines() if ln.startswith("Vclk")][0]
+
+
+@pytest.mark.parametrize("duty", [0.4, 0.6])
+def test_duty_moves_only_the_falling_clock_edge(duty):
+    base, other = mp.stim_text(CI, "x"), mp.stim_text(CI, "x", duty)
+    # pulse(v1 v2 delay rise fall width period)
+    b, o = (clock_line(t).split("(")[1].rstrip(")").split() for t in (base, other))
+    assert o[:5] == b[:5] and o[6:] == b[6:]
+    width = float(o[5].rstrip("n")) * 1e-9 + mp.EDGE
+    assert width == pytest.approx(duty * mp.PERIOD)
+    keep = [ln for ln in base.splitlines() if not ln.startswith(("Vclk", "*"))]
+    assert keep == [ln for ln in other.splitlines() if not ln.startswith(("Vclk", "*"))]
+
+
+def test_duty_run_is_written_with_its_configuration(tmp_path):
+    folder = tmp_path / "duty"
+    assert mp.main(["macro_pattern", "--duty", "0.4", str(folder)]) == 0
+    config = (folder / "duty.toml").read_text()
+    assert 'name = "macro_duty"' in config
+    assert 'post = "python3 benches/macro_post.py --duty 0.4"' in config
+    assert f'deck = "{folder.as_posix()}/macro_duty.sp"' in config
+    deck = (folder / "macro_duty.sp").read_text()
+    assert f"{folder.as_posix()}/macro_stim.inc" in deck and "benches/macro_cycles.inc" not in deck
+    assert clock_line((folder / "macro_stim.inc").read_text()) == clock_line(mp.stim_text(CI, "x", 0.4))
+    assert (folder / "macro_cycles.inc").read_text().splitlines()[1:] == mp.cycles_text(CI, "x").splitlines()[1:]
+
+
+@pytest.mark.parametrize("duty", ["0.2", "0.8", "half"])
+def test_duty_outside_its_range_is_refused(tmp_path, duty):
+    with pytest.raises(SystemExit):
+        mp.main(["macro_pattern", "--duty", duty, str(tmp_path / "d")])
+    assert not (tmp_path / "d" / "duty.toml").exists()
 
 
 # ---- standby split ----
@@ -228,6 +314,32 @@ def test_standby_window_not_whole_periods_fails():
         post.standby_split(t, i, t_from, t_from + 1.5 * mp.PERIOD)
     with pytest.raises(post.SampleError):
         post.standby_split(t, i, t_from + 1e-9, t_from + 1e-9 + mp.PERIOD)
+
+
+@pytest.mark.parametrize("duty", [0.4, 0.6])
+def test_standby_split_at_other_duty(duty):
+    """Edges at the rising edge and duty x period after it; split with the other duty,
+    the charge after the falling edge lands in a quiet stretch."""
+    t_from, t_to = mp.T0 + 3 * mp.PERIOD, mp.T0 + 5 * mp.PERIOD
+    t = np.arange(t_from - 1e-9, t_to + 1e-9, 5e-12)
+    draw = np.full_like(t, 1.5e-6)
+    spike = 0.3e-9
+    for k in range(-1, 8):
+        for edge in (t_from + k * mp.PERIOD, t_from + (k + duty) * mp.PERIOD):
+            x = t - edge
+            draw += np.clip(1 - np.abs(x - spike / 2) / (spike / 2), 0, None) * 2 * 2e-15 / spike
+    total, clock, leak = post.standby_split(t, -draw, t_from, t_to, duty=duty)
+    assert leak == pytest.approx(1.5e-6, rel=1e-3)
+    assert clock == pytest.approx(0.4e-6, rel=1e-2)
+    _, _, leak_swapped = post.standby_split(t, -draw, t_from, t_to, duty=1 - duty)
+    assert leak_swapped > 1.6e-6
+
+
+def test_standby_split_refuses_a_phase_too_short():
+    t_from = mp.T0 + 3 * mp.PERIOD
+    t, i = clocked_current(1e-6, 1e-15, t_from, t_from + mp.PERIOD)
+    with pytest.raises(post.SampleError):
+        post.standby_split(t, i, t_from, t_from + mp.PERIOD, duty=0.15)
 
 
 def test_standby_window_outside_the_run_fails():
@@ -305,3 +417,179 @@ def test_waves_file_garbled_fails(tmp_path):
     names, rows = post.read_table(p)
     with pytest.raises(post.SampleError):
         post.waves(names, rows)
+
+
+# ---- WLEN pulses ----
+
+def wlen_wave(cyc, pulses=None, vddp=1.2, vdd=1.2, step=20e-12, ring=0.0):
+    """WLEN as (start, end) pulses after each cycle's rising edge, in seconds: by default
+    0.5 to 4.5 ns in every access cycle. ring adds a 2 GHz ringing of that amplitude
+    after each rise."""
+    if pulses is None:
+        pulses = {c: [(0.5e-9, 4.5e-9)] for c in mp.accesses(cyc)}
+    t = np.arange(0, mp.T0 + len(cyc) * mp.PERIOD + step / 2, step)
+    w = np.zeros_like(t)
+    for c, spans in pulses.items():
+        for a, b in spans:
+            x = t - (mp.T0 + c * mp.PERIOD)
+            up = np.clip((x - a) / 100e-12, 0, 1) * np.clip((b - x) / 100e-12, 0, 1)
+            w = np.maximum(w, up * vddp)
+    if ring:
+        for c, spans in pulses.items():
+            for a, b in spans:
+                x = t - (mp.T0 + c * mp.PERIOD) - a
+                near = (x > 0) & (x < 1e-9)
+                w[near] = vddp / 2 + ring * np.sin(2 * np.pi * 2e9 * x[near])
+    return t, w, np.full_like(t, vddp), np.full_like(t, vdd)
+
+
+def pulse_errors(cyc, **kw):
+    t, w, vddp, vdd = wlen_wave(cyc, **kw)
+    return post.wlen_errors(post.wlen_pulses(t, w, vddp, vdd, cyc), cyc)
+
+
+def one_each(cyc):
+    return {c: [(0.5e-9, 4.5e-9)] for c in mp.accesses(cyc)}
+
+
+def test_one_pulse_an_access_has_no_error():
+    t, w, vddp, vdd = wlen_wave(CI.cyc)
+    count = post.wlen_pulses(t, w, vddp, vdd, CI.cyc)
+    assert count == [1 if c in mp.accesses(CI.cyc) else 0 for c in range(len(CI.cyc))]
+    assert sum(count) == len(mp.accesses(CI.cyc)) == 20
+    assert post.wlen_errors(count, CI.cyc) == []
+
+
+# (cycle, its pulses, kind, count): a double pulse in a read, a pulse in an idle cycle,
+# and a dip through the band in a write, which counts twice
+WRONG_PULSES = [
+    (lambda cyc: mp.reads(cyc)[1], [(0.5e-9, 2.3e-9), (3.7e-9, 4.5e-9)], "read", 2, 1),
+    (lambda cyc: mp.idles(cyc)[1], [(0.5e-9, 4.5e-9)], "idle", 1, 0),
+    (lambda cyc: mp.writes(cyc)[0], [(0.5e-9, 2e-9), (2.05e-9, 4.5e-9)], "write", 2, 1),
+]
+
+
+@pytest.mark.parametrize("pick, wrong, kind, count, expected", WRONG_PULSES)
+def test_wrong_pulse_count_is_named(pick, wrong, kind, count, expected):
+    cyc = CI.cyc
+    c = pick(cyc)
+    pulses = one_each(cyc)
+    pulses[c] = wrong
+    assert pulse_errors(cyc, pulses=pulses) == [(c, kind, count, expected)]
+
+
+def test_missing_pulse_in_a_write_is_named():
+    cyc = CI.cyc
+    c = mp.writes(cyc)[4]
+    pulses = one_each(cyc)
+    del pulses[c]
+    assert pulse_errors(cyc, pulses=pulses) == [(c, "write", 0, 1)]
+
+
+def test_pulse_in_a_sleep_cycle_and_a_wake_cycle_are_both_named():
+    cyc = CI.cyc
+    sleep, wake = CI.marks["s0"] + 1, CI.marks["e0"]
+    pulses = one_each(cyc)
+    pulses[sleep] = [(6e-9, 7e-9)]
+    pulses[wake] = [(0.5e-9, 1e-9)]
+    assert pulse_errors(cyc, pulses=pulses) == [(wake, "no access, PD=0", 1, 0),
+                                                (sleep, "no access, PD=1", 1, 0)]
+
+
+def test_ringing_near_the_threshold_counts_once():
+    # 100 mV of ringing about half VDDP crosses it eight times, inside the 120 mV band
+    assert pulse_errors(CI.cyc, ring=0.100) == []
+
+
+def test_bump_on_the_ramping_rail_at_wake_is_not_a_pulse():
+    """As at E0 in the typ run: VDDP ramps from 0 and WLEN follows it 50 mV above
+    half of it before falling back."""
+    cyc = CI.cyc
+    e0 = CI.marks["e0"]
+    t, w, vddp, vdd = wlen_wave(cyc)
+    x = t - (mp.T0 + e0 * mp.PERIOD)
+    vddp = np.where(x < 0, 0.0, 1.2 * np.clip((x - 0.7e-9) / 9e-9, 0, 1))
+    bump = (x > 0.7e-9) & (x < 2.7e-9)
+    w[bump] = vddp[bump] / 2 + 0.05 * np.clip((x[bump] - 0.7e-9) / 1e-9, 0, 1)
+    assert post.wlen_errors(post.wlen_pulses(t, w, vddp, vdd, cyc), cyc) == []
+    w[bump] = vddp[bump] / 2 + 0.15 * np.clip((x[bump] - 0.7e-9) / 1e-9, 0, 1)
+    assert post.wlen_errors(post.wlen_pulses(t, w, vddp, vdd, cyc), cyc) == [(e0, "no access, PD=0", 1, 0)]
+
+
+def test_pulse_over_the_next_edge_counts_in_its_own_cycle():
+    """A pulse is counted where it rises: one still high at the next edge is a word-line
+    glitch of that cycle, not a second pulse."""
+    cyc = CI.cyc
+    c = mp.idles(cyc)[0] - 1
+    pulses = one_each(cyc)
+    pulses[c] = [(0.5e-9, 10.4e-9)]
+    assert pulse_errors(cyc, pulses=pulses) == []
+    pulses[c] = [(0.5e-9, 4.5e-9), (9.7e-9, 10.4e-9)]
+    assert pulse_errors(cyc, pulses=pulses) == [(c, "write", 2, 1)]
+
+
+def test_threshold_is_half_vddp():
+    cyc = CI.cyc
+    # a 0.65 V pulse passes half of a 1.0 V VDDP with its band, not half of 1.2 V
+    t, w, vddp, vdd = wlen_wave(cyc, vddp=1.0)
+    assert post.wlen_errors(post.wlen_pulses(t, w * 0.65, vddp, vdd, cyc), cyc) == []
+    vddp = np.full_like(t, 1.2)
+    errs = post.wlen_errors(post.wlen_pulses(t, w * 0.65, vddp, vdd, cyc), cyc)
+    assert len(errs) == len(mp.accesses(cyc))
+
+
+def test_short_wave_fails():
+    t, w, vddp, vdd = wlen_wave(CI.cyc)
+    keep = t < t[-1] - 3e-9
+    with pytest.raises(post.SampleError, match="before the last cycle"):
+        post.wlen_pulses(t[keep], w[keep], vddp[keep], vdd[keep], CI.cyc)
+
+
+# ---- the post-processor on a run folder ----
+
+def waves_file(path, cyc=CI.cyc, pulses=None):
+    t, w, vddp, vdd = wlen_wave(cyc, pulses=pulses, step=50e-12)
+    names = ["time", "v(vsup)", "i(vsup)", "v(xs.wlen)", "v(xs.vddp)"] + [f"v(xs.wl{r})" for r in range(mp.WORDS)]
+    cols = [t, vdd, np.full_like(t, -1e-6), w, vddp] + [np.zeros_like(t)] * mp.WORDS
+    rows = np.column_stack(cols)
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.6e}" for v in r) for r in rows) + "\n")
+    return path
+
+
+def test_run_folder_prints_the_count_and_names_the_cycle(tmp_path, capsys):
+    cyc = CI.cyc
+    sample_file(tmp_path / "macro_samples.txt")
+    pulses = one_each(cyc)
+    c = mp.idles(cyc)[0]
+    pulses[c] = [(1e-9, 2e-9)]
+    waves_file(tmp_path / "macro_waves.txt", pulses=pulses)
+    assert post.main(["macro_post", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "wlen_pulse_errors = 1\n" in out
+    assert f"macro_post: cycle {c} (idle): 1 WLEN pulses, 0 expected" in out
+    assert "bit_errors = 0\n" in out
+
+
+def test_run_folder_without_waves_fails(tmp_path, capsys):
+    sample_file(tmp_path / "macro_samples.txt")
+    assert post.main(["macro_post", str(tmp_path)]) == 1
+    err = capsys.readouterr()
+    assert "macro_waves.txt: no such file" in err.err and "wlen_pulse_errors" not in err.out
+
+
+def test_run_folder_with_garbled_waves_fails(tmp_path, capsys):
+    sample_file(tmp_path / "macro_samples.txt")
+    (tmp_path / "macro_waves.txt").write_text((ROOT / "tests" / "cases" / "macro_waves_garbled.txt").read_text())
+    assert post.main(["macro_post", str(tmp_path)]) == 1
+    err = capsys.readouterr()
+    assert "macro_waves.txt:3" in err.err and "wlen_pulse_errors" not in err.out
+
+
+def test_run_folder_without_wlen_fails(tmp_path, capsys):
+    sample_file(tmp_path / "macro_samples.txt")
+    p = waves_file(tmp_path / "macro_waves.txt")
+    lines = p.read_text().splitlines()
+    drop = lines[0].split().index("v(xs.wlen)")
+    p.write_text("\n".join(" ".join(f for i, f in enumerate(ln.split()) if i != drop) for ln in lines) + "\n")
+    assert post.main(["macro_post", str(tmp_path)]) == 1
+    assert "no column xs.wlen" in capsys.readouterr().err

@@ -11,7 +11,7 @@ from scipy.stats import norm
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 sys.path.insert(0, ROOT)
-from model import failure, margins, netlist, readtail, timing, waves  # noqa: E402
+from model import bench, failure, margins, netlist, readtail, timing, waves  # noqa: E402
 from model.ngspice import read_table  # noqa: E402
 
 
@@ -94,6 +94,43 @@ def test_sense_time_fit_recovers_a_log_law():
     delays = 150e-12 - 20e-12 * np.log(splits / 0.1)
     fit = timing.fit_sense_time(splits, delays)
     assert fit(0.2) == pytest.approx(150e-12 - 20e-12 * np.log(2), rel=1e-6)
+
+
+def _outputs(time, delays):
+    """SO waves that fall through half of 1.2 V at the given times (None: never)."""
+    waves = []
+    for delay in delays:
+        wave = np.full(time.size, 1.2)
+        if delay is not None:
+            wave[time >= delay] = 0.0
+        waves.append(wave)
+    return np.array(waves)
+
+
+def test_sense_delays_of_known_edges():
+    time = np.linspace(0, 2e-9, 2001)
+    splits = np.array([0.03, 0.06, 0.12, 0.24])
+    used, sense, against = bench.sense_delays(time, _outputs(time, [1.4e-9, 1.3e-9, 1.2e-9, 1.1e-9]),
+                                              1.0e-9, 0.6, splits)
+    assert against == 0
+    assert list(used) == list(splits)
+    assert sense == pytest.approx([0.4e-9, 0.3e-9, 0.2e-9, 0.1e-9], abs=2e-12)
+
+
+def test_sense_delays_leave_out_a_small_split_resolved_against():
+    time = np.linspace(0, 2e-9, 2001)
+    splits = np.array([0.24, 0.03, 0.12, 0.48, 0.06])
+    used, sense, against = bench.sense_delays(time, _outputs(time, [1.1e-9, None, 1.2e-9, 1.05e-9, 1.3e-9]),
+                                              1.0e-9, 0.6, splits)
+    assert against == 1
+    assert list(used) == [0.24, 0.12, 0.48, 0.06]
+
+
+def test_sense_delays_stop_on_a_large_split_that_never_resolves():
+    time = np.linspace(0, 2e-9, 2001)
+    splits = np.array([0.03, 0.06, 0.12, 0.24, 0.48])
+    with pytest.raises(ValueError, match="480 mV"):
+        bench.sense_delays(time, _outputs(time, [1.4e-9, 1.3e-9, 1.2e-9, 1.1e-9, None]), 1.0e-9, 0.6, splits)
 
 
 def test_halved_read_current_moves_the_read_time_only_through_t_sa():

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ("column", "bitcell", "precharge", "wdrv", "senseamp", "rowdec", "sae_timer", "header")
+CELLS = ("column", "bitcell", "precharge", "wdrv", "senseamp", "rowdec", "sae_timer", "wctl", "header")
 ISOLATION = re.compile(r"^(XISL\s+S\s+SAE\s+)BL\b", re.M)
 
 

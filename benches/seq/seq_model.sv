@@ -48,6 +48,8 @@ module seq_model
     // Per-edge predictions, valid after each rising edge of CLK
     logic        pin_pulse = 1'b0;     // the pin-gated clock pulses at this edge
     logic        clkg_pulse = 1'b0;    // CLKG pulses at this edge
+    logic        addr_pulse = 1'b0;    // the address registers are clocked
+    logic        data_pulse = 1'b0;    // the data registers are clocked
     mode_t       mode_before = ASLEEP;
 
     function automatic logic is_asleep();
@@ -81,16 +83,22 @@ module seq_model
 
         pin_pulse   = running;
         clkg_pulse  = 1'b0;
+        addr_pulse  = 1'b0;
+        data_pulse  = 1'b0;
         mode_before = mode;
 
         if (running && RST_N) begin
             ready_before = READY;
 
-            // input registers: open while awake and for the drain cycle
+            // input registers: open while awake and for the drain cycle. The
+            // address loads on an accepted access and the data on an accepted
+            // write only; both hold otherwise.
             clkg_pulse = (mode == AWAKE) || (mode == DRAIN);
             if (clkg_pulse) begin
-                A_q = A;
-                D_q = D;
+                addr_pulse = EN && ready_before;
+                data_pulse = EN && WE && ready_before;
+                if (addr_pulse) A_q = A;
+                if (data_pulse) D_q = D;
                 RD  = EN && !WE && ready_before;
                 WR  = EN &&  WE && ready_before;
                 ACC = EN && ready_before;

@@ -24,9 +24,15 @@ module seq_tb;
     sevnblram_ctrl dut (.*);
     seq_model      model (.CLK, .RST_N, .PD, .EN, .WE, .A, .D);
 
-    // The pin gate is a kit cell, so its ports are the same in any netlist
+    // The pin gate and the clock gates are kit cells, so their ports are the
+    // same in any netlist
     wire pclk       = dut.u_pin.X;
     wire pin_enable = dut.u_pin.B;
+    wire addr_clk   = dut.u_cg_addr.GCLK;
+    wire [3:0] data_clk = {dut.u_cg_d3.GCLK, dut.u_cg_d2.GCLK, dut.u_cg_d1.GCLK,
+                           dut.u_cg_d0.GCLK};
+    wire seq_clk    = dut.u_cg_seq.GCLK;
+    wire sync_clk   = dut.u_cg_sync.GCLK;
 
     // ------------------------------------------------------------------
     // Clock, 10 ns period. The high time (duty 40, 50 or 60 %) is taken at
@@ -100,13 +106,20 @@ module seq_tb;
 
     // ------------------------------------------------------------------
     // Clock activity: pulses a cycle, runt pulses, and the pin gate's enable
-    int       n_pin = 0, n_clkg = 0, n_pch = 0;
+    int       n_pin = 0, n_clkg = 0, n_pch = 0, n_addr = 0, n_seq = 0;
+    int       n_data[4] = '{0, 0, 0, 0};
     realtime  t_clk_rise = 0, t_pin_rise = 0, t_clkg_rise = 0;
 
     always @(posedge CLK)       t_clk_rise = $realtime;
     always @(posedge pclk)      begin n_pin++;  t_pin_rise  = $realtime; end
     always @(posedge CLKG)      begin n_clkg++; t_clkg_rise = $realtime; end
     always @(posedge PCH_FORCE) n_pch++;
+    always @(posedge addr_clk)  n_addr++;
+    always @(posedge data_clk[0]) n_data[0]++;
+    always @(posedge data_clk[1]) n_data[1]++;
+    always @(posedge data_clk[2]) n_data[2]++;
+    always @(posedge data_clk[3]) n_data[3]++;
+    always @(posedge seq_clk or posedge sync_clk) n_seq++;
 
     // a full pulse rises and falls with CLK
     always @(negedge pclk)
@@ -124,6 +137,29 @@ module seq_tb;
                 fail($sformatf("runt pulse on CLKG, %0.2f ns", $realtime - t_clkg_rise));
         end
 
+    // The register clocks behind the kit gates: a pulse rises and falls with
+    // CLK, or is cut by a reset, as CLKG
+    localparam int N_GATED = 7;
+    string gated_name[N_GATED] = '{"address clock", "data clock 0", "data clock 1",
+                                   "data clock 2", "data clock 3", "sequencer clock",
+                                   "synchroniser clock"};
+    wire [N_GATED-1:0] gated = {sync_clk, seq_clk, data_clk, addr_clk};
+    logic [N_GATED-1:0] gated_last = '0;
+    realtime t_gated_rise[N_GATED];
+
+    always @(gated) begin
+        for (int k = 0; k < N_GATED; k++) begin
+            if (gated[k] === 1'b1 && gated_last[k] !== 1'b1) t_gated_rise[k] = $realtime;
+            if (gated[k] === 1'b0 && gated_last[k] === 1'b1 && checking && RST_N) begin
+                checks++;
+                if (CLK !== 1'b0 || t_gated_rise[k] != t_clk_rise)
+                    fail($sformatf("runt pulse on the %s, %0.2f ns", gated_name[k],
+                                   $realtime - t_gated_rise[k]));
+            end
+        end
+        gated_last = gated;
+    end
+
     always @(pin_enable)
         if (checking) begin
             checks++;
@@ -140,7 +176,8 @@ module seq_tb;
         quiet = !model.running;
     end
 
-    always @(pclk, CLKG, RD, WR, ACC, A_q, D_q, READY, CLAMP, ISO, HDR1_N, HDR2_N, PCH_FORCE)
+    always @(pclk, CLKG, gated, RD, WR, ACC, A_q, D_q, READY, CLAMP, ISO, HDR1_N, HDR2_N,
+             PCH_FORCE)
         if (checking && quiet && !model.running && RST_N) begin
             checks++;
             fail("a signal behind the pin gate moved in SLEEP");
@@ -185,7 +222,14 @@ module seq_tb;
         if (checking) begin
             expect_bits("pin-gated clock pulses", 16'(n_pin), 16'(model.pin_pulse));
             expect_bits("CLKG pulses", 16'(n_clkg), 16'(model.clkg_pulse));
+            expect_bits("address clock pulses", 16'(n_addr), 16'(model.addr_pulse));
+            for (int k = 0; k < 4; k++)
+                expect_bits($sformatf("data clock %0d pulses", k), 16'(n_data[k]),
+                            16'(model.data_pulse));
             expect_bits("PCH_FORCE pulses", 16'(n_pch), 16'(model.PCH_FORCE));
+            // the sequencer's registers stay unclocked in RUN from E4 on
+            if (model.mode_before == AWAKE && model.mode == AWAKE && last_mode_before == AWAKE)
+                expect_bits("sequencer clock pulses in RUN", 16'(n_seq), 16'(0));
             compare_outputs("after rise:");
             note_cases();
         end
@@ -193,6 +237,9 @@ module seq_tb;
         n_pin = 0;
         n_clkg = 0;
         n_pch = 0;
+        n_addr = 0;
+        n_seq = 0;
+        foreach (n_data[k]) n_data[k] = 0;
         ready_before = model.READY;
         last_mode_before = model.mode_before;
     end

@@ -5,11 +5,11 @@
 # Quick run of the control logic in Icarus, on the RTL and on the routed
 # netlist (kit Verilog models, zero delay), printing one table line per edge.
 # The two tables must be the same; any X or Z in them fails the run.
-# Needs build/ctrl/sevnblram_ctrl.v, the routed netlist from make ctrl. Run from the
-# project root:  sh tests/rtl/run_quick.sh
+# Needs build/ctrl/sevnblram_ctrl.v, the routed netlist from make ctrl, or OUT set to
+# another folder that holds one. Run from the project root:  sh tests/rtl/run_quick.sh
 set -eu
 KIT=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-OUT=build/ctrl
+OUT=${OUT:-build/ctrl}
 MODELS="$KIT/sg13g2_stdcell.v $KIT/sg13g2_udp.v"
 mkdir -p $OUT
 [ -f $OUT/sevnblram_ctrl.v ] || { echo "run_quick: $OUT/sevnblram_ctrl.v missing; run the synthesis first" >&2; exit 1; }

@@ -20,19 +20,21 @@ header and output latches from their schematics.
 ```
  CLK RST_N PD EN WE A[3:0] D[15:0]                               Q[15:0] READY
    |                                                                ^
- [ctrl, VDD: pin clock gate, input registers, wake-up sequencer]    |
-   | A_q D_q ACC WR CLKG (kit buffers) | HDR1_N HDR2_N CLAMP PCH_FORCE ISO
+ [ctrl, VDD: pin clock gate, clock-gated input registers, sequencer] |
+   | A_q D_q ACC RD WR CLKG | HDR1_N HDR2_N CLAMP PCH_FORCE ISO       |
    v                                                                |
  [header] VDD -> VDDP (+ VDDP decap)           [qlatch x16, VDD: isolated latch]
- [rowdec: WL timing, predecode, NAND-INV drivers | WL clamps]       ^ SO SO_N
-   | WL[15:0]  WLEN  PCH_N  WLOFF                                   |
+ [rowdec: WL timing, done latch, predecode, NAND-INV drivers | clamps] ^ SO SO_N
+   | WL[15:0]  PCH_N         WLEN WLOFF     WLREQ   ^ SAE           |
+   |                  [wctl: WWLEN WWLOFF]  [sae_timer: replica row] |
+   v                          v                        v SAE        |
  [column x16 (drawn): 16 bitcell | precharge | wdrv + NBL cap | senseamp]
-   ^ KICK                          ^ SAE
- [nbl_timer: replica bit-line]    [sae_timer: replica row driver]   (VDDP)
+   ^ KICK
+ [nbl_timer: replica bit-line, from WWLEN]                          (VDDP)
 ```
 
-One block a file in cells/ (bitcell, rowdec, precharge, wdrv, nbl_timer, senseamp,
-sae_timer, qlatch, header, column, sevnblram). The control logic is
+One block a file in cells/ (bitcell, rowdec, precharge, wdrv, wctl, nbl_timer,
+senseamp, sae_timer, qlatch, header, column, sevnblram). The control logic is
 rtl/sevnblram_ctrl.sv, placed and routed on kit cells by the kit's OpenROAD flow
 (flow/) and written with its wire loads as SPICE into build/ctrl/ for the decks. Ports,
 protocol and timing are in doc/datasheet.md.
@@ -123,6 +125,49 @@ at fast (2.03 to 2.52 uA, its 51 more cells: 24 input buffers, 7 clock-tree buff
 hold buffers and 2 tree loads among them). CLK to CLKG is 0.40 ns at typ and 0.64 ns
 at slow through the pin gate, the clock tree and the access clock gate (run G, in the
 read of row 15).
+
+### Energy by block
+
+`make energy` (benches/energy.py) runs a 21-cycle pattern of its own at typ: reset and
+wake, four write and read pairs at 100 MHz on rows 3, 12, 5 and 10 with data 0xA5A5 and
+0x5A5A, so every data bit changes at every write, then idle cycles with EN = 0 and the
+clock running. Every block of the top has a 0 V ammeter on each of its rails, and in the
+extracted column each device on a rail is moved to the ammeter of the leaf it belongs
+to, so the circuit is the one that CI simulates. A block's energy is the integral of v x
+i over its rails from one rising clock edge to the next, the mean of three writes,
+three reads and three idle cycles. The header's row is its loss. The blocks sum to the
+pin within 0.01 %, and the same deck with the column left whole on its two rails agreed
+within 0.09 % (run EN0, `--check`). The next table gives the energy before this issue's
+changes (run EN0) and of the final design (run EN1), in pJ a cycle.
+
+| Block | Write EN0 | Write EN1 | Read EN0 | Read EN1 | Idle EN0 | Idle EN1 |
+|---|---|---|---|---|---|---|
+| control logic (VDD) | 2.165 | 1.850 | 1.763 | 0.846 | 1.444 | 0.485 |
+| header (loss) | 0.094 | 0.124 | 0.057 | 0.034 | 0.001 | 0.001 |
+| row decoder (VDDP, clamps on VDD) | 1.096 | 0.819 | 1.018 | 0.767 | 0.285 | 0.237 |
+| nbl_timer | 0.364 | 0.363 | 0.003 | 0.002 | 0.000 | 0.000 |
+| sae_timer | 0.006 | 0.006 | 0.897 | 0.960 | 0.000 | 0.000 |
+| wctl | - | 0.330 | - | 0.010 | - | 0.000 |
+| bitcells x256 (VDD) | 0.023 | 0.046 | 0.000 | 0.000 | 0.000 | 0.000 |
+| precharge x16 | 0.490 | 0.562 | 0.622 | 0.558 | 0.001 | 0.001 |
+| write drivers x16 | 2.588 | 2.512 | 0.531 | 0.055 | 0.000 | 0.000 |
+| sense amplifiers x16 | 0.120 | 0.197 | 0.361 | 0.310 | 0.000 | 0.000 |
+| output latches x16 (VDD) | 0.000 | 0.000 | 0.468 | 0.460 | 0.000 | 0.000 |
+| column wire and unmatched devices | -0.005 | -0.005 | 0.005 | 0.005 | 0.000 | 0.000 |
+| total at the pin | 6.940 | 6.802 | 5.725 | 4.006 | 1.732 | 0.724 |
+| active power, mean of a write and a read (mW) | 0.633 | 0.540 | | | | |
+
+A read now costs 30 % less: the control logic clocks only the registers that load, the
+write drivers hold still, and the word line ends at SAE. The read's precharge fell less
+than planned, because the split at SAE was raised to 270 mV at slow for read access
+(design notes, notes 59 and 60), so the low bit-line still swings about 0.5 V. The
+write is almost where it was. Its largest part is the 16 drawn write drivers (2.5 pJ:
+window gates, the footer latch, and the footer and plate buffers onto the NBL capacitor),
+which can shrink only with the column redrawn, and the control logic when all 16 data
+bits change (1.85 pJ). wctl's 0.33 pJ is the write drivers' two window lines, which
+the row decoder's WLEN and WLOFF buffers drove before. The macro bench's own pattern
+gives a higher active power than this bench (section 2), because its writes and reads
+use other rows and data.
 
 ## 3. Mismatch
 
@@ -291,15 +336,20 @@ isolation at E1; the quick Icarus run passes with it and seq_tb catches it (run 
 
 The flow (flow/, `make flow` by hand) is ORFS on the ihp-sg13g2 platform with CORNERS =
 slow fast, a 5 % derate and a 1 ns allowance for the duty cycle. The pin gate is placed
-as a fixed cell beside the CLK pin, nothing else but the wake gate sits on CLK, and the
-clock tree starts at the pin gate's output. A_q, D_q, RD, WR and ACC must change within
-0 to 0.40 ns after CLKG at the port. `make ctrl` writes the routed netlist without
-fillers, with its clock, hold and input buffers and one capacitor a net from the
-routed layout's extraction, as build/ctrl/sevnblram_ctrl.sp for every deck (second
-review, case 3). OpenSTA in this flow times no clock-gating check on the pin gate or the
-access clock gate, so the enables of those two AND gates are not timed by the flow; both
-come from falling-edge flops and have half a cycle. seq_tb checks at zero delay that
-the pin gate's enable moves only while CLK is low.
+as a fixed cell beside the CLK pin, and nothing else but the wake gate sits on CLK. The
+registers load only when they must: A_q behind one kit clock gate (sg13g2_lgcp_1)
+enabled by an accepted access, D_q behind four gates of four enabled by an accepted
+write, and the sequencer's rising-edge flops behind two gates that pulse only when the
+state moves, at E3 and during a reset release. RD, WR and ACC stay on CLKG, which leaves
+through a clock gate of its own so that it stays aligned with the register clocks. The
+clock nets are written in the RTL with at most eight loads each, so the flow's tree
+builder is left out, and no port buffers are inserted. A_q, D_q, RD, WR and ACC must
+change within 0 to 0.40 ns after CLKG at the port. Every clock gate's enable is timed
+at slow and fast: the kit gates by their Liberty checks, the access AND gates by
+OpenSTA's inferred clock-gating checks, and the pin gate by a check written in the SDC
+(design review R20). `make ctrl` writes the routed netlist without fillers, with one
+capacitor a net from the routed layout's extraction, as build/ctrl/sevnblram_ctrl.sp
+for every deck (second review, case 3).
 
 ## 7. Layout
 
@@ -406,7 +456,9 @@ layout/rules.py, and `signoff run signoff/column.toml`), `make mc SAMPLES=300`
 model against supply), `make flow` (the control logic's flow by hand), `make seq-tb`
 and `make seq-reset` (the sequencer's bench and reset test), `make tables` and `make
 sizing` (sizing tables and scripts), `make ctrl` (the routed control netlist), `make
-column-plot`.
+column-plot`, `make energy` (the energy of a write, a read and an idle cycle by block
+at typ, section 2) and `make duty DUTY=0.4 CORNER=slow` (the CI pattern at another
+clock duty).
 
 Needs: the IHP SG13G2 kit under $PDK_ROOT, OpenROAD-flow-scripts under $FLOW_HOME
 with openroad and Yosys (with read_slang), ngspice 45, Verilator, Icarus Verilog,
@@ -443,7 +495,7 @@ is on signoff/pending.
 ## 12. Files
 
 cells/ (blocks), rtl/ (control logic), benches/ (ngspice decks, their measurement
-scripts, the crossing configurations, and seq/ for the sequencer's bench and reset test), layout/ (the column's drawing scripts and
+scripts, the energy-by-block bench energy.py, the crossing configurations, and seq/ for the sequencer's bench and reset test), layout/ (the column's drawing scripts and
 rule checks), sizing/ (tables, generated by sizing/tables.py, and sizing scripts),
 model/ (the error model and its bench), flow/ (the control logic's ORFS flow),
 scripts/ (routed netlist writer, flow figures, capacitance and mismatch statistics), signoff/

@@ -21,15 +21,17 @@ the runs are listed in section 13.
 ```
  CLK RST_N PD EN WE A[3:0] D[15:0]                               Q[15:0] READY
    |                                                                ^
- [ctrl, VDD: pin clock gate, input registers, wake-up sequencer]    |
-   | A_q D_q ACC WR CLKG | HDR1_N HDR2_N CLAMP PCH_FORCE ISO        |
+ [ctrl, VDD: pin clock gate, clock-gated input registers, sequencer] |
+   | A_q D_q ACC RD WR CLKG | HDR1_N HDR2_N CLAMP PCH_FORCE ISO       |
    v                                                                |
  [header] VDD -> VDDP (+ VDDP decap)           [qlatch x16, VDD: isolated latch]
- [rowdec: WL timing, predecode, NAND-INV drivers | WL clamps]       ^ SO SO_N
-   | WL[15:0]  WLEN  PCH_N  WLOFF                                   |
+ [rowdec: WL timing, done latch, predecode, NAND-INV drivers | clamps] ^ SO SO_N
+   | WL[15:0]  PCH_N         WLEN WLOFF     WLREQ   ^ SAE           |
+   |                  [wctl: WWLEN WWLOFF]  [sae_timer: replica row] |
+   v                          v                        v SAE        |
  [column x16 (drawn): 16 bitcell | precharge | wdrv + NBL cap | senseamp]
-   ^ KICK                          ^ SAE
- [nbl_timer: replica bit-line]    [sae_timer: replica row driver]   (VDDP)
+   ^ KICK
+ [nbl_timer: replica bit-line, from WWLEN]                          (VDDP)
 ```
 
 The blocks are listed in the next table.
@@ -38,10 +40,11 @@ The blocks are listed in the next table.
 |---|---|---|
 | ctrl | VDD | pin clock gate, input registers, sleep and wake sequencer (routed kit cells) |
 | header | VDD to VDDP | two-stage PMOS header with a 1.4 pF MIM decap on VDDP |
-| rowdec | VDDP, clamps on VDD | word-line timing, 2+2 predecode, NAND-INV drivers, word-line clamps |
+| rowdec | VDDP, clamps on VDD | word-line timing with a per-cycle done latch, 2+2 predecode, NAND-INV drivers, word-line clamps |
+| wctl | VDDP | hands the write drivers WLEN and WLOFF in writes only |
 | column | VDDP, cells on VDD | 16 bitcells, precharge and equalizer, write driver with NBL capacitor, sense amplifier |
 | nbl_timer | VDDP | replica bit-line that fires KICK when the written bit-line is at its floor |
-| sae_timer | VDDP | replica word line and pass gates that fire SAE |
+| sae_timer | VDDP | replica word line and pass gates that fire SAE, which also ends a read's word line |
 | qlatch | VDD | output latch fed from SO and SO_N through isolation, drives Q |
 
 ## 3. Pins
@@ -71,14 +74,19 @@ Every output is always driven (static CMOS from VDD). The SPICE view is cells/se
 
 An access is requested with EN = 1 and performed at the next rising edge of CLK if READY
 was 1 in the cycle before it. At the edge the address and data are captured, precharge
-is released, and the selected word line rises for the high phase of CLK. In a read the
-sense amplifier is fired by the replica timer and the output latch takes the result, so
-Q changes t_access after the edge and holds until the next read. In a write the write
-driver pulls the 0-side bit-line to ground, the NBL timer then drives the coupling
-capacitor and takes that bit-line below ground, and the cell flips. At the end of the
-cycle the word line falls, a replica of the far word line confirms it, the write driver
-releases, and both bit-lines are precharged to VDDP. An access sampled while READY was 0
-is ignored.
+is released, and the selected word line rises. In a read the sense amplifier is fired
+by the replica timer, and the same SAE edge ends the word line, so the low bit-line
+stops about 0.4 to 0.5 V below VDDP instead of reaching ground. A done latch in the row
+decoder, set by SAE and cleared once SAE has fallen after the clock's falling edge,
+allows one word-line pulse a cycle. The output latch takes the result, so Q changes
+t_access after the edge and holds until the next read. In a write the word line stays
+up for the high phase of CLK. The write driver pulls the 0-side bit-line to ground, the
+NBL timer then drives the coupling capacitor and takes that bit-line below ground, and
+the cell flips. At the end of the cycle the word line falls, a replica of the far word
+line confirms it, the write driver releases, and both bit-lines are precharged to VDDP
+at the falling edge of CLK. The address registers load only on accepted accesses and
+the data registers only on accepted writes. An access sampled while READY was 0 is
+ignored.
 
 ### 4.2 Power-down and wake
 
@@ -123,14 +131,14 @@ the 16 word lines.
 The inputs are sampled at the rising edge of CLK. The setup and hold times in the next
 table come from the sequencer's routed netlist, timed by OpenSTA at the kit's slow and
 fast Liberty corners with a 5 % derate and a 1 ns allowance for the 40 to 60 % duty
-cycle (seq_flow in run G). They apply to EN, WE, A and D. PD and the release of RST_N
+cycle (seq_flow in run I). They apply to EN, WE, A and D. PD and the release of RST_N
 are timed inside the flow's slack rows, but their setup and hold at the pins are not
 printed. RST_N is asserted asynchronously.
 
 | Parameter | slow (1.08 V, 125 C Liberty) | fast (1.32 V, -40 C Liberty) | Unit |
 |---|---|---|---|
-| Setup, EN, WE, A, D to CLK rising | 0.57 | 0.24 | ns |
-| Hold, EN, WE, A, D after CLK rising | 0.59 | 0.25 | ns |
+| Setup, EN, WE, A, D to CLK rising | 0.15 | 0.06 | ns |
+| Hold, EN, WE, A, D after CLK rising | 0.66 | 0.28 | ns |
 | Clock period | 10 | 10 | ns |
 | Clock high or low time | 4 to 6 | 4 to 6 | ns |
 

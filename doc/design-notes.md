@@ -49,6 +49,12 @@ driven by kit buffers), which are not kept.
    22 input registers' clock is most of the rest of the logic. Still open: clock-gating
    the data registers on reads, a self-timed word-line cut-off after SAE, and smaller
    periphery devices once the slow operating point is understood.
+   (d) the self-timed read word line, the clock-gated registers, the write drivers held
+   still in a read and the lighter WLEN delay and SAE driver (notes 58 to 64): 0.552 mW
+   at typ (run I), with a read at 4.05 pJ and a write at 6.98 pJ. The row is still
+   missed, by the write: the energy bench (run EN1) puts 2.5 pJ of a write in the 16
+   drawn write drivers, whose window gates and footer and plate buffers shrink only with
+   the column redrawn, and 1.85 pJ in the control logic when all 16 data bits change.
 8. **VDDP droop 10 %** (first macro run, typ) with a 4 + 60 um header. The sizing
    script had asked for about 620 um at slow for 3 % at an 8 mA peak. Fix: stage 2 at
    240 um (40 fingers): 4.0 % at typ in the next run; the 3 % budget is not met yet.
@@ -353,3 +359,60 @@ driven by kit buffers), which are not kept.
     against 3.66 mV) and order_ns up to 32 ps longer (fast: 0.901 against 0.872 ns) at
     the five corners. A 0.5 ns limit stopped at fs with "timestep too small" during the
     reset in the write.
+
+## Energy
+
+58. **The write drivers' window toggled in every read** (run EN0: 0.53 pJ a read for the
+    16 drivers). Their WLEN inverter, window NAND and footer latch followed WLEN and
+    WLOFF whatever WR was. The drawn driver was kept: a small block beside the timers
+    (cells/wctl.sp) hands the drivers WWLEN = WLEN and WR and WWLOFF = WLOFF or not WR,
+    so their inputs stay still in a read (0.055 pJ a read in run EN1). The first cut
+    fed nbl_timer the plain WLEN, and the kick came before the written bit-line was down
+    (column_rw at typ: 1214 mV on the written line while KICK was high, two wrong bits),
+    because the window now opens one gate later. nbl_timer takes WWLEN too, which
+    restores the old order.
+59. **The first self-timed read fired SAE with 2 to 30 mV on the bit-lines** (column_rw,
+    typ). sae_timer took WLREQ from a bare AND2, two stages sooner than the old WLEN
+    buffer, and the skewed SAE driver is faster than the two inv_16 it replaced. A delay
+    cell on WLREQ and a heavier replica restored the split: 16 pass gates on 20 fF gave
+    134 mV at slow with no mismatch and a sense margin of 79 mV over 20 samples; 26 on 33
+    fF gave 219 mV and 135.0 mV over 50 samples, but 2.62 ns of read access at slow, and
+    24 on 30 fF with a wider predecode NOR still 2.61 ns. The real row drivers then got
+    a 3.0 um PMOS against the replica's 2.0 um, so the bit-lines split sooner against
+    the same SAE, the replica came down to 22 gates on 27 fF and the SAE driver's PMOS
+    went from 36 to 44 um: 270 mV at slow with no mismatch, and 2.58 ns (macro at slow,
+    a run before run I).
+60. **The word line fell 0.36 ns after SAE through the done latch** (column_rw, typ:
+    SAE, its inverter, the latch, the WLEN gate, the low predecode, the row NAND and the
+    driver), and the bit-line still went down to 0.15 V. SAE now also enters the four low
+    predecode drivers (a NOR2 in place of the inv_4), and the row driver's NMOS is 2.0
+    um: the word line fell about 0.1 ns after SAE, and a read at typ ended with the low
+    bit-line near 0.76 V (column_rw, typ, with the trim of the first cut of note 59). The done latch still ends WLEN, so the row stays shut once SAE
+    falls at the end of the cycle.
+61. **The WLEN delay cell must not be the shortest.** A dlygate4sd1_1 gives 0.25 ns from
+    CLKG at slow, as short as the inverter chain without its loads (note 41). The sd2
+    cell gives 0.32 ns unloaded, against the old chain's 0.38 ns; no idle cycle has a
+    WLEN pulse at any corner (wlen_pulses row, run I).
+62. **The write drivers' window lines were slow from single kit gates** (macro at typ on
+    a debug copy stopped at 296 ns): WWLOFF from a nand2b_2 fell in 0.8 ns across the 16
+    drivers, and the footer latch, held while WWLOFF was high, kicked late. A NAND2 or
+    NOR2B into an inv_4 drives each line now (cells/wctl.sp). The first macro run with
+    the slow lines had stopped at 295 ns with "timestep too small" at vddm in a quiet
+    part of the write sampled at S0; the debug copy, with another stop time, ran through
+    it, and no run since has stopped.
+63. **The control logic clocked every register every cycle** (run EN0: 2.17 pJ a write,
+    1.76 a read, 1.44 an idle cycle). The address and data registers now sit behind kit
+    clock gates (sg13g2_lgcp_1) that load on accepted accesses and writes only, the
+    sequencer's rising-edge flops clock only when the state moves, the flow's port
+    buffers are left out and its tree builder bypassed, because the clock nets are
+    written in the RTL with at most eight loads each. Run EN1: 1.85, 0.85 and 0.49 pJ.
+    D_q needs four gates of four: two of eight clocked it 0.14 ns later at slow by the
+    Liberty, with 0.05 ns left in its 0.40 ns window. A generated clock on the access
+    AND's output had hidden that gate's enable from OpenSTA's clock-gating check; CLKG is
+    now generated from the CLK pin, and the pin gate's check is written in the SDC.
+64. **The model's offset deck took two kit inv_16 that no block brings any more**
+    ("unknown subckt" at typ); it drives SAE with sae_timer's skewed pair instead. Under
+    mismatch one of its three smallest splits (30 to 43 mV) can resolve against its
+    amplifier's offset (typ, sample 2: SO never fell), which stopped the run; such an
+    amplifier is now left out of the t_SA fit and counted (sa_against).
+

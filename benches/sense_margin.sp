@@ -92,9 +92,12 @@ RFBLB fblb xcol.blb 1e12
 * with it the operating point of an offset-search run failed at this tolerance (slow,
 * sample 13).
 .option reltol=1e-4
-* Every operating point starts with the supplies at VDD. From zero, the operating point
-* of slow sample 28, and of the second offset step of the typ test copy, went to NaN at
-* every node, and gmin and source stepping both failed.
+* 1 pS from every node to ground, as in the macro bench, and every operating point
+* started with the supplies at VDD. Without the first, the operating point of slow
+* sample 28 went to NaN at every node (gmin and source stepping both failed), and
+* without the second, so did the second offset step of the typ test copy; with the
+* second alone, 33 of the 50 slow samples failed in their offset search.
+.option rshunt=1e12
 .nodeset v(vdd)={vdd} v(vddp)={vdd}
 
 .control

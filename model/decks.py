@@ -23,6 +23,12 @@ def _head(title, header, netlist, extra=()):
             + "".join(f".include {path}\n" for path in extra))
 
 
+# 1 pS from every node to ground, as in the macro bench: without it the read path's
+# operating point went to NaN at every node (column read at sf, sample 1) and gmin and
+# source stepping both failed. No deck that measures leakage takes it.
+READ_PATH_OPTIONS = "reltol=1e-4 rshunt=1e12"
+
+
 def _control(body, options="reltol=1e-4"):
     return (f".option {options}\n"
             ".control\n"
@@ -147,7 +153,7 @@ def timing_deck(header, netlist, flop, slice_caps, bitline_cap, vdd, stop, wires
     saved += [f"v(q{k})" for k in range(len(SPLITS))]
     saved += ["v(clkg)"]
     text += _control(f"tran 10p {stop:.4g}\n"
-                     f"wrdata timing.txt {' '.join(saved)}\n")
+                     f"wrdata timing.txt {' '.join(saved)}\n", options=READ_PATH_OPTIONS)
     return text
 
 
@@ -179,7 +185,7 @@ def column_read_deck(header, netlist, flop, slice_caps, stop, extracted):
                     for r in range(ROWS - 1))
     text += _control(f"tran 10p {stop:.4g}\n"
                      "wrdata column_read.txt v(wlen) v(wl15) v(sae) v(xcol.bl) v(xcol.blb)"
-                     " v(so) v(so_n) v(q) v(vddp)\n")
+                     " v(so) v(so_n) v(q) v(vddp)\n", options=READ_PATH_OPTIONS)
     return text
 
 

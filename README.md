@@ -47,13 +47,21 @@ typ = tt 1.2 V 27 C, slow = ss 1.08 V -40 C with worst-case passives, fast = ff 
 85 C with best-case passives, sf and fs = the skews at the slow and fast supply and
 temperature.
 
-- **G**: `.ci/run` on a clean clone at the commit "Reset bench: step limit 0.1 ns in place of the print step's 10 ps; design note 57" (2026-12-26), the last
-  change to a circuit, bench, layout or logic. Two later commits rework Python helpers
-  of the model and the sequencer's runner without changing what they compute; run H
-  covers them. It runs `signoff run` on signoff/column.toml
-  and signoff/sevnblram.toml. The macro, column, sense-margin and model benches simulate
-  the extracted column, and every deck that holds the control logic simulates its routed
-  netlist with wire loads.
+- **I**: `.ci/run` on a clean clone at the commit "Energy: self-timed read word line,
+  clock-gated registers, write drivers still in reads" (2026-12-26), the last change to
+  a circuit, bench, layout or logic, with the machine to itself. It runs `signoff run` on
+  signoff/column.toml and signoff/sevnblram.toml. The macro, column, sense-margin and
+  model benches simulate the extracted column, and every deck that holds the control
+  logic simulates its routed netlist with wire loads.
+- **EN0** and **EN1**: `make energy` (section 2, "Energy by block") on the design before
+  this issue's changes (the cells and benches of run H, with the energy bench added) and
+  at the commit of run I.
+- **DU**: `make duty DUTY=0.4` and `DUTY=0.6` at slow and fast, at the commit of run I
+  (the CI pattern with the clock high for 4 and 6 ns of the 10).
+- **G**: `.ci/run` on a clean clone at the commit "Reset bench: step limit 0.1 ns in
+  place of the print step's 10 ps; design note 57" (2026-12-26), before this issue's
+  changes. The tables of sections 3 to 5 that name it, and runs H, F and E below, were
+  made on the design before the self-timed read word line and the clock-gated registers.
 - **H**: `.ci/run` on a clean clone at the commit "Sequencer runner: one helper reads
   the closing line and the named figures of both logs" (2026-12-26), with the machine to
   itself: the same verdicts and every figure of the tables equal to G's, 162.2
@@ -202,9 +210,11 @@ with the bit-line forced and depends on neither, and the held depth adds only -6
 mV on average.
 
 The sense margin is the split at SAE less the amplifier's offset on the same sample.
-With the final read path (design notes, note 40) and the rewired amplifier (note 29) it
-is 116 mV or more at mean - 3 sigma at slow and sf, and mean - 6 sigma is above 30 mV at
-both (run SM, 50 samples). The 300-sample sense-margin runs (run MC) were made on the
+Run I's row is on the final design, whose split at slow was raised for the self-timed
+word line (design notes, notes 59 and 60). Runs SM and MC, and the sf figures, were
+made before it and were not repeated. With the read path of design note 40 and the
+rewired amplifier (note 29) the margin was 116 mV or more at mean - 3 sigma at slow and
+sf, and mean - 6 sigma was above 30 mV at both (run SM, 50 samples). The 300-sample sense-margin runs (run MC) were made on the
 earlier design, whose split at sf was about 100 mV smaller and whose amplifier had 9 to
 13 mV of drawn offset; they were not run again on the final design, so no 300-sample
 figure of the sense margin stands for it.
@@ -213,7 +223,8 @@ figure of the sense margin stands for it.
 
 Each block's shortest bench was run once at the crossing corners that the
 specification's ranges allow (runs X and X2, no mismatch). Every row is met at every
-crossing.
+crossing. The runs predate this issue's read path, decoder and timers, and were not
+repeated on them; the bitcell benches of run X do not depend on those blocks.
 
 The crossing corners are: slow and cold (ss, 1.08 V, -40 C), slow and hot (ss, 1.08 V,
 85 C), fast and hot at low supply (ff, 1.08 V, 85 C), fast and cold at high supply (ff,

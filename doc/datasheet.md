@@ -201,7 +201,8 @@ on the final read path.
 Each block's shortest bench was also run without mismatch at the crossings of the
 supply, temperature and passive ranges, as listed in the next table (runs X and X2).
 Every row holds at every crossing. The reset bench of run X2 used the synthesised
-control netlist, before the flow.
+control netlist, before the flow, and runs X2 predate the self-timed read word line,
+its decoder and timers; they were not repeated.
 
 The crossings are ss at 1.08 V and -40 C (ss cold) and 85 C (ss hot), ff at 85 C and
 1.08 V, ff at -40 C and 1.32 V, and each skew of the passives against the transistors
@@ -230,7 +231,8 @@ for the read time; the sense amplifiers' offsets; an assisted write for the held
 depth; and the routed control logic for CLK to CLKG. The read current's tail for 256
 cells is taken through an equivalent gate voltage (P. Royer, doctoral thesis on SRAM
 design beyond 22 nm, section 4.2.3). The next table is `make model VDD=1.08 TEMP=-40`
-(run MS: tt, -40 C, two samples of 64 cells a supply). The access time is that of the
+(run MS: tt, -40 C, two samples of 64 cells a supply, on the design before the
+self-timed read word line; not repeated). The access time is that of the
 weakest of 256 cells. The macro failure probability is 1 - (1 - P_bit)^256.
 
 | VDD (V) | Access (ns) | WTP (mV) | Held NBL depth (mV) | Read SNM (mV) | P bit | P macro | P macro, no assist |
@@ -300,12 +302,13 @@ violation. The macro's other periphery blocks are not drawn.
 
 ## 12. Rows not met
 
-The row in the next table is not met. It has three recorded attempts in the design
-notes and stays on signoff/pending with its best figure.
+The rows in the next table are not met. They stay on signoff/pending with their best
+figures, and their attempts are recorded in the design notes.
 
 | Row | Condition | Best figure | Limit | Attempts |
 |---|---|---|---|---|
-| Active power, alternating write and read at 100 MHz | typ, 1.2 V, 27 C | 0.653 mW (0.605 before the routed control netlist) | 0.5 mW | design notes, note 7 |
+| Active power, alternating write and read at 100 MHz | typ, 1.2 V, 27 C | @AP@ mW (run I; 0.653 in run G) | 0.5 mW | design notes, note 7 (a) to (d), notes 58 to 64 |
+| Active power, the project's design target | typ, 1.2 V, 27 C | @AP@ mW (run I) | 0.40 mW | as above |
 
 ## 13. Runs
 
@@ -313,8 +316,11 @@ The runs named above are listed in the next table.
 
 | Run | What was run |
 |---|---|
-| G | `.ci/run` on a clean clone at the commit "Reset bench: step limit 0.1 ns in place of the print step's 10 ps; design note 57" (a9356aa): `signoff run` on signoff/column.toml and signoff/sevnblram.toml |
-| MS | `make model VDD=1.08 TEMP=-40` at the commit "Model: CLK to CLKG through the routed control logic in make model's access time" |
+| I | `.ci/run` on a clean clone at the commit "Energy: self-timed read word line, clock-gated registers, write drivers still in reads": `signoff run` on signoff/column.toml and signoff/sevnblram.toml |
+| EN0, EN1 | `make energy` before this issue's changes and at the commit of run I |
+| DU | `make duty DUTY=0.4` and `DUTY=0.6` at slow and fast, at the commit of run I |
+| G | `.ci/run` on a clean clone at the commit "Reset bench: step limit 0.1 ns in place of the print step's 10 ps; design note 57" (a9356aa), before the self-timed read word line and the clock-gated registers |
+| MS | `make model VDD=1.08 TEMP=-40` at the commit "Model: CLK to CLKG through the routed control logic in make model's access time", on the design of run G |
 | MC | `make mc SAMPLES=300` (seeds 1 to 300), before the read path's retiming; the sense-margin runs of MC were made on the earlier read path |
 | SM | `signoff sim signoff/sevnblram.toml sense_margin --corner slow,sf --samples 50` on the final read path |
 | X, X2 | `make crossings`: X for the bitcell benches, X2 for the reset, sense-margin and column benches |

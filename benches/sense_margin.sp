@@ -92,12 +92,14 @@ RFBLB fblb xcol.blb 1e12
 * with it the operating point of an offset-search run failed at this tolerance (slow,
 * sample 13).
 .option reltol=1e-4
-* 1 pS from every node to ground, as in the macro bench, and every operating point
-* started with the supplies at VDD. Without the first, the operating point of slow
-* sample 28 went to NaN at every node (gmin and source stepping both failed), and
-* without the second, so did the second offset step of the typ test copy; with the
-* second alone, 33 of the 50 slow samples failed in their offset search.
-.option rshunt=1e12
+* Every operating point starts with the supplies at VDD and goes straight to gmin
+* stepping, with 1 pS from every node to ground as in the macro bench. The plain Newton
+* start went to NaN at every node on some samples, after which gmin and source
+* stepping failed too: slow sample 28 without the shunt, the typ test copy's second
+* offset step without the node-set, 33 of 50 slow samples with the node-set alone, and
+* slow samples 1 and 14 with both. Every operating point of this bench needed gmin
+* stepping anyway.
+.option rshunt=1e12 noopiter
 .nodeset v(vdd)={vdd} v(vddp)={vdd}
 
 .control

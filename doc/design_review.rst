@@ -5,11 +5,13 @@
 sevnblram design review table
 =============================
 
-The macro has been through three rounds of review: the review of the plan (R1 to R9),
-the second review of the plan (cases 1 to 4) and the review of the first cut (R10 to
-R17). Every finding is listed below with its severity, the failing case, the fix or the
+The macro has been through four rounds of review: the review of the plan (R1 to R9),
+the second review of the plan (cases 1 to 4), the review of the first cut (R10 to R17)
+and the review of the model and logic landing (R18 to R24). Every finding is listed below with its severity, the failing case, the fix or the
 reason for none, the test or run that shows the fix, and its result now. Runs are named
-as in the README's results (C, MC, X and m3), all with fixed seeds.
+as in the README's results (I, G, EN0, EN1, DU, MC, X and m3), all with fixed seeds.
+Results that name run G were made before the self-timed read word line and the
+clock-gated registers of section 4.
 "Not yet shown" means what it says.
 
 1. Review of the plan
@@ -139,7 +141,7 @@ serious, R15 is minor.
      - the read under mismatch was not shown, and the SA offset estimate left out the pair's square root of two
      - benches/sense_margin.sp: split at SAE from a far-row read and the SA offset by bisection on the same sample; the run fails when the split moves across the search (a new draw); the SA comment corrected from the bench
      - sense_margin row at slow, 50 samples, mean - 3 sigma at least 30 mV; slow and sf with 300 samples outside CI; tests/test_sense_margin.py (known offsets of both signs, a planted new draw, no SAE)
-     - shown: margin mean - 3 sigma 127.0 mV and mean - 4.5 sigma 82.9 mV at slow (run G, 50 samples); 116.3 and 75.1 mV at sf (run SM, 50 samples); the drawn amplifier's own offset is under 2 mV at typ and slow after its rewiring (note 29); every sample's split is the same before and after its search. The 300-sample runs (run MC: 25.85 mV at sf) were made on the earlier read path and were not repeated
+     - shown: margin mean - 3 sigma 163.7 mV and mean - 4.5 sigma 113.3 mV at slow (run SM2, 50 samples, on the self-timed read path; run I's row failed on 4 samples' operating points, design notes, note 65); 127.0 and 82.9 mV on the design of run G; 116.3 and 75.1 mV at sf (run SM, 50 samples); the drawn amplifier's own offset is under 2 mV at typ and slow after its rewiring (note 29); every sample's split is the same before and after its search. The 300-sample runs (run MC: 25.85 mV at sf) were made on the earlier read path and were not repeated
    * - R13
      - benches/snm.sp and write_margin.sp loaded the kit's OSDI from a fixed path
      - the kit from $PDK_ROOT or from what signoff loads, in every committed file
@@ -159,9 +161,62 @@ serious, R15 is minor.
      - at slow CLKG rose in 0.81 ns and SAE fired at 2.48 ns with the bit-line fully discharged; Q at 3.17 ns
      - CLKG from a kit AND enabled by a falling-edge flop and a buf_16; SAE from a skewed first stage and two inv_16 on a quarter-row replica (8 pass gates, 10 fF); sense amplifier detectors supplied from SAE, so the outputs cannot glitch (notes 22 to 24); an output latch driven straight from SO and SO_N, a wide low-predecode NAND3 with WLEN next to its output and a NAND2 and inv_4 WLEN gate (note 40)
      - macro bench t_access_ns at five corners on the extracted column; the sense_margin row guards the earlier SAE; wave of CLKG, WLEN, bit-lines and SAE at slow
-     - shown: read access 2.57 ns at slow on the extracted column with the routed control netlist (run G, 2.52 ns in run E), under the 2.6 ns target; CLKG 10 to 90 % in 96 ps at slow from the flow's clock tree; SAE 1.87 ns after CLK with 219 mV on the bit-lines; the sense_margin row is met with 127.0 mV; doc/read_timing_slow.png
+     - shown: read access 2.58 ns at slow on the extracted column with the routed control netlist and the self-timed read word line (run I; 2.57 ns in run G), under the 2.6 ns target; CLKG 10 to 90 % in 96 ps at slow from the flow's clock tree; SAE 1.87 ns after CLK with 219 mV on the bit-lines; the sense_margin row is met with 127.0 mV; doc/read_timing_slow.png
    * - R17
      - nothing measured unselected word lines during accesses
      - all 16 word lines saved; the macro bench prints wl_glitch_mv, the highest voltage of a word line in a cycle that does not select it
      - the project's row wl_glitch at most 100 mV at every corner, on the extracted column
      - shown: highest unselected word line 36.9 mV over the five corners (run G), with the faster predecode and WLEN gate of note 40
+
+4. Review of the model and logic landing, and of the plan beyond the specification
+------------------------------------------------------------------------------------
+
+The fourth round read the model, the sequencer's bench and flow, the datasheet and the
+plan's section beyond the specification, and measured the energy of each block on a
+copy. Five of its seven findings are serious, R24 is moderate and R20 a timing hole.
+R21, R23 and R24 belong to later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 25 25 25
+
+   * - ID
+     - Failing case
+     - Fix in the design
+     - Test or run
+     - Result now
+   * - R18
+     - a write ended a fixed time after the kick would drop tail cells whose flip time grows without bound near zero margin
+     - only reads are self-timed; a write's word line still falls at the falling clock edge, and the write drivers' window and kick are timed as before
+     - the write_margin bench and the macro bench, both with the write timing unchanged
+     - shown: the write margin row (run I) and every macro row met at every corner with writes ending at the clock's falling edge (run I)
+   * - R19
+     - a word-line end taken from a delayed SAE raises the word line again once SAE falls, and at 40 % duty fires a second read
+     - SAE is timed from WLREQ, the decoder's WLEN before the done latch, so it stays up to the end of the high phase; SAE ends the word line through the low predecode drivers; a done latch set by SAE and cleared only once D4 and SAE are both low (CLKG low, and so also in a reset) holds WLEN off for the rest of the cycle
+     - the macro bench counts WLEN pulses in every cycle (one in each access, none in any other) at every corner; make duty at 40 % and 60 % duty, slow and fast, outside CI
+     - shown: wlen_pulses 0 wrong cycles at all five corners, one pulse in every access and none in the idle, sleep and wake cycles (run I); 0 wrong bits and 0 WLEN pulse errors at 40 % and 60 % duty at slow and fast, read access 2.58 ns at slow at both (run DU)
+   * - R20
+     - no clock gate's enable was timed
+     - the kit clock gates carry their checks in the Liberty, the access AND gates' checks are inferred once CLKG is generated from the CLK pin, and the pin gate's check is written in the SDC; flow/report.tcl stops if any gate has no check
+     - seq_flow prints the worst clock-gating setup and hold slack at slow and fast, each at least 0 (rows seq_gating_*); tests/test_flow_figures.py (known answer, both orders, missing and garbled section)
+     - shown: 11 gate enables timed; worst clock-gating setup slack 3.316 ns at slow and 3.715 ns at fast, hold slack 0.421 ns at slow and 0.173 ns at fast (seq_flow, run I); setup slack 0.012 ns at slow and hold slack 0.092 ns at fast on every other path
+   * - R21
+     - in the 64-word bank, unselected slices left unprecharged write their half-selected cells
+     - belongs to the bank
+     - a row on the stored nodes of every half-selected cell
+     - not yet shown
+   * - R22
+     - the active power row is missed by design, not out of reach
+     - self-timed read word line; registers clocked only when they load; write drivers held still in a read (cells/wctl.sp); WLEN delay from one kit delay cell; a skewed SAE driver
+     - active_power at typ in CI, and the project's row active_power_margin at most 0.40 mW; the energy-by-block table of make energy in the README
+     - partly shown: active power 0.558 mW at typ (run I), down from 0.653 in run G, still over the 0.5 mW row and the 0.40 mW target (signoff/pending); a read 4.11 pJ and a write 7.05 pJ at the pin; by block (runs EN0 and EN1): control logic 2.17 to 1.85 pJ a write and 1.76 to 0.85 a read, write drivers 0.53 to 0.06 pJ a read, row decoder 1.10 to 0.82 pJ a write; the write drivers still take 2.5 pJ of a write, which needs the column redrawn
+   * - R23
+     - CI cannot absorb the bank and the extracted periphery as planned
+     - belongs to the next issues
+     - /usr/bin/time on .ci/run from a clean clone after each of them
+     - not yet shown; this issue's run: 271.1 core-minutes in run I, over the 180 bar (signoff/pending)
+   * - R24 (moderate)
+     - the sense amplifier's balance was tuned on an extraction artifact
+     - belongs to the issue that draws the periphery
+     - sense_margin's offset at typ and slow with no mismatch, on the redrawn amplifier
+     - not yet shown

@@ -47,16 +47,20 @@ typ = tt 1.2 V 27 C, slow = ss 1.08 V -40 C with worst-case passives, fast = ff 
 85 C with best-case passives, sf and fs = the skews at the slow and fast supply and
 temperature.
 
-- **I**: `.ci/run` on a clean clone at the commit "Energy: self-timed read word line,
-  clock-gated registers, write drivers still in reads" (2026-12-26), the last change to
-  a circuit, bench, layout or logic, with the machine to itself. It runs `signoff run` on
+- **I**: `.ci/run` on a clean clone at the commit "Read-path decks: 1 pS to ground at every
+  node and the supplies node-set at VDD in the sense-margin bench, after operating
+  points that went to NaN" (2026-12-26), the last change to a circuit, layout or logic,
+  with the machine to itself. It runs `signoff run` on
   signoff/column.toml and signoff/sevnblram.toml. The macro, column, sense-margin and
   model benches simulate the extracted column, and every deck that holds the control
   logic simulates its routed netlist with wire loads.
 - **EN0** and **EN1**: `make energy` (section 2, "Energy by block") on the design before
   this issue's changes (the cells and benches of run H, with the energy bench added) and
-  at the commit of run I.
-- **DU**: `make duty DUTY=0.4` and `DUTY=0.6` at slow and fast, at the commit of run I
+  on the design of run I.
+- **SM2**: `signoff sim signoff/sevnblram.toml sense_margin --corner slow --samples 50`
+  at the final commit, whose only change to a bench after run I is the sense-margin
+  bench's operating-point options (design notes, note 65).
+- **DU**: `make duty DUTY=0.4` and `DUTY=0.6` at slow and fast, on the design of run I
   (the CI pattern with the clock high for 4 and 6 ns of the 10).
 - **G**: `.ci/run` on a clean clone at the commit "Reset bench: step limit 0.1 ns in
   place of the print step's 10 ps; design note 57" (2026-12-26), before this issue's
@@ -94,45 +98,47 @@ temperature.
   column, before the sense amplifier's last change; it gave the end-of-write wave.
 
 The specification's rows and the project's own rows are given in the next table at
-every corner that they are judged at (run G).
+every corner that they are judged at (run I).
 
 | Row | Limit | typ | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|
 | bit_errors, every storage node and Q pin at every cycle end (macro, extracted column) | 0 | 0 | 0 | 0 | 0 | 0 |
-| read access, CLK to the last Q bit (ns, extracted column) | <= 4.0 (stretch 3.0) | 1.60 | **2.57** | 1.15 | 2.04 | 1.39 |
-| NBL depth in the macro, deepest / shallowest write (mV, extracted) | -250 .. -100 | -149.1 / -144.6 | -142.2 / -134.6 | -147.9 / -142.6 | **-137.4 / -131.6** | -161.4 / -156.1 |
-| wake, PD edge to the first valid read (ns) | <= 50 at slow | 36.6 | **37.6** | 36.1 | 37.0 | 36.4 |
-| standby current, asleep, clock running (uA): total (clock / leakage) | <= 10 at fast | 0.089 (0.032 / 0.057) | 0.041 (0.025 / 0.016) | **2.515 (0.042 / 2.474)** | 0.046 (0.026 / 0.020) | 0.475 (0.041 / 0.434) |
-| active power, write and read alternating at 100 MHz (mW) | <= 0.5 at typ | **0.653** | 0.513 | 0.843 | 0.525 | 0.806 |
-| energy a read / a write cycle (pJ) | - | 5.98 / 7.07 | 4.71 / 5.54 | 7.72 / 9.12 | 4.81 / 5.68 | 7.39 / 8.72 |
-| VDDP droop in the active window (%) | budget 3 | 5.5 | 4.7 | 6.0 | 4.9 | 6.0 |
-| highest unselected word line over the pattern (mV, project row) | <= 100 | 28.8 | 26.9 | **36.9** | 27.6 | 31.6 |
-| reset into an access: highest other word line (mV, project row) | <= 100 | 3.8 | 2.6 | **5.0** | 3.0 | 3.9 |
-| reset into an access: address cleared after the word line is down (ns, project row) | > 0 | 1.04 | 1.35 | **0.90** | 1.16 | 0.99 |
-| column: NBL depth, deepest / shallowest (mV, extracted) | -250 .. -100 | -148.5 / -142.1 | -140.0 / -134.3 | -146.8 / -143.5 | **-134.8 / -130.1** | -162.1 / -155.4 |
+| read access, CLK to the last Q bit (ns, extracted column) | <= 4.0 (stretch 3.0) | 1.62 | **2.58** | 1.16 | 2.04 | 1.42 |
+| NBL depth in the macro, deepest / shallowest write (mV, extracted) | -250 .. -100 | -142.6 / -136.0 | -141.4 / -133.3 | -144.7 / -137.9 | **-134.0 / -126.1** | -154.3 / -147.6 |
+| wake, PD edge to the first valid read (ns) | <= 50 at slow | 36.6 | **37.5** | 36.1 | 37.0 | 36.4 |
+| standby current, asleep, clock running (uA): total (clock / leakage) | <= 10 at fast | 0.096 (0.039 / 0.057) | 0.053 (0.039 / 0.014) | **2.401 (0.043 / 2.358)** | 0.051 (0.031 / 0.020) | 0.461 (0.042 / 0.420) |
+| active power, write and read alternating at 100 MHz (mW) | <= 0.5 at typ | **0.558** | 0.435 | 0.724 | 0.446 | 0.690 |
+| energy a read / a write / an idle cycle (pJ) | - | 4.11 / 7.05 / 0.85 | 3.20 / 5.48 / 0.66 | 5.35 / 9.11 / 1.16 | 3.26 / 5.64 / 0.69 | 5.11 / 8.68 / 1.06 |
+| WLEN pulses wrong, cycles of the pattern (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
+| VDDP droop in the active window (%) | budget 3 | 7.4 | 6.8 | 8.1 | 6.6 | 8.0 |
+| highest unselected word line over the pattern (mV, project row) | <= 100 | 10.9 | 11.6 | **15.8** | 11.6 | 12.3 |
+| reset into an access: highest other word line (mV, project row) | <= 100 | 1.9 | 1.8 | **2.6** | 2.1 | 1.9 |
+| reset into an access: address cleared after the word line is down (ns, project row) | > 0 | 0.96 | 1.17 | **0.81** | 1.03 | 0.90 |
+| column: NBL depth, deepest / shallowest (mV, extracted) | -250 .. -100 | -142.3 / -124.8 | -139.7 / -133.9 | **-145.1 / -113.3** | -129.6 / -118.7 | -153.3 / -129.0 |
 | column: bit errors in four reads (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
-| column: written bit-line while KICK is high (mV, project row) | <= 100 | 10.9 | 6.1 | **25.3** | 13.7 | 19.9 |
-| column: CLKG to SO (ns) / split at SAE (mV) | - | 1.01 / 249 | 1.66 / 212 | 0.71 / 263 | 1.28 / 197 | 0.88 / 288 |
+| column: written bit-line while KICK is high (mV, project row) | <= 100 | 25.0 | 13.8 | **45.4** | 26.7 | 29.2 |
+| column: CLKG to SO (ns) / smallest split at SAE (mV) | - | 1.03 / 318 | 1.65 / 289 | 0.73 / 305 | 1.28 / 247 | 0.89 / 365 |
 
 Bold figures are the worst corner of each row. The macro rows simulate all 16 columns
 extracted from the drawn slice, the control logic from its routed netlist with wire
 loads, and the row decoder, timers, header and output latches from their schematics;
 signoff's own table calls them "met on the schematic" because those blocks have no
 layout. The column rows come from signoff/column.toml (kind analog), which passes DRC,
-LVS, its rows and its planted faults: SIGNOFF PASS in run G. The macro configuration
-ends SIGNOFF OPEN with one row missed, active power (0.653 mW at typ against 0.5, three
-attempts in doc/design-notes.md, note 7), on signoff/pending; every other row,
-including the model's and the sequencer's, is met, and both planted faults are caught.
-The read access meets the 4.0 ns row, the 3.0 ns stretch and the design review's 2.6 ns
-target at slow (2.57 ns). The full march (run M2, on the synthesised control netlist)
-read every word back with 0 wrong bits at typ, with a read access of 1.55 ns.
+LVS, its rows and its planted faults: SIGNOFF PASS in run I. The macro configuration
+ends SIGNOFF OPEN. Active power is 0.558 mW at typ against the 0.5 mW row and the
+project's 0.40 mW target (both on signoff/pending, attempts in doc/design-notes.md, note
+7 and notes 58 to 64), down from 0.653 mW in run G. In run I the sense-margin row failed on 4 of its 50 samples, whose operating points went to NaN; the final commit fixes the bench (design notes, note 65), and its 50 samples alone give 163.7 mV at mean - 3 sigma (run SM2). Every other row, including
+the model's, the sequencer's and the new WLEN pulse count, is met at every corner, and
+both planted faults are caught. The read access meets the 4.0 ns row, the 3.0 ns
+stretch and the design review's 2.6 ns target at slow (2.58 ns). A read ends with its
+word line cut at SAE (design notes, note 60), and every idle cycle in RUN has no WLEN
+pulse at any corner, nor at 40 and 60 % clock duty at slow and fast (run DU: 0 wrong
+bits, 0 WLEN pulse errors, read access 2.58 ns at slow at both duties).
 
-Against run E, the routed control netlist added 0.03 to 0.06 ns of read access (2.52 to
-2.57 ns at slow), 8 % of active power (0.605 to 0.653 mW at typ) and 0.49 uA of standby
-at fast (2.03 to 2.52 uA, its 51 more cells: 24 input buffers, 7 clock-tree buffers, 3
-hold buffers and 2 tree loads among them). CLK to CLKG is 0.40 ns at typ and 0.64 ns
-at slow through the pin gate, the clock tree and the access clock gate (run G, in the
-read of row 15).
+Against run G, CLK to CLKG is about 0.03 ns longer through the new clock gate on CLKG,
+and the read's word line and SAE come sooner; standby at fast fell from 2.52 to 2.40 uA
+with the port and tree buffers gone. The energies of a read and an idle cycle fell by
+31 % and 54 % at typ; a write's fell by 0.3 %.
 
 ### Energy by block
 
@@ -168,7 +174,8 @@ changes (run EN0) and of the final design (run EN1), in pJ a cycle.
 A read now costs 30 % less: the control logic clocks only the registers that load, the
 write drivers hold still, and the word line ends at SAE. The read's precharge fell less
 than planned, because the split at SAE was raised to 270 mV at slow for read access
-(design notes, notes 59 and 60), so the low bit-line still swings about 0.5 V. The
+(design notes, notes 59 and 60), so the low bit-line still swings about 0.7 V at typ
+(0.46 to 0.49 V at its lowest in the macro's reads, run I). The
 write is almost where it was. Its largest part is the 16 drawn write drivers (2.5 pJ:
 window gates, the footer latch, and the footer and plate buffers onto the NBL capacitor),
 which can shrink only with the column redrawn, and the control logic when all 16 data
@@ -179,12 +186,13 @@ use other rows and data.
 
 ## 3. Mismatch
 
-The mismatch rows run with 50 samples in CI (run G, the same figures as run E) and with
-300 samples outside it (run MC). Figures are mean - k sigma with the sample sigma.
+The mismatch rows run with 50 samples in CI (runs I and G) and with 300 samples outside
+it (run MC). Figures are mean - k sigma with the sample sigma. The bitcell rows do not
+depend on this issue's changes (the read SNM of run I equals run G's).
 
 | Figure (mV) | Row | Corner | Run | n | mean | sigma | mean - 3 sigma | mean - 4.5 sigma | mean - 6 sigma |
 |---|---|---|---|---|---|---|---|---|---|
-| read SNM | mean - 3 sigma >= 60 at fast | fast | G | 50 | 183.33 | 10.28 | **152.49** | | |
+| read SNM | mean - 3 sigma >= 60 at fast | fast | I | 50 | 183.33 | 10.28 | **152.49** | | |
 | read SNM | | fast | MC | 300 | 182.45 | 10.11 | 152.12 | 136.96 | 121.80 |
 | read SNM | | fs | MC | 300 | 189.68 | 10.02 | 159.63 | 144.60 | 129.58 |
 | hold SNM | - | fast | MC | 300 | 449.80 | 8.81 | 423.37 | 410.16 | 396.95 |
@@ -193,7 +201,10 @@ The mismatch rows run with 50 samples in CI (run G, the same figures as run E) a
 | write margin, with assist | | sf | MC | 300 | 300.18 | 19.41 | 241.94 | 212.82 | 183.70 |
 | write trip point, without assist | - | slow | MC | 300 | 302.77 | 20.44 | 241.44 | 210.77 | 180.11 |
 | write trip point, without assist | - | sf | MC | 300 | 294.07 | 20.12 | 233.71 | 203.53 | 173.34 |
-| sense margin | mean - 3 sigma >= 30 at slow (project row) | slow | G | 50 | 215.05 | 29.36 | **126.97** | 82.93 | 38.89 |
+| sense margin | mean - 3 sigma >= 30 at slow (project row) | slow | SM2 | 50 | 264.65 | 33.64 | **163.72** | 113.26 | 62.79 |
+| split at SAE | | slow | SM2 | 50 | 264.34 | 29.94 | 174.51 | 129.59 | 84.67 |
+| sense amplifier offset | | slow | SM2 | 50 | -0.31 | 12.87 | | | |
+| sense margin, design of run G | | slow | G | 50 | 215.05 | 29.36 | 126.97 | 82.93 | 38.89 |
 | sense margin | | slow | SM | 50 | 214.98 | 29.59 | 126.20 | 81.82 | 37.43 |
 | sense margin | | sf | SM | 50 | 198.70 | 27.47 | 116.28 | 75.07 | 33.87 |
 | split at SAE | | slow | SM | 50 | 214.07 | 23.42 | 143.81 | 108.67 | 73.54 |
@@ -322,14 +333,16 @@ The model's t_SA then grows and model_access_typ fails (run G).
 ## 6. Sequencer
 
 The control logic (rtl/sevnblram_ctrl.sv) has a self-checking bench, a reset test and
-the kit's ORFS flow. Their figures are given in the next table (run G).
+the kit's ORFS flow. Their figures are given in the next table (run I).
 
 | Figure | Value | Limit |
 |---|---|---|
-| seq_tb failures, in 1832340 checks (RTL in Verilator and routed netlist in Icarus) | 0 | 0 |
+| seq_tb failures, in 2111188 checks (RTL in Verilator and routed netlist in Icarus) | 0 | 0 |
 | seq_reset unknown outputs, in 12048 checks | 0 | 0 |
-| worst setup slack, slow and fast, 5 % derate (ns) | 0.049 (slow) | >= 0 |
-| worst hold slack, slow and fast, 5 % derate (ns) | 0.108 (fast) | >= 0 |
+| worst setup slack, slow and fast, 5 % derate (ns) | 0.012 (slow) | >= 0 |
+| worst hold slack, slow and fast, 5 % derate (ns) | 0.092 (fast) | >= 0 |
+| worst clock-gating setup slack, slow / fast (ns, project rows) | 3.316 / 3.715 | >= 0 |
+| worst clock-gating hold slack, slow / fast (ns, project rows) | 0.421 / 0.173 | >= 0 |
 | routing violations | 0 | 0 |
 | core area (um2) | 9434.9 | reported |
 | planted logic fault clamp_early | caught by seq_bench | caught |
@@ -343,7 +356,10 @@ a fixed seed. It checks every output after every edge, the gated clock's pulses 
 runts, and that nothing toggles while the clock is stopped. seq_reset runs both views
 in Icarus from power-up with every flop unknown and fails on any X or Z at an output.
 The planted logic fault tests/faults/clamp_early.patch releases the clamps and
-isolation at E1; the quick Icarus run passes with it and seq_tb catches it (run G).
+isolation at E1; the quick Icarus run passes with it and seq_tb catches it (run I). The
+bench also checks the address and data registers' clock pulses against the reference
+model, runts on all seven gated clocks, and that no sequencer clock pulses in RUN from
+E4 on.
 
 The flow (flow/, `make flow` by hand) is ORFS on the ihp-sg13g2 platform with CORNERS =
 slow fast, a 5 % derate and a 1 ns allowance for the duty cycle. The pin gate is placed
@@ -393,28 +409,28 @@ and output latches are not drawn.
 ## 8. Plots
 
 - doc/timing_typ.png: the datasheet's timing diagram, writes and reads, a power-down and
-  a wake at typ, from run G (doc/plot_timing.py).
+  a wake at typ, from run I (doc/plot_timing.py).
 - doc/read_timing_slow.png: CLK, CLKG, WLEN, column 0's bit-lines, SAE and Q0 in the read
-  of row 15 at slow (design review R16), from run G. CLKG crosses half VDD 0.64 ns after
-  CLK with a 96 ps edge, SAE fires 1.87 ns after CLK with 219 mV on the bit-lines, and Q0
-  is valid at 2.56 ns.
+  of row 15 at slow (design review R16), from run I (doc/plot_waves.py). CLKG crosses
+  half VDD 0.66 ns after CLK with a 0.23 ns edge, WLEN rises at 1.38 ns, SAE fires at
+  1.90 ns with 282 mV on the bit-lines, the word line and WLEN fall after it with the
+  low bit-line near 0.48 V, and Q0 is valid at 2.56 ns.
 - doc/column_rw_slow.png: a write (bit-line, NBL, KICK) and a read (bit-lines, SAE,
   SO) of the extracted column at slow, from run G.
 - doc/typ_write_end.png: the end of a write at typ on the extracted column: word line
   down, WLOFF, then precharge (design review R9), from run G.
 - doc/slow_e3.png: E2's forced precharge and the first read after a wake at slow (design
-  review R8), from run G.
+  review R8), from run I.
 - doc/butterfly_fast.png: the bitcell's read and hold butterflies at fast.
 - doc/column_layout.png: the drawn column slice.
 
 ## 9. Bench and CI cost
 
-The macro bench runs 35 cycles of 10 ns. In run G its five corners took 16.0 to 19.1
-CPU-minutes each of ngspice analysis (17.5 at typ) and 87.7 in all, with 5476 accepted
-points at typ (156 a cycle). On the synthesised control netlist (run E) typ took 14.0
-CPU-minutes, also when run alone, with 4965 points (142 a cycle); the routed netlist,
-with its 51 more cells and a capacitor on every net, added about 10 % of points and 25 %
-of time. The bar is 12 minutes, and the budget about 80 points a cycle.
+The macro bench runs 37 cycles of 10 ns: the 35 of run G and two idle cycles in RUN
+for the idle energy and the WLEN count. In run I its five corners took 1279 to 1490
+CPU-seconds of ngspice analysis each (115.5 CPU-minutes in all), against 16.0 to 19.1
+minutes a corner (87.7 in all) in run G. The bar is 12 minutes, and the budget about 80
+points a cycle.
 
 The deck runs at the default reltol with trtol=2.8 and a step limit keyed to the kick
 (design notes, notes 44 and 45). The earlier "timestep too small" stops at the VDD pin
@@ -435,24 +451,32 @@ against -159.8 at fs). On the routed control netlist (run G) the deepest writes 
 -149.1, -142.2, -147.9, -137.4 and -161.4 mV; the reference was not run again on it. The previous reltol=2e-4 deck had read the depth 15 to 20 mV
 shallower than the reference and took 147 points a cycle.
 
-Run G, `.ci/run` on a clean clone with an empty HOME, took 26.5 minutes wall on this
-8-core machine and 160.6 core-minutes (9571.2 s user and 62.2 s system, /usr/bin/time),
-ending SIGNOFF PASS for the column and SIGNOFF OPEN for the macro: within the 180
-core-minute bar. On a 2-core machine that is about 80 minutes of the 120. `make model`
-ran beside it for its first 20 minutes on two cores at low priority. Run H, with the
-machine to itself, took 162.2 core-minutes (9666.3 s user, 64.9 s system) in 26.5
-minutes, about 81 minutes on 2 cores. Run F, with the reset bench's 10 ps step, took 196.3. The CI run
-must have the machine to itself: a clean-clone run of an earlier issue shared it with
-the mismatch and march runs, and its macro benches passed signoff's 30-minute limit.
+Run I, `.ci/run` on a clean clone with an empty HOME and the machine to itself, took
+45.8 minutes wall on this 8-core machine and 271.1 core-minutes (16165.3 s user and
+101.2 s system, /usr/bin/time), ending SIGNOFF PASS for the column and SIGNOFF FAIL for
+the macro (exit 2). Its sense-margin row failed: 4 of the 50 slow samples stopped in an
+operating point (NaN at every node), which the final commit fixes (section 3, run SM2);
+every other row was met or is on signoff/pending, and both planted faults of each
+configuration were caught. Run I is over the 180 core-minute bar, and on a 2-core
+machine it would take about 136 minutes of the 120, so a 2-core CI run would time out;
+the whole .ci/run was not run again at the final commit. The first clean-clone run of this issue's design, one
+commit earlier, took 232.7 core-minutes (13878.6 s user, 84.4 s system) in 37.4
+minutes, with 33 of the 50 sense-margin samples stopped early by the operating-point
+failure that the last commit fixed. Run G took 160.6 core-minutes and run H 162.2.
 
-The items of the plan's budget "CI time" were measured in run G from the run folders'
-times (ngspice's own time for the macro): macro bench 87.7 CPU-minutes for five corners
-against 50, model about 11.3 for its 11 runs against 15, write_margin about 15 against
-15, sense_margin about 20 against 10 (reltol=1e-4 for both reads, note 43),
-reset_access about 9 against 10, column_rw about 7 against 10, the flow about 1 in the
-build and 1 in seq_flow against 10, the sequencer's bench and reset test about 0.3
-against 1. The reset bench fell from about 40 minutes in run F once its step was
-bounded at 0.1 ns instead of the print step (note 57).
+The growth is in two benches. The sense-margin bench's operating point needs gmin
+stepping, and at some steps source stepping, at every one of its nine transients since
+the read path changed: a sample takes about 1.5 to 1.8 CPU-minutes against about 0.4 in
+run G, and no one block was found to cause it (the done latch, the skewed SAE driver and
+the delay cells were each swapped back on a copy, and the first operating point still
+needed gmin stepping). The macro bench grew by about 17 CPU-minutes over five corners,
+8 % of it the two idle cycles.
+
+The items of the plan's budget "CI time" in run I, from the run folders' times: macro
+bench 115.5 CPU-minutes for five corners against 50, model about 14 for its 11
+runs against 15, write_margin about 30 against 15, sense_margin about 78 against 10,
+reset_access about 10 against 10, the flow about 1 in the build and 1 in seq_flow
+against 10, the sequencer's bench and reset test about 0.5 against 1.
 
 ## 10. Set-up
 
@@ -480,26 +504,23 @@ is on signoff/pending.
 
 ## 11. Budgets not met
 
-- Macro bench cost: 17.5 CPU-minutes and 156 points a cycle at typ in run G (14.0 and
-  142 on the synthesised control netlist), against the bar of 12 minutes and the budget
-  of about 80 points (signoff/pending); the whole CI run meets its 180 core-minute bar
-  (160.6). Three attempts are recorded: the reltol=2e-4 deck (notes 26 and 31, 16.7
-  minutes), the step bound by trtol with a step limit at the kick (note 44, 13.7
-  minutes, but the NBL depth up to 41 mV off), and the limit widened to the kick's
-  footer and plate edges (note 45, the deck now). An idle cycle still costs 38 to 88
-  points, mostly breakpoint restarts at the clock edges.
-- Active power at typ is 0.653 mW against the 0.5 mW row (on signoff/pending) and the
-  0.35 mW budget. The extracted column's wires added about 0.05 mW to the first cut's
-  0.529 mW, the read-path retiming took off 0.004 mW, and the routed control netlist
-  added 0.048 mW (0.605 mW in run E).
-- VDDP droop is 4.7 to 6.0 % against 3 %.
-- NBL depth: -132 to -161 mV in the macro and -130 to -162 mV in the column bench,
-  inside the -100 to -250 mV row but short of the -150 to -190 mV budget at most
-  corners, because the drawn bit-line carries 8.7 fF of wire.
-- Bench costs in CI against the plan's budget "CI time" (section 9): the macro and the
-  sense-margin benches are over their items; the whole run is within its bar.
-- Standby at fast is 2.52 uA, within the 3 uA budget; the routed netlist's input and
-  tree buffers added 0.49 uA of leakage.
+- CI cost: 271.1 core-minutes in run I against the 180 bar (signoff/pending), from the
+  sense-margin bench's operating points and the macro bench (section 9). The macro bench
+  itself took 24.8 CPU-minutes at its slowest corner against the 12-minute bar and the
+  budget of about 80 points a cycle. Three attempts on the macro bench are recorded: the
+  reltol=2e-4 deck (notes 26 and 31), the step bound by trtol with a step limit at the
+  kick (note 44), and the limit widened to the kick's footer and plate edges (note 45,
+  the deck now).
+- Active power at typ is 0.558 mW against the 0.5 mW row and the project's 0.40 mW target
+  (both on signoff/pending), and the plan's 0.35 mW budget. A read costs 4.11 pJ and a
+  write 7.05 pJ at the pin (run I); the write drivers and the control logic hold most of a
+  write (section 2, "Energy by block").
+- VDDP droop is 6.6 to 8.1 % against 3 %, up from 4.7 to 6.0 % in run G: the row drivers'
+  wider PMOS and the SAE driver's 44 um PMOS draw their edges from VDDP.
+- NBL depth: -126.1 to -154.3 mV in the macro and -113.3 to -153.3 mV in the column bench, inside the -100 to
+  -250 mV row but short of the -150 to -190 mV budget, because the drawn bit-line
+  carries 8.7 fF of wire and the window now opens one gate later (design notes, note 58).
+- Standby at fast is 2.40 uA, within the 3 uA budget.
 - The write margin's held NBL depth is about -19 mV at slow, because the written cell
   has already flipped and refills the bit-line (doc/design-notes.md, note 11).
 

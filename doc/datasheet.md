@@ -76,7 +76,7 @@ An access is requested with EN = 1 and performed at the next rising edge of CLK 
 was 1 in the cycle before it. At the edge the address and data are captured, precharge
 is released, and the selected word line rises. In a read the sense amplifier is fired
 by the replica timer, and the same SAE edge ends the word line, so the low bit-line
-stops about 0.4 to 0.5 V below VDDP instead of reaching ground. A done latch in the row
+stops about 0.7 V below VDDP at typ and 0.6 V at slow instead of reaching ground (run I). A done latch in the row
 decoder, set by SAE and cleared once SAE has fallen after the clock's falling edge,
 allows one word-line pulse a cycle. The output latch takes the result, so Q changes
 t_access after the edge and holds until the next read. In a write the word line stays
@@ -120,7 +120,7 @@ runt pulse.
 ### 4.5 Timing diagram
 
 Figure 1 shows writes and reads at 100 MHz, a power-down that starts with a write at
-S0, and a wake with its first read at E3, simulated at typ (run G). EN, WE and A are the
+S0, and a wake with its first read at E3, simulated at typ (run I). EN, WE and A are the
 bench's inputs, and the other traces are simulated nodes. WL (any) is the highest of
 the 16 word lines.
 
@@ -147,7 +147,7 @@ rising edge, so they do not test these times.
 
 ## 6. Characteristics
 
-The characteristics in the next table come from run G at the five corners of the
+The characteristics in the next table come from run I at the five corners of the
 specification: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with worst-case
 passives; fast is ff, 1.32 V, 85 C with best-case passives; sf and fs are the skewed
 corners at 1.08 V, -40 C and 1.32 V, 85 C. The macro rows simulate all 16 columns from
@@ -157,25 +157,27 @@ one extracted slice alone. A bold figure is the worst corner of its row.
 
 | Parameter | typ | slow | fast | sf | fs | Limit | Netlist |
 |---|---|---|---|---|---|---|---|
-| Read access, CLK to Q valid (ns) | 1.60 | **2.57** | 1.15 | 2.04 | 1.39 | 4.0 (stretch 3.0) | extracted column |
+| Read access, CLK to Q valid (ns) | 1.62 | **2.58** | 1.16 | 2.04 | 1.42 | 4.0 (stretch 3.0) | extracted column |
 | Wrong bits, every node and Q at every cycle end | 0 | 0 | 0 | 0 | 0 | 0 | extracted column |
-| NBL depth, shallowest write (mV) | -144.6 | -134.6 | -142.6 | **-131.6** | -156.1 | -100 to -250 | extracted column |
-| NBL depth, deepest write (mV) | -149.1 | -142.2 | -147.9 | -137.4 | -161.4 | -100 to -250 | extracted column |
-| Wake-up, PD low to valid first read (ns) | 36.6 | **37.6** | 36.1 | 37.0 | 36.4 | 50 at slow | extracted column |
-| Standby current, clock running (uA) | 0.089 | 0.041 | **2.515** | 0.046 | 0.475 | 10 at fast | extracted column |
-| Active power, write and read alternating (mW) | **0.653** | 0.513 | 0.843 | 0.525 | 0.806 | 0.5 at typ (missed) | extracted column |
-| Highest unselected word line (mV) | 28.8 | 26.9 | **36.9** | 27.6 | 31.6 | 100 | extracted column |
-| Reset into an access, highest other word line (mV) | 3.8 | 2.6 | **5.0** | 3.0 | 3.9 | 100 | routed control, schematic decoder |
-| Reset into an access, address cleared after the word line is down (ns) | 1.04 | 1.35 | **0.90** | 1.16 | 0.99 | above 0 | routed control, schematic decoder |
-| Column alone, CLKG to SO (ns) | 1.01 | 1.66 | 0.71 | 1.28 | 0.88 | - | extracted slice |
-| Column alone, split at SAE (mV) | 249 | 212 | 263 | 197 | 288 | - | extracted slice |
-| Column alone, NBL depth, shallowest write (mV) | -142.1 | -134.3 | -143.5 | **-130.1** | -155.4 | -100 to -250 | extracted slice |
-| VDDP droop during accesses (%) | 5.5 | 4.7 | 6.0 | 4.9 | 6.0 | budget 3 | extracted column |
+| NBL depth, shallowest write (mV) | -136.0 | -133.3 | -137.9 | **-126.1** | -147.6 | -100 to -250 | extracted column |
+| NBL depth, deepest write (mV) | -142.6 | -141.4 | -144.7 | -134.0 | -154.3 | -100 to -250 | extracted column |
+| Wake-up, PD low to valid first read (ns) | 36.6 | **37.5** | 36.1 | 37.0 | 36.4 | 50 at slow | extracted column |
+| Standby current, clock running (uA) | 0.096 | 0.053 | **2.401** | 0.051 | 0.461 | 10 at fast | extracted column |
+| Active power, write and read alternating (mW) | **0.558** | 0.435 | 0.724 | 0.446 | 0.690 | 0.5 at typ (missed) | extracted column |
+| WLEN pulses wrong (cycles) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column |
+| Highest unselected word line (mV) | 10.9 | 11.6 | **15.8** | 11.6 | 12.3 | 100 | extracted column |
+| Reset into an access, highest other word line (mV) | 1.9 | 1.8 | **2.6** | 2.1 | 1.9 | 100 | routed control, schematic decoder |
+| Reset into an access, address cleared after the word line is down (ns) | 0.96 | 1.17 | **0.81** | 1.03 | 0.90 | above 0 | routed control, schematic decoder |
+| Column alone, CLKG to SO (ns) | 1.03 | 1.65 | 0.73 | 1.28 | 0.89 | - | extracted slice |
+| Column alone, smallest split at SAE (mV) | 318 | 289 | 305 | 247 | 365 | - | extracted slice |
+| Column alone, NBL depth, shallowest write (mV) | -124.8 | -133.9 | **-113.3** | -118.7 | -129.0 | -100 to -250 | extracted slice |
+| VDDP droop during accesses (%) | 7.4 | 6.8 | 8.1 | 6.6 | 8.0 | budget 3 | extracted column |
 
 ## 7. Mismatch
 
-The mismatch figures in the next table are mean - k sigma over fixed seeds. Run G has
-50 samples a row. Run MC has 300 samples outside CI and run SM 50 samples at sf. The
+The mismatch figures in the next table are mean - k sigma over fixed seeds. Runs G and
+SM2 have 50 samples a row. Run MC has 300 samples outside CI and run SM 50 samples at
+sf; runs MC and SM were made on the design of run G. The
 read SNM and write margin are schematic bitcell benches; the sense margin is the split
 at SAE on the extracted column less the amplifier's offset on the same sample.
 
@@ -188,9 +190,10 @@ at SAE on the extracted column less the amplifier's offset on the same sample.
 | Write margin, with assist | slow | MC | 300 | 321.4 | 19.5 | 262.9 | 204.5 | |
 | Write margin, with assist | sf | MC | 300 | 300.2 | 19.4 | 241.9 | 183.7 | |
 | Write trip point, without assist | slow | MC | 300 | 302.8 | 20.4 | 241.4 | 180.1 | |
-| Sense margin | slow | G | 50 | 215.1 | 29.4 | **127.0** | 38.9 | mean - 3 sigma >= 30 |
-| Sense margin | sf | SM | 50 | 198.7 | 27.5 | 116.3 | 33.9 | |
-| Sense amplifier offset | slow | SM | 50 | -0.9 | 12.9 | | | |
+| Sense margin | slow | SM2 | 50 | 264.7 | 33.6 | **163.7** | 62.8 | mean - 3 sigma >= 30 |
+| Sense amplifier offset | slow | SM2 | 50 | -0.3 | 12.9 | | | |
+| Sense margin, design of run G | slow | G | 50 | 215.1 | 29.4 | 127.0 | 38.9 | |
+| Sense margin, design of run G | sf | SM | 50 | 198.7 | 27.5 | 116.3 | 33.9 | |
 
 The 300-sample write-margin runs predate the extracted bit-line wire in that bench; the
 write trip point does not depend on it. No 300-sample run of the sense margin was made
@@ -260,7 +263,7 @@ the assist changes nothing. Each row is the mean of two mismatch samples, so the
 probabilities carry the scatter of two sigma estimates.
 
 Against the extracted column, the model's column read time (WLEN to Q) agrees within
-5.9 % at every corner and sample of run G (limit 15 %).
+4.9 % at every corner and sample of run I (limit 15 %).
 
 The model's column read time is compared with the extracted column's in the next table.
 
@@ -276,26 +279,29 @@ The model's column read time is compared with the extracted column's in the next
 
 The standby current in the next table is the mean VDD current asleep with the clock
 running at the pin, split into the part synchronous with the clock and the leakage
-(run G). The energies are per cycle at 100 MHz over alternating writes and reads.
+(run I). The energies are per cycle at 100 MHz over alternating writes and reads, and
+an idle cycle has EN = 0 with the clock running. The energy of each block at typ is in
+the README (runs EN0 and EN1).
 
 | Parameter | typ | slow | fast | sf | fs | Unit |
 |---|---|---|---|---|---|---|
-| Standby current, total | 0.089 | 0.041 | 2.515 | 0.046 | 0.475 | uA |
-| Standby, clock part | 0.032 | 0.025 | 0.042 | 0.026 | 0.041 | uA |
-| Standby, leakage | 0.057 | 0.016 | 2.474 | 0.020 | 0.434 | uA |
-| Energy a read cycle | 5.98 | 4.71 | 7.72 | 4.81 | 7.39 | pJ |
-| Energy a write cycle | 7.07 | 5.54 | 9.12 | 5.68 | 8.72 | pJ |
-| Active power, write and read alternating | 0.653 | 0.513 | 0.843 | 0.525 | 0.806 | mW |
+| Standby current, total | 0.096 | 0.053 | 2.401 | 0.051 | 0.461 | uA |
+| Standby, clock part | 0.039 | 0.039 | 0.043 | 0.031 | 0.042 | uA |
+| Standby, leakage | 0.057 | 0.014 | 2.358 | 0.020 | 0.420 | uA |
+| Energy a read cycle | 4.11 | 3.20 | 5.35 | 3.26 | 5.11 | pJ |
+| Energy a write cycle | 7.05 | 5.48 | 9.11 | 5.64 | 8.68 | pJ |
+| Energy an idle cycle | 0.85 | 0.66 | 1.16 | 0.69 | 1.06 | pJ |
+| Active power, write and read alternating | 0.558 | 0.435 | 0.724 | 0.446 | 0.690 | mW |
 
-The standby budget is 3 uA at fast. Of the 2.47 uA of leakage at fast, the model puts
-1.05 to 1.07 uA in the 256 cells, the 16 output latches and the switched-off header (run G),
-which leaves about 1.4 uA to the routed control logic.
+The standby budget is 3 uA at fast. Of the 2.36 uA of leakage at fast (run I), the
+model put 1.05 to 1.07 uA in the 256 cells, the 16 output latches and the switched-off
+header (run G), which leaves about 1.3 uA to the routed control logic.
 
 ## 11. Layout and area
 
 The column slice is drawn on a 4.80 um pitch (5.28 um with the NWell overhang) and is
-55.97 um tall, 295.5 um2 a slice. It passes the kit's DRC and LVS (run G). The
-sequencer's routed core is 9434.9 um2 (seq_flow, run G), with no routing
+55.97 um tall, 295.5 um2 a slice. It passes the kit's DRC and LVS (run I). The
+sequencer's routed core is 9434.9 um2 (seq_flow, run I), with no routing
 violation. The macro's other periphery blocks are not drawn.
 
 ![Figure 2: column slice](column_layout.png)
@@ -307,8 +313,8 @@ figures, and their attempts are recorded in the design notes.
 
 | Row | Condition | Best figure | Limit | Attempts |
 |---|---|---|---|---|
-| Active power, alternating write and read at 100 MHz | typ, 1.2 V, 27 C | @AP@ mW (run I; 0.653 in run G) | 0.5 mW | design notes, note 7 (a) to (d), notes 58 to 64 |
-| Active power, the project's design target | typ, 1.2 V, 27 C | @AP@ mW (run I) | 0.40 mW | as above |
+| Active power, alternating write and read at 100 MHz | typ, 1.2 V, 27 C | 0.558 mW (run I; 0.653 in run G) | 0.5 mW | design notes, note 7 (a) to (d), notes 58 to 64 |
+| Active power, the project's design target | typ, 1.2 V, 27 C | 0.558 mW (run I) | 0.40 mW | as above |
 
 ## 13. Runs
 
@@ -316,9 +322,10 @@ The runs named above are listed in the next table.
 
 | Run | What was run |
 |---|---|
-| I | `.ci/run` on a clean clone at the commit "Energy: self-timed read word line, clock-gated registers, write drivers still in reads": `signoff run` on signoff/column.toml and signoff/sevnblram.toml |
-| EN0, EN1 | `make energy` before this issue's changes and at the commit of run I |
-| DU | `make duty DUTY=0.4` and `DUTY=0.6` at slow and fast, at the commit of run I |
+| I | `.ci/run` on a clean clone at the commit "Read-path decks: 1 pS to ground at every node and the supplies node-set at VDD in the sense-margin bench, after operating points that went to NaN": `signoff run` on signoff/column.toml and signoff/sevnblram.toml (SIGNOFF PASS on the column; SIGNOFF FAIL on the macro on the sense-margin row alone, fixed at the final commit, run SM2) |
+| EN0, EN1 | `make energy` before this issue's changes and on the design of run I |
+| SM2 | `signoff sim signoff/sevnblram.toml sense_margin --corner slow --samples 50` at the final commit, after the sense-margin bench's operating-point fix |
+| DU | `make duty DUTY=0.4` and `DUTY=0.6` at slow and fast, on the design of run I |
 | G | `.ci/run` on a clean clone at the commit "Reset bench: step limit 0.1 ns in place of the print step's 10 ps; design note 57" (a9356aa), before the self-timed read word line and the clock-gated registers |
 | MS | `make model VDD=1.08 TEMP=-40` at the commit "Model: CLK to CLKG through the routed control logic in make model's access time", on the design of run G |
 | MC | `make mc SAMPLES=300` (seeds 1 to 300), before the read path's retiming; the sense-margin runs of MC were made on the earlier read path |

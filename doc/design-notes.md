@@ -415,4 +415,15 @@ driven by kit buffers), which are not kept.
     mismatch one of its three smallest splits (30 to 43 mV) can resolve against its
     amplifier's offset (typ, sample 2: SO never fell), which stopped the run; such an
     amplifier is now left out of the t_SA fit and counted (sa_against).
+65. **The sense-margin bench's operating points went to NaN** on some mismatch samples
+    at slow once the read path changed (run I: 4 of 50; sample 28 in an earlier run),
+    and on the typ test copy's second offset step; the model's read deck did the same
+    at sf (sample 1) in the run before. The plain Newton start diverged to NaN at every
+    node, and gmin and source stepping failed after it. Every operating point of the
+    bench had needed gmin stepping anyway, and swapping the done latch, the skewed SAE
+    driver or the delay cells back on a copy did not remove that, so no one block was
+    found to cause it. The model's read-path decks take 1 pS from every node to ground;
+    the sense-margin bench takes it too, node-sets the supplies at VDD and starts every
+    operating point in gmin stepping (noopiter). All 50 slow samples then ran (run
+    SM2), and a sample took about 35 CPU-seconds instead of about 90.
 

@@ -280,6 +280,11 @@ at the corner and sample that signoff gives (64 bitcells a distribution, each it
 draw) and then a far-row read of the extracted column, and prints access_err_pct, the
 difference in column read time (WLEN rising to Q at half supply).
 
+In run I, on the self-timed read path, the model's access_err_pct was 2.15 to 4.91 %
+over the five corners and two samples each, and 3.67 % at typ with no mismatch
+(model_access_typ). The table below, with its split and timing columns, is run G's, on
+the design before this issue's changes.
+
 The model's agreement with the extracted column is given in the next table (run G, two
 mismatch samples a corner, and the project's one-run row model_access_typ).
 
@@ -380,12 +385,12 @@ for every deck (second review, case 3).
 
 ## 7. Layout
 
-The column slice is drawn on a 4.80 um pitch (5.28 um with the NWell overhang) and is 55.97 um tall (295.5 um2, run G). It
+The column slice is drawn on a 4.80 um pitch (5.28 um with the NWell overhang) and is 55.97 um tall (295.5 um2, run I). It
 holds 16 bitcells mirrored in pairs, the precharge, the write driver with its kit MIM
 capacitor, and the sense amplifier, whose cross-coupled pairs are interdigitated with
 a dummy at each end. doc/column_layout.png shows it.
 
-The layout checks of run G are listed in the next table.
+The layout checks of run I are listed in the next table; the column's layout did not change since run G.
 
 | Check | Result | Limit |
 |---|---|---|

@@ -32,7 +32,9 @@ from collections import Counter
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
+sys.path.insert(1, str(Path(__file__).resolve().parent.parent))
 import energy_post as post  # noqa: E402
+from model import ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RAIL = re.compile(r"^vdd[a-z0-9]*$", re.I)
@@ -374,10 +376,10 @@ def typ_corner(root):
 
 
 def kit_library():
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        raise NetlistError("PDK_ROOT is not set")
-    return f"{kit}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    try:
+        return ngspice.kit_library()
+    except ngspice.SimulationError as exc:
+        raise NetlistError(str(exc)) from None
 
 
 def kit_header(corner):

@@ -214,7 +214,7 @@ R21, R23 and R24 belong to later work.
      - CI cannot absorb the bank and the extracted periphery as planned
      - belongs to the next issues
      - /usr/bin/time on .ci/run from a clean clone after each of them
-     - not yet shown; this issue's run: 271.1 core-minutes in run I, over the 180 bar (signoff/pending)
+     - not yet shown; this issue's runs: 271.1 core-minutes in run I and 199.7 in run J (green), over the 180 bar (signoff/pending)
    * - R24 (moderate)
      - the sense amplifier's balance was tuned on an extraction artifact
      - belongs to the issue that draws the periphery

@@ -464,7 +464,12 @@ operating point (NaN at every node), which the final commit fixes (section 3, ru
 every other row was met or is on signoff/pending, and both planted faults of each
 configuration were caught. Run I is over the 180 core-minute bar, and on a 2-core
 machine it would take about 136 minutes of the 120, so a 2-core CI run would time out;
-the whole .ci/run was not run again at the final commit. The first clean-clone run of this issue's design, one
+run J, `.ci/run` on a clean clone at the commit "Sense-margin bench: operating points start in gmin
+stepping; README, datasheet, review table and plots from run I" (later commits change
+documents and one helper's import only), ended green (exit 0): SIGNOFF PASS for the
+column and SIGNOFF OPEN for the macro, with only the two active-power rows open. It
+took 199.7 core-minutes (11901.7 s user, 77.3 s system) in 32.1 minutes wall: still
+over the 180 bar, about 100 minutes on 2 cores of the 120. The first clean-clone run of this issue's design, one
 commit earlier, took 232.7 core-minutes (13878.6 s user, 84.4 s system) in 37.4
 minutes, with 33 of the 50 sense-margin samples stopped early by the operating-point
 failure that the last commit fixed. Run G took 160.6 core-minutes and run H 162.2.
@@ -509,7 +514,7 @@ is on signoff/pending.
 
 ## 11. Budgets not met
 
-- CI cost: 271.1 core-minutes in run I against the 180 bar (signoff/pending), from the
+- CI cost: 199.7 core-minutes in run J (271.1 in run I) against the 180 bar (signoff/pending), from the
   sense-margin bench's operating points and the macro bench (section 9). The macro bench
   itself took 24.8 CPU-minutes at its slowest corner against the 12-minute bar and the
   budget of about 80 points a cycle. Three attempts on the macro bench are recorded: the

@@ -1,4 +1,4 @@
-sevnblram whole-macro bench: sleep, wake, write every word, read rows 0 and 15, idle, sleep and wake again
+sevnblram whole-macro bench: sleep, wake, write every word, read rows 0 and 15, idle, sleep and wake again, power-down held 5 us
 * ----------------------------------------------------------------------------
 * macro.sp: whole-macro bench, one corner a run
 * ----------------------------------------------------------------------------
@@ -90,7 +90,7 @@ Cqr  ready 0 10f
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 .save v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .save v(xs.wlen) v(xs.wloff) v(xs.pch_n) v(xs.sae) v(xs.kick) v(xs.clkg) v(xs.pch_force)
-.save v(xs.xc0.xwd_nbl)
+.save v(xs.xc0.xwd_nbl) v(xs.iso) v(xs.son0) v(xs.so0)
 
 * ---- step control ----
 * At the default tolerance the kit's MOS charges hardly bound the step: kit gates with no
@@ -296,7 +296,7 @@ end
 * then every vector sampled at every cycle end
 set wr_vecnames
 set wr_singlescale
-wrdata macro_waves.txt v(vsup) i(vsup) v(clk) v(pd) v(ready) v(xs.clkg) v(xs.wlen) v(xs.wloff) v(xs.pch_n) v(xs.pch_force) v(xs.sae) v(xs.kick) v(xs.xc0.xwd_nbl) v(xs.xc0.bl) v(xs.xc0.blb) v(xs.vddp) v(q0) v(xs.wl0) v(xs.wl1) v(xs.wl2) v(xs.wl3) v(xs.wl4) v(xs.wl5) v(xs.wl6) v(xs.wl7) v(xs.wl8) v(xs.wl9) v(xs.wl10) v(xs.wl11) v(xs.wl12) v(xs.wl13) v(xs.wl14) v(xs.wl15)
+wrdata macro_waves.txt v(vsup) i(vsup) v(clk) v(pd) v(ready) v(xs.clkg) v(xs.wlen) v(xs.wloff) v(xs.pch_n) v(xs.pch_force) v(xs.sae) v(xs.kick) v(xs.xc0.xwd_nbl) v(xs.xc0.bl) v(xs.xc0.blb) v(xs.vddp) v(xs.iso) v(xs.so0) v(xs.son0) v(q0) v(xs.wl0) v(xs.wl1) v(xs.wl2) v(xs.wl3) v(xs.wl4) v(xs.wl5) v(xs.wl6) v(xs.wl7) v(xs.wl8) v(xs.wl9) v(xs.wl10) v(xs.wl11) v(xs.wl12) v(xs.wl13) v(xs.wl14) v(xs.wl15)
 linearize
 wrdata macro_samples.txt all
 .endc

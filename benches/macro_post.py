@@ -13,7 +13,10 @@ its run folder ($SIGNOFF_DIR):
   part (the mean over the quiet stretch of each half period, from 2 ns after a CLK
   edge to the next edge) and its clock part (the rest); wl_glitch_mv is the highest
   voltage of any word line in a cycle that does not select it; wlen_pulse_errors counts
-  the cycles whose number of WLEN pulses is not one in an access and zero otherwise.
+  the cycles whose number of WLEN pulses is not one in an access and zero otherwise;
+  i_pd_held_ua is the highest 1 us mean of the VDD current in the power-down that the
+  CI pattern ends with, over windows that start from 0.5 us after S2's rising edge, a
+  period apart, up to the run's end (the march has no such power-down, and no figure).
 
 A missing, short or garbled file is an error, never a zero.
 """
@@ -176,6 +179,26 @@ def standby_split(t, i_supply, t_from, t_to, period=mp.PERIOD, t0=mp.T0, duty=0.
     return total, total - leak, leak
 
 
+def pd_held_peak(t, i_supply, t_s2, t_end, start=mp.PD_WINDOW_FROM, span=mp.PD_MEAN_SPAN,
+                 step=mp.PERIOD):
+    """(highest mean, its window's start after t_s2) of the supply current drawn over
+    windows span long that start at t_s2 + start, then every step, while they end by
+    t_end. Positive when the macro draws current."""
+    first = t_s2 + start
+    n = int(np.floor((t_end - span - first) / step * (1 + 1e-9))) + 1
+    if n < 1:
+        raise SampleError(f"power-down from {t_s2:.4g} s to {t_end:.4g} s holds no {span * 1e6:g} us window "
+                          f"from {start * 1e6:g} us after S2")
+    draw = -np.asarray(i_supply)
+    best = (-np.inf, None)
+    for k in range(n):
+        a = first + k * step
+        m = average(t, draw, a, a + span)
+        if m > best[0]:
+            best = (m, a - t_s2)
+    return best
+
+
 def wl_glitch(t, wl, cyc, period=mp.PERIOD, t0=mp.T0):
     """(highest voltage, word line, cycle) over every word line in every cycle that does
     not select it. Cycle c runs from its rising edge t0 + c * period to the next."""
@@ -241,7 +264,12 @@ def wave_figures(w, cyc, marks, duty=0.5):
                         mp.T0 + marks["standby_end"] * mp.PERIOD, duty=duty)
     glitch = wl_glitch(t, wl, cyc)
     pulses = wlen_errors(wlen_pulses(t, w["xs.wlen"], w["xs.vddp"], w["vsup"], cyc), cyc)
-    return stb, glitch, pulses
+    held = None
+    if "pd_s2" in marks:
+        t_s2 = mp.T0 + marks["pd_s2"] * mp.PERIOD
+        held = pd_held_peak(t, w["i(vsup)"], t_s2, mp.T0 + len(cyc) * mp.PERIOD)
+        held += (float(np.interp(t_s2 + held[1], t, w["xs.vddp"])),)
+    return stb, glitch, pulses, held
 
 
 def main(argv):
@@ -256,7 +284,7 @@ def main(argv):
         names, rows = read_table(folder / "macro_samples.txt")
         errors = count_errors(names, rows, p.cyc)
         wnames, wrows = read_table(folder / "macro_waves.txt")
-        (total, clock, leak), (vmax, line, cyc_no), pulses = wave_figures(
+        (total, clock, leak), (vmax, line, cyc_no), pulses, held = wave_figures(
             waves(wnames, wrows), p.cyc, p.marks, args.duty)
     except SampleError as exc:
         print(f"macro_post: {exc}", file=sys.stderr)
@@ -272,6 +300,11 @@ def main(argv):
     for c, what, n, want in pulses:
         print(f"macro_post: cycle {c} ({what}): {n} WLEN pulses, {want} expected")
     print(f"wlen_pulse_errors = {len(pulses)}")
+    if held is not None:
+        peak, at, vddp = held
+        print(f"macro_post: power-down after a read: highest 1 us mean from {at * 1e6:.2f} us after S2, "
+              f"VDDP {vddp:.3f} V there")
+        print(f"i_pd_held_ua = {peak * 1e6:.4f}")
     return 0
 
 

@@ -227,6 +227,28 @@ def test_pattern_without_idle_cycles_is_refused():
         mp.cycles_text(p, "x")
 
 
+def test_ci_pattern_ends_in_a_power_down_after_a_read_with_the_clock_stopped():
+    cyc, m = CI.cyc, CI.marks
+    s0, s2 = m["pd_s0"], m["pd_s2"]
+    assert s2 == s0 + 2 and s0 - 1 == mp.reads(cyc)[-1]
+    assert all(c["pd"] == 1 and not c["en"] for c in cyc[s0:])
+    assert mp.clock_pulses(cyc) == s2 + 1
+    assert (len(cyc) - s2 - 1) * mp.PERIOD >= 5e-6
+    assert all((c["a"], c["d"], c["we"]) == (cyc[s0 - 1]["a"], cyc[s0 - 1]["d"], cyc[s0 - 1]["we"])
+               for c in cyc[s0:])
+    assert f"{mp.PERIOD * 1e9:.0f}n {s2 + 1})" in clock_line(mp.stim_text(CI, "x"))
+    assert "pd_s2" not in MARCH.marks and mp.clock_pulses(MARCH.cyc) == len(MARCH.cyc)
+
+
+def test_clock_that_starts_again_is_refused():
+    p = mp.Pattern()
+    p.add()
+    p.add(clk=0)
+    p.add()
+    with pytest.raises(SystemExit):
+        mp.clock_pulses(p.cyc)
+
+
 def test_generated_includes_are_current():
     src = "benches/macro_pattern.py"
     assert (ROOT / "benches" / "macro_stim.inc").read_text() == mp.stim_text(CI, src)
@@ -347,6 +369,59 @@ def test_standby_window_outside_the_run_fails():
     t, i = clocked_current(1e-6, 1e-15, t_from, t_from + mp.PERIOD)
     with pytest.raises(post.SampleError):
         post.standby_split(t, i, t_from, t_from + 3 * mp.PERIOD)
+
+
+# ---- power-down after an access ----
+
+def held_current(bumps, t_s2=1e-6, t_end=6.01e-6, base=2e-6, step=2e-9):
+    """VDD current (negative: drawn): a base leakage and rectangular bumps (from, to,
+    amps), times after t_s2."""
+    t = np.arange(0, t_end + step / 2, step)
+    draw = np.full_like(t, base)
+    for a, b, amps in bumps:
+        draw[(t >= t_s2 + a) & (t < t_s2 + b)] += amps
+    return t, -draw
+
+
+def test_pd_held_peak_known_answer():
+    t, i = held_current([(1.2e-6, 2.2e-6, 100e-6)])
+    peak, at = post.pd_held_peak(t, i, 1e-6, 6.01e-6)
+    assert peak == pytest.approx(102e-6, rel=5e-3)
+    assert at == pytest.approx(1.2e-6, abs=5e-9)
+
+
+def test_pd_held_peak_sign_follows_the_draw():
+    t, i = held_current([])
+    peak, _ = post.pd_held_peak(t, -i, 1e-6, 6.01e-6)
+    assert peak == pytest.approx(-2e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [((1.0e-6, 50e-6), (3.0e-6, 80e-6)), ((1.0e-6, 80e-6), (3.0e-6, 50e-6))],
+                         ids=["larger_last", "larger_first"])
+def test_pd_held_peak_takes_the_larger_bump_in_both_orders(order):
+    t, i = held_current([(a, a + 1e-6, amps) for a, amps in order])
+    peak, at = post.pd_held_peak(t, i, 1e-6, 6.01e-6)
+    a, amps = max(order, key=lambda x: x[1])
+    assert peak == pytest.approx(2e-6 + amps, rel=5e-3)
+    assert at == pytest.approx(a, abs=5e-9)
+
+
+def test_pd_held_peak_leaves_out_the_first_half_microsecond():
+    t, i = held_current([(0.0, 0.4e-6, 500e-6)])
+    peak, _ = post.pd_held_peak(t, i, 1e-6, 6.01e-6)
+    assert peak == pytest.approx(2e-6, rel=1e-6)
+
+
+def test_pd_held_peak_short_power_down_fails():
+    t, i = held_current([], t_end=2.4e-6)
+    with pytest.raises(post.SampleError, match="holds no"):
+        post.pd_held_peak(t, i, 1e-6, 2.4e-6)
+
+
+def test_pd_held_peak_waves_short_of_the_power_down_fail():
+    t, i = held_current([], t_end=4e-6)
+    with pytest.raises(post.SampleError, match="outside the run"):
+        post.pd_held_peak(t, i, 1e-6, 6.01e-6)
 
 
 # ---- word-line glitch ----
@@ -568,6 +643,7 @@ def test_run_folder_prints_the_count_and_names_the_cycle(tmp_path, capsys):
     assert "wlen_pulse_errors = 1\n" in out
     assert f"macro_post: cycle {c} (idle): 1 WLEN pulses, 0 expected" in out
     assert "bit_errors = 0\n" in out
+    assert "i_pd_held_ua = 1.0000\n" in out
 
 
 def test_run_folder_without_waves_fails(tmp_path, capsys):

@@ -111,13 +111,23 @@ Cqr  ready 0 10f
 Bkick kick_step 0 v = max(ramp(-v(xs.xc0.xwd_nbl), 0.035, 0.055), max(edge(v(xs.xc0.xwd_fg)), edge(v(xs.xc0.xwd_pl)))) * sin(7e10 * time)
 Ckick kick_step 0 1p
 
+* While the clock runs, steps of 1.3 ns at most (run PD2): a second source that no node
+* sees oscillates until t_pace_end (50 ns after the clock stops at the pin, a parameter
+* of the generated stimulus), and its 1 pF's truncation error bounds the step. In the held
+* power-down after it the step grows to the tran's 20 ns limit; a hard 1 ns limit would
+* take 5000 steps there, about 5 CPU-minutes a corner. The step's floor is 1e-11 of that
+* limit (2e-19 s): long steps into an edge after a quiet stretch stopped runs with
+* "timestep too small" under a 10 ns limit, and once under this one on an earlier output
+* latch (design notes, note 67).
+Bpace pace 0 v = ramp(t_pace_end - time, 0, 20n) * sin(7.5e8 * time)
+Cpace pace 0 1p
+
 .include benches/macro_cycles.inc
 
 .control
 set num_threads=1
-* the step is held to 1 ns at most: with the default (10 ns, the output step) the runs
-* stopped with "timestep too small" at the VDD pin on edges after quiet stretches
-tran 10n $&tstop 0 1n
+* 20 ns at most in the held power-down; Bpace keeps the step near 1 ns before it
+tran 10n $&tstop 0 20n
 rusage all
 .endc
 

@@ -41,6 +41,10 @@ PD_HOLD_CYCLES = 500
 PD_WINDOW_FROM = 0.5e-6
 PD_MEAN_SPAN = 1e-6
 
+# the deck's step pacing (Bpace in benches/macro.sp) ends this long after the last clock
+# pulse, once the power-down's S2 edges have settled
+PACE_AFTER_CLOCK = 50e-9
+
 # clock duty of the --duty runs: PD_HIGH_DELAY must stay inside the high phase, and
 # macro_post's standby split needs 2 ns of settling in each phase
 DUTY_RANGE = (0.3, 0.7)
@@ -280,6 +284,8 @@ def stim_text(p, source, duty=0.5):
         lines.append(f"* clock high for {duty * 100:g} % of the period; inputs change as at 50 %")
     if pulses < len(cyc):
         lines.append(f"* the clock stops at the pin after {pulses} pulses (cycles {pulses} to {len(cyc) - 1})")
+    # the deck's step pacing runs until this long after the last clock pulse
+    lines.append(f".param t_pace_end = {(T0 + pulses * PERIOD + PACE_AFTER_CLOCK) * 1e9:.3f}n")
     lines.append(f"Vclk clk_src 0 pulse(0 {{vdd}} {(T0 - EDGE / 2) * 1e9:.3f}n {EDGE * 1e9:.3f}n "
                  f"{EDGE * 1e9:.3f}n {(duty * PERIOD - EDGE) * 1e9:.3f}n {PERIOD * 1e9:.0f}n {pulses})")
     for key in ("rst_n", "pd", "en", "we"):

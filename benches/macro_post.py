@@ -201,20 +201,22 @@ def pd_held_peak(t, i_supply, t_s2, t_end, start=mp.PD_WINDOW_FROM, span=mp.PD_M
 
 def wl_glitch(t, wl, cyc, period=mp.PERIOD, t0=mp.T0):
     """(highest voltage, word line, cycle) over every word line in every cycle that does
-    not select it. Cycle c runs from its rising edge t0 + c * period to the next."""
+    not select it. Cycle c runs from its rising edge t0 + c * period to the next; its
+    values are the time points inside it and the lines at its two ends, so that a cycle
+    of the held power-down that one long step spans still counts."""
     if set(wl) != set(range(mp.WORDS)):
         raise SampleError(f"word lines {sorted(set(range(mp.WORDS)) - set(wl))} missing")
     sel = mp.selected(cyc)
     worst = (-np.inf, None, None)
     for c in range(len(cyc)):
         a, b = t0 + c * period, min(t0 + (c + 1) * period, t[-1])
-        inside = (t >= a) & (t < b)
-        if not inside.any():
+        if not a < b:
             raise SampleError(f"no time point in cycle {c}")
+        inside = (t >= a) & (t < b)
         for w in range(mp.WORDS):
             if w == sel[c]:
                 continue
-            v = float(np.max(wl[w][inside]))
+            v = float(max(np.max(wl[w][inside], initial=-np.inf), np.interp(a, t, wl[w]), np.interp(b, t, wl[w])))
             if v > worst[0]:
                 worst = (v, w, c)
     return worst

@@ -9,7 +9,7 @@ The macro has been through four rounds of review: the review of the plan (R1 to 
 the second review of the plan (cases 1 to 4), the review of the first cut (R10 to R17)
 and the review of the model and logic landing (R18 to R24). Every finding is listed below with its severity, the failing case, the fix or the
 reason for none, the test or run that shows the fix, and its result now. Runs are named
-as in the README's results (I, G, EN0, EN1, DU, MC, X and m3), all with fixed seeds.
+as in the README's results (I, G, EN0, EN1, DU, PD2, MC, X and m3), all with fixed seeds.
 Results that name run G were made before the self-timed read word line and the
 clock-gated registers of section 4.
 "Not yet shown" means what it says.
@@ -220,3 +220,8 @@ R21, R23 and R24 belong to later work.
      - belongs to the issue that draws the periphery
      - sense_margin's offset at typ and slow with no mismatch, on the redrawn amplifier
      - not yet shown
+   * - R25 (found after this review)
+     - a power-down entered from an access drew 530 uA at fast as VDDP decayed through mid-rail
+     - ISO holds the output latch's SO_N gate (a NOR2)
+     - row standby_after_access
+     - shown: 2.34 uA at fast (run PD2)

@@ -476,6 +476,19 @@ def test_the_previous_cycles_line_counts_in_the_next_cycle():
     assert post.wl_glitch(t, wl, cyc) == (0.5, a, c + 1)
 
 
+def test_line_high_across_a_cycle_that_one_step_spans_counts_in_it():
+    """Cycles 0 and 2 read word 3; cycle 1 has no time point inside it, and WL3 stays
+    high from 11 ns to 25 ns, across the whole of cycle 1 (12 to 22 ns)."""
+    p = mp.Pattern()
+    p.read(3)
+    p.add()
+    p.read(3)
+    t = np.array([0, 2, 11, 25, 32]) * 1e-9
+    wl = {w: np.zeros_like(t) for w in range(mp.WORDS)}
+    wl[3] = np.array([0, 0, 1.0, 1.0, 0])
+    assert post.wl_glitch(t, wl, p.cyc) == (1.0, 3, 1)
+
+
 def test_missing_word_line_fails():
     t, wl = word_lines(CI.cyc)
     del wl[9]

@@ -62,6 +62,13 @@ temperature.
   bench's operating-point options (design notes, note 65).
 - **DU**: `make duty DUTY=0.4` and `DUTY=0.6` at slow and fast, on the design of run I
   (the CI pattern with the clock high for 4 and 6 ns of the 10).
+- **PD0**, **PD1** and **PD2**: `signoff sim signoff/sevnblram.toml macro --corner C`, one
+  corner a run, on the macro bench that ends in a 5 us power-down entered right after a
+  read. PD0 at fast on the output latch of run I, with the bench's hard 1 ns step limit
+  (the commit "Macro bench: a 5 us power-down entered right after a read, and its
+  row"); PD1 at the five corners with the mended latch on the same bench; PD2 at the five
+  corners on the final design and bench, whose step limit is paced (design notes, note
+  67). The macro rows below come from PD2.
 - **G**: `.ci/run` on a clean clone at the commit "Reset bench: step limit 0.1 ns in
   place of the print step's 10 ps; design note 57" (2026-12-26), before this issue's
   changes. The tables of sections 3 to 5 that name it, and runs H, F and E below, were
@@ -98,17 +105,19 @@ temperature.
   column, before the sense amplifier's last change; it gave the end-of-write wave.
 
 The specification's rows and the project's own rows are given in the next table at
-every corner that they are judged at (run I).
+every corner that they are judged at (run I; the macro rows from run PD2 on the final
+design).
 
 | Row | Limit | typ | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|
 | bit_errors, every storage node and Q pin at every cycle end (macro, extracted column) | 0 | 0 | 0 | 0 | 0 | 0 |
-| read access, CLK to the last Q bit (ns, extracted column) | <= 4.0 (stretch 3.0) | 1.62 | **2.58** | 1.16 | 2.04 | 1.42 |
-| NBL depth in the macro, deepest / shallowest write (mV, extracted) | -250 .. -100 | -142.6 / -136.0 | -141.4 / -133.3 | -144.7 / -137.9 | **-134.0 / -126.1** | -154.3 / -147.6 |
-| wake, PD edge to the first valid read (ns) | <= 50 at slow | 36.6 | **37.5** | 36.1 | 37.0 | 36.4 |
-| standby current, asleep, clock running (uA): total (clock / leakage) | <= 10 at fast | 0.096 (0.039 / 0.057) | 0.053 (0.039 / 0.014) | **2.401 (0.043 / 2.358)** | 0.051 (0.031 / 0.020) | 0.461 (0.042 / 0.420) |
-| active power, write and read alternating at 100 MHz (mW) | <= 0.5 at typ | **0.558** | 0.435 | 0.724 | 0.446 | 0.690 |
-| energy a read / a write / an idle cycle (pJ) | - | 4.11 / 7.05 / 0.85 | 3.20 / 5.48 / 0.66 | 5.35 / 9.11 / 1.16 | 3.26 / 5.64 / 0.69 | 5.11 / 8.68 / 1.06 |
+| read access, CLK to the last Q bit (ns, extracted column) | <= 4.0 (stretch 3.0) | 1.62 | **2.59** | 1.16 | 2.03 | 1.43 |
+| NBL depth in the macro, deepest / shallowest write (mV, extracted) | -250 .. -100 | -142.5 / -130.1 | -141.1 / -133.3 | -146.9 / -138.4 | **-134.0 / -126.2** | -154.3 / -148.1 |
+| wake, PD edge to the first valid read (ns) | <= 50 at slow | 36.6 | **37.6** | 36.1 | 37.0 | 36.4 |
+| standby current, asleep, clock running (uA): total (clock / leakage) | <= 10 at fast | 0.095 (0.040 / 0.056) | 0.053 (0.039 / 0.014) | **2.366 (0.043 / 2.324)** | 0.051 (0.031 / 0.020) | 0.450 (0.042 / 0.409) |
+| power-down entered right after a read: highest 1 us mean of the VDD current from 0.5 us after S2 over 5 us (uA, project row) | <= 10 at fast | 0.045 | 0.006 | **2.337** | 0.012 | 0.391 |
+| active power, write and read alternating at 100 MHz (mW) | <= 0.5 at typ | **0.559** | 0.434 | 0.723 | 0.446 | 0.691 |
+| energy a read / a write / an idle cycle (pJ) | - | 4.11 / 7.06 / 0.86 | 3.21 / 5.45 / 0.66 | 5.35 / 9.10 / 1.16 | 3.27 / 5.64 / 0.69 | 5.12 / 8.68 / 1.06 |
 | WLEN pulses wrong, cycles of the pattern (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
 | VDDP droop in the active window (%) | budget 3 | 7.4 | 6.8 | 8.1 | 6.6 | 8.0 |
 | highest unselected word line over the pattern (mV, project row) | <= 100 | 10.9 | 11.6 | **15.8** | 11.6 | 12.3 |
@@ -125,15 +134,23 @@ loads, and the row decoder, timers, header and output latches from their schemat
 signoff's own table calls them "met on the schematic" because those blocks have no
 layout. The column rows come from signoff/column.toml (kind analog), which passes DRC,
 LVS, its rows and its planted faults: SIGNOFF PASS in run I. The macro configuration
-ends SIGNOFF OPEN. Active power is 0.558 mW at typ against the 0.5 mW row and the
-project's 0.40 mW target (both on signoff/pending, attempts in doc/design-notes.md, note
-7 and notes 58 to 64), down from 0.653 mW in run G. In run I the sense-margin row failed on 4 of its 50 samples, whose operating points went to NaN; the final commit fixes the bench (design notes, note 65), and its 50 samples alone give 163.7 mV at mean - 3 sigma (run SM2). Every other row, including
+ends SIGNOFF OPEN. Active power is 0.559 mW at typ (run PD2; 0.558 in runs I and PD1)
+against the 0.5 mW row and the project's 0.40 mW target (both on signoff/pending,
+attempts in doc/design-notes.md, note 7 and notes 58 to 64), down from 0.653 mW in run G. In run I the sense-margin row failed on 4 of its 50 samples, whose operating points went to NaN; the final commit fixes the bench (design notes, note 65), and its 50 samples alone give 163.7 mV at mean - 3 sigma (run SM2). Every other row, including
 the model's, the sequencer's and the new WLEN pulse count, is met at every corner, and
 both planted faults are caught. The read access meets the 4.0 ns row, the 3.0 ns
-stretch and the design review's 2.6 ns target at slow (2.58 ns). A read ends with its
+stretch and the design review's 2.6 ns target at slow (2.59 ns, run PD2). A read ends with its
 word line cut at SAE (design notes, note 60), and every idle cycle in RUN has no WLEN
 pulse at any corner, nor at 40 and 60 % clock duty at slow and fast (run DU: 0 wrong
 bits, 0 WLEN pulse errors, read access 2.58 ns at slow at both duties).
+
+A power-down entered right after a read draws at most 2.34 uA at fast as a 1 us mean
+(project row standby_after_access, run PD2), against 529.8 uA on the output latch of run
+I (run PD0), whose input inverter took SO_N while VDDP decayed through mid-rail (design
+notes, note 66). In the 5 us after S2, VDDP falls through mid-rail only at fast (1.6 us
+after S2); at typ, slow, sf and fs it is still at 0.94 to 1.17 V at the window's end, so
+there the row holds a VDDP above mid-rail; ISO holds the latch's gate on SO_N at any
+VDDP (design notes, note 66).
 
 Against run G, CLK to CLKG is about 0.03 ns longer through the new clock gate on CLKG,
 and the read's word line and SAE come sooner; standby at fast fell from 2.52 to 2.40 uA
@@ -152,7 +169,8 @@ i over its rails from one rising clock edge to the next, the mean of three write
 three reads and three idle cycles. The header's row is its loss. The blocks sum to the
 pin within 0.01 %, and the same deck with the column left whole on its two rails agreed
 within 0.09 % (run EN0, `--check`). The next table gives the energy before this issue's
-changes (run EN0) and of the final design (run EN1), in pJ a cycle.
+changes (run EN0) and of the design of run I (run EN1), in pJ a cycle; the output latch
+changed after it (design notes, note 66).
 
 | Block | Write EN0 | Write EN1 | Read EN0 | Read EN1 | Idle EN0 | Idle EN1 |
 |---|---|---|---|---|---|---|
@@ -521,16 +539,17 @@ is on signoff/pending.
   reltol=2e-4 deck (notes 26 and 31), the step bound by trtol with a step limit at the
   kick (note 44), and the limit widened to the kick's footer and plate edges (note 45,
   the deck now).
-- Active power at typ is 0.558 mW against the 0.5 mW row and the project's 0.40 mW target
+- Active power at typ is 0.559 mW (run PD2) against the 0.5 mW row and the project's 0.40 mW target
   (both on signoff/pending), and the plan's 0.35 mW budget. A read costs 4.11 pJ and a
-  write 7.05 pJ at the pin (run I); the write drivers and the control logic hold most of a
+  write 7.06 pJ at the pin (run PD2); the write drivers and the control logic hold most of a
   write (section 2, "Energy by block").
 - VDDP droop is 6.6 to 8.1 % against 3 %, up from 4.7 to 6.0 % in run G: the row drivers'
   wider PMOS and the SAE driver's 44 um PMOS draw their edges from VDDP.
-- NBL depth: -126.1 to -154.3 mV in the macro and -113.3 to -153.3 mV in the column bench, inside the -100 to
+- NBL depth: -126.2 to -154.3 mV in the macro (run PD2) and -113.3 to -153.3 mV in the column bench, inside the -100 to
   -250 mV row but short of the -150 to -190 mV budget, because the drawn bit-line
   carries 8.7 fF of wire and the window now opens one gate later (design notes, note 58).
-- Standby at fast is 2.40 uA, within the 3 uA budget.
+- Standby at fast is 2.37 uA, and at most 2.34 uA as a 1 us mean in a power-down entered
+  right after a read (run PD2), within the 3 uA budget.
 - The write margin's held NBL depth is about -19 mV at slow, because the written cell
   has already flipped and refills the bit-line (doc/design-notes.md, note 11).
 

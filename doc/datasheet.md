@@ -93,7 +93,9 @@ ignored.
 PD = 1 sampled at edge S0 starts a power-down. The access sampled at S0 is still
 performed and READY falls from S0. At S1 the word-line clamps and the output isolation
 are set, and at S2 the header is switched off, so VDDP collapses while the array and Q
-keep their state on VDD. The pin gate then stops the clock inside the macro.
+keep their state on VDD. The pin gate then stops the clock inside the macro. ISO holds
+every gate on VDD whose input comes from VDDP, so no latch draws current while VDDP
+decays through mid-rail.
 
 PD = 0 sampled at E0 starts a wake. The weak header stage is switched on at E0 and the
 main stage at E1. At E2 the clamps and isolation are released, one precharge is forced
@@ -147,8 +149,8 @@ rising edge, so they do not test these times.
 
 ## 6. Characteristics
 
-The characteristics in the next table come from run I at the five corners of the
-specification: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with worst-case
+The characteristics in the next table come from run PD2 (the macro rows) and run I (the
+others) at the five corners of the specification: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with worst-case
 passives; fast is ff, 1.32 V, 85 C with best-case passives; sf and fs are the skewed
 corners at 1.08 V, -40 C and 1.32 V, 85 C. The macro rows simulate all 16 columns from
 the extracted slice and the control logic from its routed netlist with wire loads. The
@@ -157,13 +159,14 @@ one extracted slice alone. A bold figure is the worst corner of its row.
 
 | Parameter | typ | slow | fast | sf | fs | Limit | Netlist |
 |---|---|---|---|---|---|---|---|
-| Read access, CLK to Q valid (ns) | 1.62 | **2.58** | 1.16 | 2.04 | 1.42 | 4.0 (stretch 3.0) | extracted column |
+| Read access, CLK to Q valid (ns) | 1.62 | **2.59** | 1.16 | 2.03 | 1.43 | 4.0 (stretch 3.0) | extracted column |
 | Wrong bits, every node and Q at every cycle end | 0 | 0 | 0 | 0 | 0 | 0 | extracted column |
-| NBL depth, shallowest write (mV) | -136.0 | -133.3 | -137.9 | **-126.1** | -147.6 | -100 to -250 | extracted column |
-| NBL depth, deepest write (mV) | -142.6 | -141.4 | -144.7 | -134.0 | -154.3 | -100 to -250 | extracted column |
-| Wake-up, PD low to valid first read (ns) | 36.6 | **37.5** | 36.1 | 37.0 | 36.4 | 50 at slow | extracted column |
-| Standby current, clock running (uA) | 0.096 | 0.053 | **2.401** | 0.051 | 0.461 | 10 at fast | extracted column |
-| Active power, write and read alternating (mW) | **0.558** | 0.435 | 0.724 | 0.446 | 0.690 | 0.5 at typ (missed) | extracted column |
+| NBL depth, shallowest write (mV) | -130.1 | -133.3 | -138.4 | **-126.2** | -148.1 | -100 to -250 | extracted column |
+| NBL depth, deepest write (mV) | -142.5 | -141.1 | -146.9 | -134.0 | -154.3 | -100 to -250 | extracted column |
+| Wake-up, PD low to valid first read (ns) | 36.6 | **37.6** | 36.1 | 37.0 | 36.4 | 50 at slow | extracted column |
+| Standby current, clock running (uA) | 0.095 | 0.053 | **2.366** | 0.051 | 0.450 | 10 at fast | extracted column |
+| Power-down entered after a read, highest 1 us mean over 5 us (uA) | 0.045 | 0.006 | **2.337** | 0.012 | 0.391 | 10 at fast | extracted column |
+| Active power, write and read alternating (mW) | **0.559** | 0.434 | 0.723 | 0.446 | 0.691 | 0.5 at typ (missed) | extracted column |
 | WLEN pulses wrong (cycles) | 0 | 0 | 0 | 0 | 0 | 0 | extracted column |
 | Highest unselected word line (mV) | 10.9 | 11.6 | **15.8** | 11.6 | 12.3 | 100 | extracted column |
 | Reset into an access, highest other word line (mV) | 1.9 | 1.8 | **2.6** | 2.1 | 1.9 | 100 | routed control, schematic decoder |
@@ -278,22 +281,28 @@ The model's column read time is compared with the extracted column's in the next
 ## 10. Standby and energy
 
 The standby current in the next table is the mean VDD current asleep with the clock
-running at the pin, split into the part synchronous with the clock and the leakage
-(run I). The energies are per cycle at 100 MHz over alternating writes and reads, and
-an idle cycle has EN = 0 with the clock running. The energy of each block at typ is in
-the README (runs EN0 and EN1).
+running at the pin and VDDP already at 0 V, split into the part synchronous with the
+clock and the leakage. The power-down row is the highest 1 us mean of the VDD current
+from 0.5 us after S2 over a 5 us power-down entered right after a read, with the clock
+stopped at the pin after S2 and VDDP decaying from VDD on its own leakage. At fast VDDP
+falls through mid-rail 1.6 us after S2 and is at 0.03 V 5 us after it; at typ, slow, sf
+and fs it is still at 0.94 to 1.17 V 5 us after S2. The energies are per cycle at 100
+MHz over alternating writes and reads, and an idle cycle has EN = 0 with the clock
+running. All come from run PD2. The energy of each block at typ is in the README (runs
+EN0 and EN1).
 
 | Parameter | typ | slow | fast | sf | fs | Unit |
 |---|---|---|---|---|---|---|
-| Standby current, total | 0.096 | 0.053 | 2.401 | 0.051 | 0.461 | uA |
-| Standby, clock part | 0.039 | 0.039 | 0.043 | 0.031 | 0.042 | uA |
-| Standby, leakage | 0.057 | 0.014 | 2.358 | 0.020 | 0.420 | uA |
-| Energy a read cycle | 4.11 | 3.20 | 5.35 | 3.26 | 5.11 | pJ |
-| Energy a write cycle | 7.05 | 5.48 | 9.11 | 5.64 | 8.68 | pJ |
-| Energy an idle cycle | 0.85 | 0.66 | 1.16 | 0.69 | 1.06 | pJ |
-| Active power, write and read alternating | 0.558 | 0.435 | 0.724 | 0.446 | 0.690 | mW |
+| Standby current, total | 0.095 | 0.053 | 2.366 | 0.051 | 0.450 | uA |
+| Standby, clock part | 0.040 | 0.039 | 0.043 | 0.031 | 0.042 | uA |
+| Standby, leakage | 0.056 | 0.014 | 2.324 | 0.020 | 0.409 | uA |
+| Power-down entered after a read, highest 1 us mean | 0.045 | 0.006 | 2.337 | 0.012 | 0.391 | uA |
+| Energy a read cycle | 4.11 | 3.21 | 5.35 | 3.27 | 5.12 | pJ |
+| Energy a write cycle | 7.06 | 5.45 | 9.10 | 5.64 | 8.68 | pJ |
+| Energy an idle cycle | 0.86 | 0.66 | 1.16 | 0.69 | 1.06 | pJ |
+| Active power, write and read alternating | 0.559 | 0.434 | 0.723 | 0.446 | 0.691 | mW |
 
-The standby budget is 3 uA at fast. Of the 2.36 uA of leakage at fast (run I), the
+The standby budget is 3 uA at fast. Of the 2.32 uA of leakage at fast (run PD2), the
 model put 1.05 to 1.07 uA in the 256 cells, the 16 output latches and the switched-off
 header (run G), which leaves about 1.3 uA to the routed control logic.
 
@@ -313,8 +322,8 @@ figures, and their attempts are recorded in the design notes.
 
 | Row | Condition | Best figure | Limit | Attempts |
 |---|---|---|---|---|
-| Active power, alternating write and read at 100 MHz | typ, 1.2 V, 27 C | 0.558 mW (run I; 0.653 in run G) | 0.5 mW | design notes, note 7 (a) to (d), notes 58 to 64 |
-| Active power, the project's design target | typ, 1.2 V, 27 C | 0.558 mW (run I) | 0.40 mW | as above |
+| Active power, alternating write and read at 100 MHz | typ, 1.2 V, 27 C | 0.559 mW (run PD2; 0.558 in run I; 0.653 in run G) | 0.5 mW | design notes, note 7 (a) to (d), notes 58 to 64 |
+| Active power, the project's design target | typ, 1.2 V, 27 C | 0.559 mW (run PD2) | 0.40 mW | as above |
 
 ## 13. Runs
 
@@ -326,6 +335,7 @@ The runs named above are listed in the next table.
 | EN0, EN1 | `make energy` before this issue's changes and on the design of run I |
 | SM2 | `signoff sim signoff/sevnblram.toml sense_margin --corner slow --samples 50` at the final commit, after the sense-margin bench's operating-point fix |
 | DU | `make duty DUTY=0.4` and `DUTY=0.6` at slow and fast, on the design of run I |
+| PD2 | `signoff sim signoff/sevnblram.toml macro --corner C` at the five corners on the final design, on the macro bench that ends in a 5 us power-down entered right after a read |
 | G | `.ci/run` on a clean clone at the commit "Reset bench: step limit 0.1 ns in place of the print step's 10 ps; design note 57" (a9356aa), before the self-timed read word line and the clock-gated registers |
 | MS | `make model VDD=1.08 TEMP=-40` at the commit "Model: CLK to CLKG through the routed control logic in make model's access time", on the design of run G |
 | MC | `make mc SAMPLES=300` (seeds 1 to 300), before the read path's retiming; the sense-margin runs of MC were made on the earlier read path |

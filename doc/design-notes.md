@@ -427,3 +427,38 @@ driven by kit buffers), which are not kept.
     operating point in gmin stepping (noopiter). All 50 slow samples then ran (run
     SM2), and a sample took about 35 CPU-seconds instead of about 90.
 
+
+## Power-down
+
+66. **A power-down entered from an access drew up to 530 uA at fast** (macro bench with
+    the held power-down, at fast, run PD0: highest 1 us mean 529.8 uA, 1.1 us after S2,
+    with VDDP at 0.83 V; standby in the clock-running window 2.40 uA). With SAE low, each
+    sense amplifier's SO and SO_N, NAND outputs on VDDP, follow VDDP down as it leaks
+    away after S2. The output latch on VDD took SO_N into a plain inverter, which
+    conducted for the microseconds that VDDP spent near mid-rail. On the latch alone (a
+    dev deck), SO_N at half VDD drew 45.3 uA a latch at fast, 26.5 at fs, 13.6 at typ
+    and 1.2 at slow. No bench had seen it: the standby window starts with VDDP at 0 V
+    from an initial condition, the bench's other power-down lasts one cycle, and the
+    model's standby deck ties SO and SO_N to 0 V. Fix (cells/qlatch.sp): a kit NOR2 of
+    SO_N and ISO in place of the inverter, so ISO holds S low in power-down; the clear
+    stack's own ISO device went, since S low cuts it already, and its one 1.0 um device
+    makes up for the NOR2's series PMOS. On the latch alone, SO_N at half VDD now draws
+    0.02 uA at fast, and SO_N to Q at slow is 283 ps against 279 (a nor2_2 gave 254 ps
+    but doubles the load on SO_N). The macro bench at the five corners (run PD1): 2.34
+    uA at fast; read access 1.62 / 2.59 / 1.16 / 2.03 / 1.43 ns at typ / slow / fast /
+    sf / fs (run I: 1.62 / 2.58 / 1.16 / 2.04 / 1.42); active power 0.558 mW at typ.
+67. **A hard 1 ns step limit made the held power-down cost 5 to 7 CPU-minutes a corner**
+    (run PD1: 5086 of the run's 10063 points after S2 at fast; slow took 29.8 minutes
+    of the bench's 30). The tran's limit is 20 ns now, and a source that no node sees
+    oscillates at 7.5e8 rad/s until 50 ns after the clock stops; its 1 pF's truncation
+    error keeps the clocked part's steps at 1.3 ns at most, 0.75 ns on average over
+    those longer than 0.5 ns (run PD2). The held power-down then takes 255 points. Against PD1, on the same
+    circuit, PD2 moved the read access by at most 1 ps, the NBL depth by up to 5.9 mV
+    (typ, shallowest write), the energies by up to 0.2 % and active power at typ from
+    0.5584 to 0.5592 mW; standby and i_pd_held_ua agree within 0.0003 uA. In the held
+    power-down the 20 ns steps across the pin's 1 ohm and 100 pF (0.1 ns) make the
+    trapezoidal current ring from point to point (0.03 to 0.06 uA at typ, -0.01 to 0.02
+    at slow), which the 1 us means average out. A first try with the 20 ns limit on the old latch stopped at
+    242 ns at fast with "timestep too small" (PD0b) after singular-matrix warnings at a
+    flop's internal PSP node: the floor on the step is 1e-11 of the tran's limit, 2e-19 s
+    there against 1e-20 s at 1 ns. The final design runs at all five corners (PD2).

@@ -47,6 +47,11 @@ typ = tt 1.2 V 27 C, slow = ss 1.08 V -40 C with worst-case passives, fast = ff 
 85 C with best-case passives, sf and fs = the skews at the slow and fast supply and
 temperature.
 
+- **K**: `.ci/run` on a clean clone at the commit "Output latch: ISO holds its gate on
+  SO_N; the macro bench's held power-down in paced steps" (2026-12-27), the last change
+  to a circuit or bench, with the machine to itself: SIGNOFF PASS for the column and
+  SIGNOFF OPEN for the macro, with only the two active-power rows open, and both planted
+  faults of each configuration caught. Its macro figures equal run PD2's.
 - **I**: `.ci/run` on a clean clone at the commit "Read-path decks: 1 pS to ground at every
   node and the supplies node-set at VDD in the sense-margin bench, after operating
   points that went to NaN" (2026-12-26), the last change to a circuit, layout or logic,
@@ -105,8 +110,8 @@ temperature.
   column, before the sense amplifier's last change; it gave the end-of-write wave.
 
 The specification's rows and the project's own rows are given in the next table at
-every corner that they are judged at (run I; the macro rows from run PD2 on the final
-design).
+every corner that they are judged at (run K, on the final design; its macro rows equal
+run PD2's).
 
 | Row | Limit | typ | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|
@@ -123,9 +128,9 @@ design).
 | highest unselected word line over the pattern (mV, project row) | <= 100 | 10.9 | 11.6 | **15.8** | 11.6 | 12.3 |
 | reset into an access: highest other word line (mV, project row) | <= 100 | 1.9 | 1.8 | **2.6** | 2.1 | 1.9 |
 | reset into an access: address cleared after the word line is down (ns, project row) | > 0 | 0.96 | 1.17 | **0.81** | 1.03 | 0.90 |
-| column: NBL depth, deepest / shallowest (mV, extracted) | -250 .. -100 | -142.3 / -124.8 | -139.7 / -133.9 | **-145.1 / -113.3** | -129.6 / -118.7 | -153.3 / -129.0 |
+| column: NBL depth, deepest / shallowest (mV, extracted) | -250 .. -100 | -142.3 / -124.8 | -139.8 / -133.9 | **-145.1 / -113.3** | -129.6 / -118.7 | -153.3 / -130.3 |
 | column: bit errors in four reads (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
-| column: written bit-line while KICK is high (mV, project row) | <= 100 | 25.0 | 13.8 | **45.4** | 26.7 | 29.2 |
+| column: written bit-line while KICK is high (mV, project row) | <= 100 | 25.0 | 14.9 | **45.4** | 26.7 | 29.6 |
 | column: CLKG to SO (ns) / smallest split at SAE (mV) | - | 1.03 / 318 | 1.65 / 289 | 0.73 / 305 | 1.28 / 247 | 0.89 / 365 |
 
 Bold figures are the worst corner of each row. The macro rows simulate all 16 columns
@@ -133,10 +138,10 @@ extracted from the drawn slice, the control logic from its routed netlist with w
 loads, and the row decoder, timers, header and output latches from their schematics;
 signoff's own table calls them "met on the schematic" because those blocks have no
 layout. The column rows come from signoff/column.toml (kind analog), which passes DRC,
-LVS, its rows and its planted faults: SIGNOFF PASS in run I. The macro configuration
+LVS, its rows and its planted faults: SIGNOFF PASS in run K. The macro configuration
 ends SIGNOFF OPEN. Active power is 0.559 mW at typ (run PD2; 0.558 in runs I and PD1)
 against the 0.5 mW row and the project's 0.40 mW target (both on signoff/pending,
-attempts in doc/design-notes.md, note 7 and notes 58 to 64), down from 0.653 mW in run G. In run I the sense-margin row failed on 4 of its 50 samples, whose operating points went to NaN; the final commit fixes the bench (design notes, note 65), and its 50 samples alone give 163.7 mV at mean - 3 sigma (run SM2). Every other row, including
+attempts in doc/design-notes.md, note 7 and notes 58 to 64), down from 0.653 mW in run G. The sense-margin row gives 163.7 mV at mean - 3 sigma over its 50 samples at slow (run K; in run I 4 of them had stopped in operating points that went to NaN, design notes, note 65). Every other row, including
 the model's, the sequencer's and the new WLEN pulse count, is met at every corner, and
 both planted faults are caught. The read access meets the 4.0 ns row, the 3.0 ns
 stretch and the design review's 2.6 ns target at slow (2.59 ns, run PD2). A read ends with its
@@ -298,9 +303,10 @@ at the corner and sample that signoff gives (64 bitcells a distribution, each it
 draw) and then a far-row read of the extracted column, and prints access_err_pct, the
 difference in column read time (WLEN rising to Q at half supply).
 
-In run I, on the self-timed read path, the model's access_err_pct was 2.15 to 4.91 %
-over the five corners and two samples each, and 3.67 % at typ with no mismatch
-(model_access_typ). The table below, with its split and timing columns, is run G's, on
+In run K, on the final design, the model's access_err_pct was 1.71 to 4.18 % over the
+five corners and two samples each, and 3.68 % at typ with no mismatch
+(model_access_typ); run I, before the output latch's change, gave 2.15 to 4.91 % and
+3.67 %. The table below, with its split and timing columns, is run G's, on
 the design before this issue's changes.
 
 The model's agreement with the extracted column is given in the next table (run G, two
@@ -449,10 +455,16 @@ and output latches are not drawn.
 
 ## 9. Bench and CI cost
 
-The macro bench runs 37 cycles of 10 ns: the 35 of run G and two idle cycles in RUN
-for the idle energy and the WLEN count. In run I its five corners took 1279 to 1490
-CPU-seconds of ngspice analysis each (115.5 CPU-minutes in all), against 16.0 to 19.1
-minutes a corner (87.7 in all) in run G. The bar is 12 minutes, and the budget about 80
+The macro bench runs 40 clocked cycles of 10 ns: the 35 of run G, two idle cycles in
+RUN for the idle energy and the WLEN count, and S0 to S2 of a power-down entered right
+after the last read, which it then holds for 5 us with the clock stopped at the pin. In
+run K its five corners took 1178 to 1366 CPU-seconds of ngspice analysis each (105.7
+CPU-minutes in all), against 1279 to 1490 (115.5 in all) in run I without the held
+power-down, and 16.0 to 19.1 minutes a corner (87.7 in all) in run G. While the clock
+runs a source that no node sees paces the steps to 1.3 ns at most; in the held
+power-down the step grows to the tran's 20 ns limit, so its 5 us take 255 points.
+Under run I's hard 1 ns limit they took 5086 points and about 5 to 7 CPU-minutes a
+corner (run PD1; design notes, note 67). The bar is 12 minutes, and the budget about 80
 points a cycle.
 
 The deck runs at the default reltol with trtol=2.8 and a step limit keyed to the kick
@@ -473,6 +485,12 @@ of the reference's at every corner (-149.5 against -149.4 mV at typ, -139.3 agai
 against -159.8 at fs). On the routed control netlist (run G) the deepest writes are
 -149.1, -142.2, -147.9, -137.4 and -161.4 mV; the reference was not run again on it. The previous reltol=2e-4 deck had read the depth 15 to 20 mV
 shallower than the reference and took 147 points a cycle.
+
+Run K, `.ci/run` on a clean clone with an empty HOME and the machine to itself, took
+32.6 minutes wall on this 8-core machine and 195.8 core-minutes (11667.7 s user and
+81.7 s system, /usr/bin/time), and ended green (exit 0): SIGNOFF PASS for the column and
+SIGNOFF OPEN for the macro, with only the two active-power rows open. That is over the
+180 core-minute bar, and about 98 minutes on 2 cores of the 120.
 
 Run I, `.ci/run` on a clean clone with an empty HOME and the machine to itself, took
 45.8 minutes wall on this 8-core machine and 271.1 core-minutes (16165.3 s user and
@@ -532,20 +550,20 @@ is on signoff/pending.
 
 ## 11. Budgets not met
 
-- CI cost: 199.7 core-minutes in run J (271.1 in run I) against the 180 bar (signoff/pending), from the
+- CI cost: 195.8 core-minutes in run K (199.7 in run J, 271.1 in run I) against the 180 bar (signoff/pending), from the
   sense-margin bench's operating points and the macro bench (section 9). The macro bench
-  itself took 24.8 CPU-minutes at its slowest corner against the 12-minute bar and the
-  budget of about 80 points a cycle. Three attempts on the macro bench are recorded: the
-  reltol=2e-4 deck (notes 26 and 31), the step bound by trtol with a step limit at the
-  kick (note 44), and the limit widened to the kick's footer and plate edges (note 45,
-  the deck now).
+  itself took 22.8 CPU-minutes at its slowest corner in run K against the 12-minute bar
+  and the budget of about 80 points a cycle. Three attempts on the macro bench are
+  recorded: the reltol=2e-4 deck (notes 26 and 31), the step bound by trtol with a step
+  limit at the kick (note 44), and the limit widened to the kick's footer and plate
+  edges (note 45); the paced step of note 67 keeps the held power-down's 5 us cheap.
 - Active power at typ is 0.559 mW (run PD2) against the 0.5 mW row and the project's 0.40 mW target
   (both on signoff/pending), and the plan's 0.35 mW budget. A read costs 4.11 pJ and a
   write 7.06 pJ at the pin (run PD2); the write drivers and the control logic hold most of a
   write (section 2, "Energy by block").
 - VDDP droop is 6.6 to 8.1 % against 3 %, up from 4.7 to 6.0 % in run G: the row drivers'
   wider PMOS and the SAE driver's 44 um PMOS draw their edges from VDDP.
-- NBL depth: -126.2 to -154.3 mV in the macro (run PD2) and -113.3 to -153.3 mV in the column bench, inside the -100 to
+- NBL depth: -126.2 to -154.3 mV in the macro (run PD2) and -113.3 to -153.3 mV in the column bench (run K), inside the -100 to
   -250 mV row but short of the -150 to -190 mV budget, because the drawn bit-line
   carries 8.7 fF of wire and the window now opens one gate later (design notes, note 58).
 - Standby at fast is 2.37 uA, and at most 2.34 uA as a 1 us mean in a power-down entered

@@ -149,8 +149,8 @@ rising edge, so they do not test these times.
 
 ## 6. Characteristics
 
-The characteristics in the next table come from run PD2 (the macro rows) and run I (the
-others) at the five corners of the specification: typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with worst-case
+The characteristics in the next table come from run K at the five corners of the
+specification (its macro rows equal run PD2's): typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with worst-case
 passives; fast is ff, 1.32 V, 85 C with best-case passives; sf and fs are the skewed
 corners at 1.08 V, -40 C and 1.32 V, 85 C. The macro rows simulate all 16 columns from
 the extracted slice and the control logic from its routed netlist with wire loads. The
@@ -173,7 +173,7 @@ one extracted slice alone. A bold figure is the worst corner of its row.
 | Reset into an access, address cleared after the word line is down (ns) | 0.96 | 1.17 | **0.81** | 1.03 | 0.90 | above 0 | routed control, schematic decoder |
 | Column alone, CLKG to SO (ns) | 1.03 | 1.65 | 0.73 | 1.28 | 0.89 | - | extracted slice |
 | Column alone, smallest split at SAE (mV) | 318 | 289 | 305 | 247 | 365 | - | extracted slice |
-| Column alone, NBL depth, shallowest write (mV) | -124.8 | -133.9 | **-113.3** | -118.7 | -129.0 | -100 to -250 | extracted slice |
+| Column alone, NBL depth, shallowest write (mV) | -124.8 | -133.9 | **-113.3** | -118.7 | -130.3 | -100 to -250 | extracted slice |
 | VDDP droop during accesses (%) | 7.4 | 6.8 | 8.1 | 6.6 | 8.0 | budget 3 | extracted column |
 
 ## 7. Mismatch
@@ -266,9 +266,10 @@ the assist changes nothing. Each row is the mean of two mismatch samples, so the
 probabilities carry the scatter of two sigma estimates.
 
 Against the extracted column, the model's column read time (WLEN to Q) agrees within
-4.9 % at every corner and sample of run I (limit 15 %).
+4.2 % at every corner and sample of run K (limit 15 %).
 
-The model's column read time is compared with the extracted column's in the next table.
+The model's column read time is compared with the extracted column's in the next table
+(run G, on the design before the self-timed read word line).
 
 | Corner | Model error, samples 1 / 2 (%) | Model column read (ns) | Extracted column read (ns) |
 |---|---|---|---|
@@ -331,6 +332,7 @@ The runs named above are listed in the next table.
 
 | Run | What was run |
 |---|---|
+| K | `.ci/run` on a clean clone at the commit "Output latch: ISO holds its gate on SO_N; the macro bench's held power-down in paced steps": `signoff run` on signoff/column.toml and signoff/sevnblram.toml (SIGNOFF PASS on the column; SIGNOFF OPEN on the macro, with only the two active-power rows open) |
 | I | `.ci/run` on a clean clone at the commit "Read-path decks: 1 pS to ground at every node and the supplies node-set at VDD in the sense-margin bench, after operating points that went to NaN": `signoff run` on signoff/column.toml and signoff/sevnblram.toml (SIGNOFF PASS on the column; SIGNOFF FAIL on the macro on the sense-margin row alone, fixed at the final commit, run SM2) |
 | EN0, EN1 | `make energy` before this issue's changes and on the design of run I |
 | SM2 | `signoff sim signoff/sevnblram.toml sense_margin --corner slow --samples 50` at the final commit, after the sense-margin bench's operating-point fix |

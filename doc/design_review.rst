@@ -221,7 +221,7 @@ R21, R23 and R24 belong to later work.
      - sense_margin's offset at typ and slow with no mismatch, on the redrawn amplifier
      - not yet shown
    * - R25 (found after this review)
-     - a power-down entered from an access drew 530 uA at fast as VDDP decayed through mid-rail
+     - a power-down entered from an access drew 530 uA at fast (PD0) as VDDP decayed through mid-rail
      - ISO holds the output latch's SO_N gate (a NOR2)
      - row standby_after_access
      - shown: 2.34 uA at fast (run PD2)

@@ -150,10 +150,8 @@ pulse at any corner, nor at 40 and 60 % clock duty at slow and fast (run DU: 0 w
 bits, 0 WLEN pulse errors, read access 2.58 ns at slow at both duties).
 
 A power-down entered right after a read draws at most 2.34 uA at fast as a 1 us mean
-(project row standby_after_access, run PD2), against 529.8 uA on the output latch of run
-I (run PD0), whose input inverter took SO_N while VDDP decayed through mid-rail (design
-notes, note 66). In the 5 us after S2, VDDP falls through mid-rail only at fast (1.6 us
-after S2); at typ, slow, sf and fs it is still at 0.94 to 1.17 V at the window's end, so
+(project row standby_after_access, run PD2). In the 5 us after S2, VDDP falls through
+mid-rail only at fast (1.6 us after S2); at typ, slow, sf and fs it is still at 0.94 to 1.17 V at the window's end, so
 there the row holds a VDDP above mid-rail; ISO holds the latch's gate on SO_N at any
 VDDP (design notes, note 66).
 

@@ -9,7 +9,7 @@ The macro has been through four rounds of review: the review of the plan (R1 to 
 the second review of the plan (cases 1 to 4), the review of the first cut (R10 to R17)
 and the review of the model and logic landing (R18 to R24). Every finding is listed below with its severity, the failing case, the fix or the
 reason for none, the test or run that shows the fix, and its result now. Runs are named
-as in the README's results (I, G, EN0, EN1, DU, PD2, MC, X and m3), all with fixed seeds.
+as in the README's results (I, G, EN0, EN1, DU, PD0, PD2, MC, X and m3), all with fixed seeds.
 Results that name run G were made before the self-timed read word line and the
 clock-gated registers of section 4.
 "Not yet shown" means what it says.

@@ -126,7 +126,7 @@ Cpace pace 0 1p
 
 .control
 set num_threads=1
-* 20 ns at most in the held power-down; Bpace keeps the step near 1 ns before it
+* 20 ns at most in the held power-down; before it Bpace bounds the step (above)
 tran 10n $&tstop 0 20n
 rusage all
 .endc

@@ -211,7 +211,7 @@ def wl_glitch(t, wl, cyc, period=mp.PERIOD, t0=mp.T0):
     for c in range(len(cyc)):
         a, b = t0 + c * period, min(t0 + (c + 1) * period, t[-1])
         if not a < b:
-            raise SampleError(f"no time point in cycle {c}")
+            raise SampleError(f"waves end at {t[-1]:.4g} s, before cycle {c} starts")
         inside = (t >= a) & (t < b)
         for w in range(mp.WORDS):
             if w == sel[c]:

@@ -118,7 +118,7 @@ run PD2's).
 | bit_errors, every storage node and Q pin at every cycle end (macro, extracted column) | 0 | 0 | 0 | 0 | 0 | 0 |
 | read access, CLK to the last Q bit (ns, extracted column) | <= 4.0 (stretch 3.0) | 1.62 | **2.59** | 1.16 | 2.03 | 1.43 |
 | NBL depth in the macro, deepest / shallowest write (mV, extracted) | -250 .. -100 | -142.5 / -130.1 | -141.1 / -133.3 | -146.9 / -138.4 | **-134.0 / -126.2** | -154.3 / -148.1 |
-| wake, PD edge to the first valid read (ns) | <= 50 at slow | 36.6 | **37.6** | 36.1 | 37.0 | 36.4 |
+| wake, PD edge to the first valid read (ns), PD falling at the falling edge of CLK, 5 ns before E0; up to half a period more when PD falls earlier in the cycle | <= 50 at slow | 36.6 | **37.6** | 36.1 | 37.0 | 36.4 |
 | standby current, asleep, clock running (uA): total (clock / leakage) | <= 10 at fast | 0.095 (0.040 / 0.056) | 0.053 (0.039 / 0.014) | **2.366 (0.043 / 2.324)** | 0.051 (0.031 / 0.020) | 0.450 (0.042 / 0.409) |
 | power-down entered right after a read: highest 1 us mean of the VDD current from 0.5 us after S2 over 5 us (uA, project row) | <= 10 at fast | 0.045 | 0.006 | **2.337** | 0.012 | 0.391 |
 | active power, write and read alternating at 100 MHz (mW) | <= 0.5 at typ | **0.559** | 0.434 | 0.723 | 0.446 | 0.691 |

@@ -163,7 +163,7 @@ one extracted slice alone. A bold figure is the worst corner of its row.
 | Wrong bits, every node and Q at every cycle end | 0 | 0 | 0 | 0 | 0 | 0 | extracted column |
 | NBL depth, shallowest write (mV) | -130.1 | -133.3 | -138.4 | **-126.2** | -148.1 | -100 to -250 | extracted column |
 | NBL depth, deepest write (mV) | -142.5 | -141.1 | -146.9 | -134.0 | -154.3 | -100 to -250 | extracted column |
-| Wake-up, PD low to valid first read (ns) | 36.6 | **37.6** | 36.1 | 37.0 | 36.4 | 50 at slow | extracted column |
+| Wake-up, PD low to valid first read (ns), PD falling at the falling edge of CLK, 5 ns before E0; up to half a period more when PD falls earlier in the cycle | 36.6 | **37.6** | 36.1 | 37.0 | 36.4 | 50 at slow | extracted column |
 | Standby current, clock running (uA) | 0.095 | 0.053 | **2.366** | 0.051 | 0.450 | 10 at fast | extracted column |
 | Power-down entered after a read, highest 1 us mean over 5 us (uA) | 0.045 | 0.006 | **2.337** | 0.012 | 0.391 | 10 at fast | extracted column |
 | Active power, write and read alternating (mW) | **0.559** | 0.434 | 0.723 | 0.446 | 0.691 | 0.5 at typ (missed) | extracted column |
